@@ -1,0 +1,117 @@
+"""The whole sensor with its search logic: power-up, reset, START, the search with an offset
+temperature on the near transducer, then a +1 K step after DONE."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import orthem  # noqa: E402
+
+CLOCK_START = 10e-6
+RESET_RELEASE = 20e-6
+START_AT = 24.6e-6
+STEP_AT = 320e-6
+STOP_AT = 350e-6
+EDGE = 10e-9
+SEARCH_COSIM = orthem.ROOT / "build" / "rtl" / "ot_search_cosim.vvp"
+
+OUTPUTS = [f"en_n{k}" for k in reversed(range(6))] + [f"en_r{k}" for k in reversed(range(6))]
+READOUT = [f"code{k}" for k in reversed(range(7))] + ["done", "sat"]
+
+
+def pin(name, source, resistance="1k", capacitance="1p"):
+    """A tester input: the source, its output resistance and the pin's capacitance."""
+    return [f"v{name} {name}_source 0 {source}", f"r{name} {name}_source {name}_pin {resistance}",
+            f"c{name} {name}_pin 0 {capacitance}"]
+
+
+def deck(run, fit_file, offset):
+    vdd = run.vdd
+    high = f"{vdd:.4f}"
+    lines = [orthem.sensor(run, fit_file, supply="ramp"), "",
+             "* offset temperature on the near transducer, then +1 K after DONE",
+             f"vtemp_n temp_n 0 pwl(0 {offset} {STEP_AT} {offset} {STEP_AT + 1e-6:.6g} {offset + 1})",
+             "vtemp_r temp_r 0 0", "", "* tester pins"]
+    lines += pin("clk", f"pulse(0 {high} {CLOCK_START} {EDGE} {EDGE} {0.5e-6 - EDGE:.6g} 1u)", "100", "1p")
+    lines += pin("rst", f"pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE:.6g} {high})")
+    lines += pin("start", f"pwl(0 0 {START_AT} 0 {START_AT + EDGE:.6g} {high} {START_AT + 1e-6:.6g} {high} "
+                          f"{START_AT + 1e-6 + EDGE:.6g} 0)")
+    lines += [
+        "", "* search logic in Icarus; comparator outputs cross into logic at half the supply",
+        "aadc [clk_pin rst_pin start_pin above below] [d_clk d_rst d_start d_above d_below] to_logic",
+        f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1n fall_delay=1n",
+        "asearch [d_clk d_rst d_start d_above d_below] [" + " ".join(f"d_{n}" for n in OUTPUTS + READOUT) + "] search",
+        ".model search d_cosim simulation=\"ivlng\" sim_args=[\"./search.vvp\"]",
+        "adac [" + " ".join(f"d_{n}" for n in OUTPUTS) + "] [" + " ".join(f"pre_{n}" for n in OUTPUTS) + "] to_pins",
+        f".model to_pins dac_bridge out_low=0 out_high={high} t_rise=1n t_fall=1n",
+        "aread [" + " ".join(f"d_{n}" for n in READOUT) + "] [" + " ".join(READOUT) + "] to_pins",
+        "", "* trim pins through standard-cell buffers",
+    ]
+    lines += [f"xbuf_{n} pre_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__buf_2" for n in OUTPUTS]
+    lines += ["", ".control", f"tran 20n {STOP_AT} 0 100n",
+              "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT) + " i(vsupply)",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def main():
+    run = orthem.Run()
+    offset = run.param("toff", -17.5)
+    if not SEARCH_COSIM.is_file():
+        raise orthem.BenchError(f"{SEARCH_COSIM} is missing: run make rtl")
+    link = run.folder / "search.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(SEARCH_COSIM)
+    fit_file, _ = run.fit_transducer()
+    run.ngspice("main", deck(run, fit_file, offset))
+
+    data = np.loadtxt(run.folder / "wave.txt")
+    columns = {name: data[:, 2 * k + 1] for k, name in enumerate(["vout", "vref", *READOUT, "supply"])}
+    orthem.report(**analyse(data[:, 0], columns, run.vdd, offset))
+
+
+def analyse(time, columns, vdd, offset):
+    """The main bench's figures from its waveforms; DONE that never rises is a failure."""
+    code_pins = [columns[f"code{k}"] for k in reversed(range(7))]
+    done_at = orthem.first_rise(time, columns["done"], vdd / 2, after=START_AT)
+    sat_at = orthem.first_rise(time, columns["sat"], vdd / 2, after=START_AT)
+    if done_at is None:
+        code = orthem.signed_code([np.interp(STEP_AT - 1e-6, time, p) for p in code_pins], vdd)
+        raise orthem.BenchError(f"DONE never rose (SAT {'set' if sat_at else 'low'}, code {code}) at toff = {offset} K")
+    if done_at > STEP_AT - 15e-6:
+        raise orthem.BenchError(f"DONE rose at {done_at * 1e6:.1f} us, too close to the step at {STEP_AT * 1e6:.0f} us")
+
+    search = orthem.code_trace(time, code_pins, vdd, START_AT, done_at + 1e-6, 0.5e-6)
+    code_done = orthem.signed_code([np.interp(done_at + 1e-6, time, p) for p in code_pins], vdd)
+    code_end = orthem.signed_code([np.interp(STOP_AT - 0.5e-6, time, p) for p in code_pins], vdd)
+
+    settled = (STEP_AT - 10e-6, STEP_AT - 0.5e-6)
+    stepped = (STOP_AT - 10e-6, STOP_AT - 0.5e-6)
+    before = orthem.mean_between(time, columns["vout"] - columns["vref"], *settled)
+    after = orthem.mean_between(time, columns["vout"] - columns["vref"], *stepped)
+    sensitivity = after - before
+    if sensitivity <= 0:
+        raise orthem.BenchError(f"the +1 K step moved VOUT - VREF by {1e3 * sensitivity:.2f} mV")
+    supply_current = -orthem.mean_between(time, columns["supply"], *settled)
+
+    return {
+        "null_error_k": abs(before) / sensitivity,
+        "residual_mv": 1e3 * before,
+        "step_sensitivity_mv_per_k": 1e3 * sensitivity,
+        "power_uw": 1e6 * supply_current * vdd,
+        "code": code_done,
+        "code_change_across_step": code_end - code_done,
+        "steps": orthem.changes(search),
+        "done_us": 1e6 * (done_at - START_AT),
+        "sat": float(sat_at is not None),
+    }
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except orthem.BenchError as error:
+        print(f"main bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,241 @@
+"""Known answers for the measurements that the benches make."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+import orthem  # noqa: E402
+import main as main_bench  # noqa: E402
+
+
+# line fit (sens)
+
+def test_line_fit_slope_and_deviation():
+    x = np.linspace(-5, 5, 101)
+    y = 0.065 * x + 0.01
+    y[50] += 0.0065
+    slope, deviation = orthem.line_fit(x, y)
+    assert slope == pytest.approx(0.065, rel=1e-6)
+    # the bump of 6.5 mV on a 650 mV span, less its share of the intercept
+    assert deviation == pytest.approx(0.0065 * (1 - 1 / 101) / 0.65, rel=1e-6)
+
+
+def test_line_fit_keeps_the_sign():
+    x = np.linspace(-5, 5, 11)
+    assert orthem.line_fit(x, -0.04 * x)[0] == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("x, y", [([0, 1], [0, 1]), ([0, 1, 2], [0, np.nan, 2]), ([0, 1, 2], [1, 1, 1])])
+def test_line_fit_refuses_bad_input(x, y):
+    with pytest.raises(orthem.BenchError):
+        orthem.line_fit(x, y)
+
+
+# crossings and window intervals (trim)
+
+def test_crossings_interpolate_both_directions():
+    x = np.linspace(0, 4, 41)
+    y = np.where(x < 2, x, 4 - x)
+    found = orthem.crossings(x, y, 0.55)
+    assert [sign for _, sign in found] == [1, -1]
+    assert found[0][0] == pytest.approx(0.55)
+    assert found[1][0] == pytest.approx(3.45)
+
+
+def steps(x, edge, rising, vdd=1.8, width=0.01):
+    level = vdd / (1 + np.exp(-(x - edge) / width))
+    return level if rising else vdd - level
+
+
+def test_window_interval_known_edges():
+    x = np.arange(-1, 1, 0.005)
+    above = steps(x, 0.37, rising=True)
+    below = steps(x, -0.41, rising=False)
+    low, high = orthem.window_intervals(x, above, below, 0.9)
+    assert low == pytest.approx(-0.41, abs=1e-3)
+    assert high == pytest.approx(0.37, abs=1e-3)
+
+
+def test_window_interval_refuses_swapped_edges():
+    x = np.arange(-1, 1, 0.005)
+    with pytest.raises(orthem.BenchError):
+        orthem.window_intervals(x, steps(x, -0.4, True), steps(x, 0.4, False), 0.9)
+
+
+def test_window_interval_refuses_a_missing_edge():
+    x = np.arange(-1, 1, 0.005)
+    with pytest.raises(orthem.BenchError):
+        orthem.window_intervals(x, np.zeros_like(x), steps(x, -0.4, False), 0.9)
+
+
+def ladder(step, half_width, codes=range(-5, 6)):
+    return {c: (c * step - half_width, c * step + half_width) for c in codes}
+
+
+def test_null_range_without_gap():
+    intervals = ladder(0.45, 0.4)
+    assert orthem.null_range(intervals) == pytest.approx(5 * 0.45 + 0.4)
+
+
+@pytest.mark.parametrize("gap_code, expected", [(3, 2 * 0.45 + 0.4), (-2, 1 * 0.45 + 0.4)])
+def test_null_range_stops_at_a_gap_on_either_side(gap_code, expected):
+    intervals = ladder(0.45, 0.4)
+    low, high = intervals[gap_code]
+    shift = 0.5 if gap_code > 0 else -0.5
+    intervals[gap_code] = (low + shift, high + shift)
+    for code in [c for c in intervals if (c > gap_code if gap_code > 0 else c < gap_code)]:
+        low, high = intervals[code]
+        intervals[code] = (low + shift, high + shift)
+    assert orthem.null_range(intervals) == pytest.approx(expected)
+
+
+def test_null_range_is_zero_when_code_zero_misses_zero():
+    intervals = ladder(0.45, 0.4)
+    intervals[0] = (0.1, 0.5)
+    assert orthem.null_range(intervals) == 0.0
+
+
+@pytest.mark.parametrize("narrow", [2, -3])
+def test_least_overlap_picks_the_worst_pair(narrow):
+    intervals = ladder(0.45, 0.4)
+    low, high = intervals[narrow]
+    intervals[narrow] = (low, high - 0.3)
+    overlap, code = orthem.least_overlap(intervals)
+    assert code == narrow
+    assert overlap == pytest.approx(0.8 - 0.45 - 0.3)
+
+
+# waveform helpers and the main bench's figures
+
+def test_mean_between_and_first_rise():
+    t = np.linspace(0, 10, 11)
+    v = t.copy()
+    assert orthem.mean_between(t, v, 2, 6) == pytest.approx(4.0)
+    assert orthem.first_rise(t, v, 3.5, after=1) == pytest.approx(3.5)
+    assert orthem.first_rise(t, v, 3.5, after=5) is None
+    with pytest.raises(orthem.BenchError):
+        orthem.mean_between(t, v, 8, 12)
+
+
+def test_signed_code_reads_sign_and_magnitude():
+    vdd = 1.8
+    assert orthem.signed_code([0, 0, vdd, vdd, 0, 0, vdd], vdd) == 25
+    assert orthem.signed_code([vdd, vdd, 0, 0, 0, 0, 0], vdd) == -32
+    with pytest.raises(orthem.BenchError):
+        orthem.signed_code([0, 0, 0.9, 0, 0, 0, 0], vdd)
+
+
+def test_code_levels_enable_one_side():
+    n, r = orthem.code_levels(5, 1.8)
+    assert n == [0.0] * 6 and r == [0, 0, 0, 1.8, 0, 1.8]
+    n, r = orthem.code_levels(-33, 1.8)
+    assert r == [0.0] * 6 and n == [1.8, 0, 0, 0, 0, 1.8]
+    with pytest.raises(orthem.BenchError):
+        orthem.code_levels(64, 1.8)
+
+
+def synthetic_main(vdd=1.8, code=-39, done_at=200e-6, residual=0.004, step=0.066, supply=60e-6):
+    time = np.arange(0, main_bench.STOP_AT + 1e-9, 0.1e-6)
+    vref = np.full_like(time, 0.99)
+    vout = vref + residual + np.where(time > main_bench.STEP_AT + 1e-6, step, 0)
+    magnitude = np.clip(((time - main_bench.START_AT) / 4e-6).astype(int), 0, abs(code))
+    magnitude = np.where(time > main_bench.START_AT, magnitude, 0)
+    columns = {"vout": vout, "vref": vref, "supply": np.full_like(time, -supply),
+               "done": np.where(time > done_at, vdd, 0.0), "sat": np.zeros_like(time)}
+    negative = code < 0 and True
+    columns["code6"] = np.where((magnitude > 0) & negative, vdd, 0.0)
+    for k in range(6):
+        columns[f"code{k}"] = ((magnitude >> k) & 1) * vdd
+    return time, columns
+
+
+@pytest.mark.parametrize("residual", [0.004, -0.004])
+def test_main_figures_known_answer(residual):
+    time, columns = synthetic_main(residual=residual)
+    figures = main_bench.analyse(time, columns, 1.8, -17.5)
+    assert figures["null_error_k"] == pytest.approx(0.004 / 0.066, rel=1e-3)
+    assert figures["residual_mv"] == pytest.approx(1e3 * residual, rel=1e-3)
+    assert figures["step_sensitivity_mv_per_k"] == pytest.approx(66, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(108, rel=1e-3)
+    assert figures["code"] == -39
+    assert figures["steps"] == 39
+    assert figures["code_change_across_step"] == 0
+    assert figures["done_us"] == pytest.approx(1e6 * (200e-6 - main_bench.START_AT), abs=0.2)
+
+
+def test_main_fails_without_done():
+    time, columns = synthetic_main()
+    columns["done"] = np.zeros_like(time)
+    with pytest.raises(orthem.BenchError, match="DONE never rose"):
+        main_bench.analyse(time, columns, 1.8, -17.5)
+
+
+def test_main_fails_on_a_step_of_the_wrong_sign():
+    time, columns = synthetic_main(step=-0.066)
+    with pytest.raises(orthem.BenchError):
+        main_bench.analyse(time, columns, 1.8, -17.5)
+
+
+# the transducer fit, on a device whose answer is known
+
+def exponential_device(kappa, slope_factor=1.4, thermal=0.02585):
+    """Id = I0 exp((VGS - VT + kappa*dT) / (n*UT)): the exact gate shift is kappa*dT."""
+    def curves(offsets, vsb):
+        vgs = np.linspace(0.3, 0.9, 301)
+        threshold = 0.5 + 0.2 * vsb
+        return [(vgs, 1e-7 * np.exp((vgs - threshold + kappa * d) / (slope_factor * thermal))) for d in offsets]
+    return curves
+
+
+@pytest.mark.parametrize("kappa", [1.1e-3, -0.7e-3])
+def test_fit_shift_recovers_a_known_shift(kappa):
+    offsets = np.linspace(-40, 40, 9)
+    device = exponential_device(kappa)
+    curves = {vsb: device(offsets, vsb) for vsb in (0.2, 0.4, 0.6)}
+    fit = orthem.fit_shift(curves, offsets)
+    for offset in (-37.0, 12.0, 40.0):
+        for vgs, vsb in ((0.55, 0.3), (0.62, 0.5)):
+            assert orthem.shift_of(fit, offset, vgs, vsb) == pytest.approx(kappa * offset, abs=2e-6)
+    assert "dt_c100" in orthem.fit_params(fit)
+
+
+def test_fit_shift_needs_the_corner_curve():
+    offsets = np.linspace(-40, 40, 8)
+    curves = {0.4: exponential_device(1e-3)(offsets, 0.4)}
+    with pytest.raises(orthem.BenchError):
+        orthem.fit_shift(curves, offsets)
+
+
+def test_fit_shift_refuses_curves_outside_the_current_range():
+    offsets = np.linspace(-40, 40, 9)
+    curves = {0.4: [(v, i * 1e-6) for v, i in exponential_device(1e-3)(offsets, 0.4)]}
+    with pytest.raises(orthem.BenchError):
+        orthem.fit_shift(curves, offsets)
+
+
+def test_values_and_need():
+    found = orthem.values("x = 1.5\nnoise totals: 3 4\ny = nan\n")
+    assert found["x"] == 1.5
+    with pytest.raises(orthem.BenchError):
+        orthem.need(found, "y")
+    with pytest.raises(orthem.BenchError):
+        orthem.need(found, "z")
+
+
+def test_split_sweeps_refuses_a_ragged_sweep():
+    with pytest.raises(orthem.BenchError):
+        orthem.split_sweeps(np.arange(10), np.arange(10), 3)
+
+
+def test_edge_offset_lies_past_the_high_edge():
+    import edge_offset
+    rows = [{"code": "26", "high_k": "11.9", "slope_mv_per_k": "66"},
+            {"code": "27", "high_k": "12.35", "slope_mv_per_k": "66"}]
+    assert edge_offset.edge_offset(rows, 27, 0.2) == pytest.approx(12.35 + 0.2 / 66)
+    with pytest.raises(ValueError):
+        edge_offset.edge_offset(rows, 5, 0.2)
