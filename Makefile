@@ -1,7 +1,10 @@
 # Orthem: differential temperature sensor with offset trim, SKY130
 
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR := /tmp
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/orthem.toml
@@ -13,18 +16,26 @@ CELLS := ot_bias ot_transducer ot_load ot_trim ot_tia ot_cmp ot_ladder
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 COSIM := build/rtl/ot_search_cosim.vvp
 
-.PHONY: all netlists rtl build signoff pending test search ci clean \
+.PHONY: all venv netlists rtl build signoff pending test search ci clean \
         outside main-ss main-many main-sat main-d7 trim-tt
 
 all: build
+
+# python packages the benches and tests import
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest matplotlib
+	touch $@
 
 # schematics to SPICE
 netlists: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1' -o build/cells -N $*.spice $< > build/cells/$*.xschem.log 2>&1
-	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/cells -N $*.spice $< > build/cells/$*.xschem.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
 # search logic for ngspice's d_cosim
 rtl: $(COSIM)
@@ -33,7 +44,7 @@ $(COSIM): rtl/ot_search.sv benches/lib/ot_search_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build: netlists rtl
+build: venv netlists rtl
 
 # sign-off, whole
 signoff: build

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import orthem  # noqa: E402
 
-CLOCK_START = 10e-6
+CLOCK_START = 14e-6
 RESET_RELEASE = 20e-6
 START_AT = 24.6e-6
 STEP_AT = 320e-6
@@ -50,7 +50,7 @@ def deck(run, fit_file, offset):
         "", "* trim pins through standard-cell buffers",
     ]
     lines += [f"xbuf_{n} pre_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__buf_2" for n in OUTPUTS]
-    lines += ["", ".control", f"tran 20n {STOP_AT} 0 100n",
+    lines += ["", ".option method=gear", ".control", f"tran 20n {STOP_AT} 0 100n",
               "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT) + " i(vsupply)",
               ".endc"]
     return "\n".join(lines)

@@ -11,6 +11,9 @@ import orthem  # noqa: E402
 SPAN_K = 5.0
 STEP_K = 0.1
 CODES = (0, 63, -63)
+NULL_SPAN_K = 45.0
+NULL_STEP_K = 0.25
+HEADROOM_V = 0.2
 
 
 def main():
@@ -22,30 +25,22 @@ def main():
              "wrdata sweep.txt v(vout) v(vref)"]
     for code in CODES:
         lines += orthem.set_code_commands(code, run.vdd)
-        lines += ["op",
-                  f"print v(tdr)-v(tsr) v(tdn)-v(tsn) v(tsn) v(vout)",
-                  f"let dr_margin = v(tdr) - v(tsr) - 0.2",
-                  f"let dn_margin = v(tdn) - v(tsn) - 0.2",
-                  f"echo \"headroom code {code}: $&dr_margin $&dn_margin\""]
+        lines += [f"dc vtemp_n {-NULL_SPAN_K} {NULL_SPAN_K} {NULL_STEP_K}",
+                  f"wrdata headroom{code + 63}.txt v(vout)-v(vref) v(tdr)-v(tsr) v(tdn)-v(tsn)", "destroy all"]
     lines += [".endc"]
-    log = run.ngspice("sens", "\n".join(lines))
+    run.ngspice("sens", "\n".join(lines))
 
     data = np.loadtxt(run.folder / "sweep.txt")
     offset, output = data[:, 0], data[:, 1] - data[:, 3]
     slope, deviation = orthem.line_fit(offset, output)
 
     figures = {"sensitivity_mv_per_k": 1e3 * slope, "nonlinearity_pct": 100 * deviation}
-    margins = {}
-    for line in log.splitlines():
-        if line.startswith("headroom code"):
-            words = line.replace(":", "").split()
-            margins[int(words[2])] = (float(words[3]), float(words[4]))
-    if sorted(margins) != sorted(CODES):
-        raise orthem.BenchError(f"headroom printed for codes {sorted(margins)}, wanted {sorted(CODES)}")
-    for code, (dr, dn) in margins.items():
+    for code in CODES:
+        data = np.loadtxt(run.folder / f"headroom{code + 63}.txt")
+        drain_r, drain_n = orthem.at_null(data[:, 0], data[:, 1], data[:, 3], data[:, 5])
         tag = {0: "0", 63: "p63", -63: "m63"}[code]
-        figures[f"dr_headroom_margin_code{tag}_v"] = dr
-        figures[f"dn_headroom_margin_code{tag}_v"] = dn
+        figures[f"dr_headroom_margin_code{tag}_v"] = drain_r - HEADROOM_V
+        figures[f"dn_headroom_margin_code{tag}_v"] = drain_n - HEADROOM_V
     orthem.report(**figures)
 
 

@@ -40,7 +40,8 @@ let tdb = db(t)
 let tph = cph(t)*180/pi
 meas ac unity_gain_hz when tdb=0 fall=1
 meas ac phase_at_unity find tph at=unity_gain_hz
-let phase_margin_deg = 180 + phase_at_unity
+* cph unwraps upwards through the second-stage poles here, so take the phase into (-360, 0]
+let phase_margin_deg = 180 + phase_at_unity - 360*ceil(phase_at_unity/360)
 let loop_gain_db = tdb[0]
 print phase_margin_deg loop_gain_db
 .endc

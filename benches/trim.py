@@ -1,4 +1,9 @@
-"""For every trim code, the offsets that the window accepts; the null range and the overlaps."""
+"""For every trim code, the offsets that the window accepts; the null range and the overlaps.
+
+A DC point of the whole sensor costs about half a second, because ngspice needs gmin stepping
+at each one, so we do not sweep every code. The comparators' trip points are swept once at
+code 0, and each code's VOUT is solved from three points around its null, where VOUT is
+linear in the offset."""
 
 import sys
 from pathlib import Path
@@ -9,50 +14,93 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import orthem  # noqa: E402
 
 CODES = range(-63, 64)
-COARSE_SPAN_K = 45.0
-COARSE_STEP_K = 0.5
-FINE_SPAN_K = 1.0
-FINE_STEP_K = 0.005
+FIRST_LSB_K = 0.45
+PROBE_K = 0.4
+TRIP_SPAN_K = 0.25
+TRIP_STEP_K = 0.005
+LINEAR_MV = 150.0
 
 
-def sweep_codes(run, fit_file, name, ranges, vectors):
-    """One ngspice run: a DC sweep of the near offset for each code over its own range."""
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control"]
-    for code, (start, stop, step) in ranges.items():
-        lines += orthem.set_code_commands(code, run.vdd)
-        lines += [f"dc vtemp_n {start:.4f} {stop:.4f} {step:g}",
-                  f"wrdata {name}_{code + 63}.txt {vectors}", "destroy all"]
-    lines.append(".endc")
-    run.ngspice(name, "\n".join(lines))
-    out = {}
-    for code in ranges:
-        data = np.loadtxt(run.folder / f"{name}_{code + 63}.txt")
-        out[code] = (data[:, 0], data[:, 1::2])
-    return out
+def solve(run, fit_file, name, body):
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+             ".control", *body, ".endc"]
+    return run.ngspice(name, "\n".join(lines))
+
+
+def probe(run, fit_file, code, guess):
+    """VOUT, VREF, VH and VL at three offsets around a guess of the code's null."""
+    body = orthem.set_code_commands(code, run.vdd)
+    points = [guess - PROBE_K, guess, guess + PROBE_K]
+    for k, offset in enumerate(points):
+        body += [f"alter vtemp_n dc = {offset:.5f}", "op",
+                 f"echo \"probe {k}: $&v(vout) $&v(vref) $&v(xcore.vh) $&v(xcore.vl)\""]
+    log = solve(run, fit_file, f"code{code + 63}", body)
+    rows = [line.split()[2:] for line in log.splitlines() if line.startswith("probe ")]
+    if len(rows) != 3:
+        raise orthem.BenchError(f"code {code}: {len(rows)} of 3 probe points printed")
+    return np.array(points), np.array(rows, float)
+
+
+def code_interval(run, fit_file, code, guess, trips):
+    """The interval of offsets in the window for one code; retried where the guess was off."""
+    for _ in range(4):
+        offsets, rows = probe(run, fit_file, code, guess)
+        error = rows[:, 0] - rows[:, 1]
+        if np.abs(error).max() < LINEAR_MV * 1e-3:
+            break
+        slope = (error[2] - error[0]) / (offsets[2] - offsets[0])
+        guess = guess - error[1] / slope if slope > 0 else guess + np.sign(-error[1]) * 2.0
+    else:
+        raise orthem.BenchError(f"code {code}: VOUT did not come within {LINEAR_MV} mV of VREF near {guess:.2f} K")
+    slope, intercept = np.polyfit(offsets, rows[:, 0], 1)
+    high_level = float(np.mean(rows[:, 2])) + trips[0]
+    low_level = float(np.mean(rows[:, 3])) + trips[1]
+    centre = (float(np.mean(rows[:, 1])) - intercept) / slope
+    return ((low_level - intercept) / slope, (high_level - intercept) / slope), centre, slope
+
+
+def comparator_trips(run, fit_file):
+    """Where each comparator switches, as VOUT less its window edge, from fine sweeps at code 0."""
+            "echo \"window $&v(xcore.vh) $&v(xcore.vl) $&v(vref) $&v(vout)\""]
+    log = solve(run, fit_file, "window", body)
+    words = [line.split()[1:] for line in log.splitlines() if line.startswith("window ")]
+    if len(words) != 1:
+        raise orthem.BenchError("the window levels were not printed once")
+    high, low, reference, output = (float(word) for word in words[0])
+    edges = {}
+    for name, level in (("high", high), ("low", low)):
+        # a first guess of the edge's offset at about 60 mV/K
+        guess = (level - output) / 0.06
+        body = [f"dc vtemp_n {guess - TRIP_SPAN_K:.4f} {guess + TRIP_SPAN_K:.4f} {TRIP_STEP_K}",
+                f"wrdata trip_{name}.txt v(vout) v(xcore.vh) v(xcore.vl) v(above) v(below)"]
+        solve(run, fit_file, f"trip_{name}", body)
+        data = np.loadtxt(run.folder / f"trip_{name}.txt")
+        offset = data[:, 0]
+        output_column, edge_column, switch_column = ((1, 3, 7) if name == "high" else (1, 5, 9))
+        switch = data[:, switch_column]
+        found = orthem.crossings(offset, switch, run.vdd / 2)
+        if len(found) != 1:
+            raise orthem.BenchError(f"the {name} comparator switches {len(found)} times near its edge")
+        at = found[0][0]
+        edges[name] = float(np.interp(at, offset, data[:, output_column]) - np.interp(at, offset, data[:, edge_column]))
+    return edges["high"], edges["low"]
 
 
 def main():
     run = orthem.Run()
     fit_file, _ = run.fit_transducer()
+    trips = comparator_trips(run, fit_file)
 
-    # where each code nulls: VOUT crosses VREF
-    coarse = sweep_codes(run, fit_file, "coarse", {c: (-COARSE_SPAN_K, COARSE_SPAN_K, COARSE_STEP_K) for c in CODES},
-                         "v(vout) v(vref)")
-    centres, slopes = {}, {}
-    for code, (offset, columns) in coarse.items():
-        found = [x for x, sign in orthem.crossings(offset, columns[:, 0] - columns[:, 1], 0.0) if sign > 0]
-        if len(found) != 1:
-            raise orthem.BenchError(f"code {code}: VOUT crosses VREF {len(found)} times over +-{COARSE_SPAN_K} K")
-        centres[code] = found[0]
-        near = np.abs(offset - found[0]) <= 1.01
-        slopes[code] = np.polyfit(offset[near], columns[near, 0], 1)[0]
-
-    # window edges, finely
-    fine = sweep_codes(run, fit_file, "fine",
-                       {c: (centres[c] - FINE_SPAN_K, centres[c] + FINE_SPAN_K, FINE_STEP_K) for c in CODES},
-                       "v(above) v(below)")
-    intervals = {code: orthem.window_intervals(offset, columns[:, 0], columns[:, 1], run.vdd / 2)
-                 for code, (offset, columns) in fine.items()}
+    intervals, centres, slopes = {}, {}, {}
+    for direction in (1, -1):
+        previous = [0.0, direction * FIRST_LSB_K]
+        for magnitude in range(0 if direction > 0 else 1, 64):
+            code = direction * magnitude
+            guess = previous[-1] if magnitude <= 1 else 2 * centres[code - direction] - centres[code - 2 * direction]
+            if magnitude == 0:
+                guess = 0.0
+            intervals[code], centres[code], slopes[code] = code_interval(run, fit_file, code, guess, trips)
+            previous.append(centres[code])
 
     overlap_k, where = orthem.least_overlap(intervals)
     steps = np.diff([centres[c] for c in CODES])
@@ -72,6 +120,8 @@ def main():
         window_over_step_min=float((widths[:-1] / steps).min()),
         reach_positive_k=intervals[63][1],
         reach_negative_k=-intervals[-63][0],
+        trip_high_mv=1e3 * trips[0],
+        trip_low_mv=1e3 * trips[1],
     )
 
 

@@ -94,9 +94,14 @@ def test_null_range_stops_at_a_gap_on_either_side(gap_code, expected):
     assert orthem.null_range(intervals) == pytest.approx(expected)
 
 
-def test_null_range_is_zero_when_code_zero_misses_zero():
-    intervals = ladder(0.45, 0.4)
-    intervals[0] = (0.1, 0.5)
+@pytest.mark.parametrize("shift", [1.1, -1.3])
+def test_null_range_walks_from_the_code_that_holds_zero(shift):
+    intervals = {c: (low + shift, high + shift) for c, (low, high) in ladder(0.45, 0.4).items()}
+    assert orthem.null_range(intervals) == pytest.approx(5 * 0.45 + 0.4 - abs(shift))
+
+
+def test_null_range_is_zero_when_no_code_holds_zero():
+    intervals = {c: (low + 10, high + 10) for c, (low, high) in ladder(0.45, 0.4).items()}
     assert orthem.null_range(intervals) == 0.0
 
 
@@ -239,3 +244,12 @@ def test_edge_offset_lies_past_the_high_edge():
     assert edge_offset.edge_offset(rows, 27, 0.2) == pytest.approx(12.35 + 0.2 / 66)
     with pytest.raises(ValueError):
         edge_offset.edge_offset(rows, 5, 0.2)
+
+
+def test_at_null_reads_nodes_where_the_error_crosses():
+    offset = np.linspace(-10, 10, 81)
+    error = 0.06 * (offset - 2.5)
+    node = 0.5 + 0.01 * offset
+    assert orthem.at_null(offset, error, node)[0] == pytest.approx(0.525)
+    with pytest.raises(orthem.BenchError):
+        orthem.at_null(offset, -error, node)

@@ -29,8 +29,8 @@ def lines_of(cell):
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_cell_holds_only_kit_devices(cell):
     lines = lines_of(cell)
-    header = [line for line in lines if line.lower().startswith("**.subckt")]
-    assert header == [f"**.subckt {cell} {PORTS[cell]}"]
+    header = [line for line in lines if line.lower().startswith(".subckt")]
+    assert header == [f".subckt {cell} {PORTS[cell]}"]
     devices = [line for line in lines if not line.startswith("*") and not line.startswith(".")]
     assert devices, f"{cell} has no devices"
     for line in devices:

@@ -295,9 +295,9 @@ def sensor(run, fit_file, static_code=None, supply="dc"):
         f".include \"{ROOT / 'spice' / 'orthem_core.spice'}\"",
         "",
         "* supply and reference current, each through a source impedance",
-        f"vsupply vdd_source 0 {'pwl(0 0 1u 0 6u ' + format(vdd, '.4f') + ')' if supply == 'ramp' else format(vdd, '.4f')}",
+        f"vsupply vdd_source 0 {'pwl(0 0 1u 0 11u ' + format(vdd, '.4f') + ')' if supply == 'ramp' else format(vdd, '.4f')}",
         "rsupply vdd_source vdd 0.5",
-        f"iref vdd iref_pin {IREF}",
+        f"iref vdd iref_pin {'pwl(0 0 1u 0 11u ' + format(IREF, 'g') + ')' if supply == 'ramp' else IREF}",
         "riref vdd iref_pin 100meg",
         "ciref iref_pin 0 2p",
         "",
@@ -350,6 +350,8 @@ def line_fit(x, y):
 def crossings(x, y, level):
     """Every x at which y crosses level, by linear interpolation, with the sign of the crossing."""
     x, y = np.asarray(x, float), np.asarray(y, float) - level
+    # a sample exactly on the level counts as above it, so the crossing is found once
+    y = np.where(y == 0, np.finfo(float).tiny, y)
     found = []
     for k in np.flatnonzero(np.sign(y[:-1]) * np.sign(y[1:]) < 0):
         where = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
@@ -371,18 +373,20 @@ def window_intervals(offsets, above, below, level):
 
 
 def null_range(intervals):
-    """The largest R such that every offset in [-R, R] lies in some code's interval, walking out
-    from code 0 through adjacent codes. intervals maps code to (low, high)."""
-    if 0 not in intervals:
-        raise BenchError("code 0 has no interval")
-    low, high = intervals[0]
-    if not low <= 0 <= high:
+    """The largest R such that every offset in [-R, R] lies in some code's interval, walking
+    out through adjacent codes from the code whose interval holds zero. intervals maps code
+    to (low, high)."""
+    if not intervals:
+        raise BenchError("no code has an interval")
+    holding = [c for c in sorted(intervals, key=abs) if intervals[c][0] <= 0 <= intervals[c][1]]
+    if not holding:
         return 0.0
-    code = 0
+    low, high = intervals[holding[0]]
+    code = holding[0]
     while code + 1 in intervals and intervals[code + 1][0] <= high:
         code += 1
         high = max(high, intervals[code][1])
-    code = 0
+    code = holding[0]
     while code - 1 in intervals and intervals[code - 1][1] >= low:
         code -= 1
         low = min(low, intervals[code][0])
@@ -434,3 +438,11 @@ def code_trace(time, pins, vdd, start, stop, step):
 
 def changes(codes):
     return sum(1 for before, after in zip(codes, codes[1:]) if before != after)
+
+
+def at_null(offset, error, *nodes):
+    """Each node's value where the output error crosses zero, rising with the offset."""
+    found = [x for x, sign in crossings(offset, error, 0.0) if sign > 0]
+    if len(found) != 1:
+        raise BenchError(f"the output crosses its reference {len(found)} times, not once")
+    return [float(np.interp(found[0], offset, node)) for node in nodes]
