@@ -54,12 +54,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: build
+test: build build/signoff/orthem/spec/values.csv
 	$(PYTHON) -m pytest -q tests
+
+# the values test reads the last whole sign-off run, and makes one where there is none
+build/signoff/orthem/spec/values.csv:
+	$(MAKE) signoff
 
 # the main job: the whole sensor nulls an offset at typical
 search: build
-	signoff sim $(CONFIG) main --corner $(TT)
+	signoff sim $(CONFIG) main --corner $(TT) --samples 0
 
 ci: signoff pending test
 
@@ -75,20 +79,20 @@ define record
 endef
 
 main-ss: build doc/runs
-	$(call record,main-ss,main at $(SS) with toff = -17.5 K (D2),main --corner $(SS) --at toff=-17.5 --out build/signoff/main-ss)
+	$(call record,main-ss,main at $(SS) with toff = -17.5 K (D2),main --corner $(SS) --samples 0 --at toff=-17.5 --out build/signoff/main-ss)
 
 main-many: build doc/runs
-	$(call record,main-many,main at $(TT) with toff = -27 K (many steps),main --corner $(TT) --at toff=-27 --out build/signoff/main-many)
+	$(call record,main-many,main at $(TT) with toff = -27 K (many steps),main --corner $(TT) --samples 0 --at toff=-27 --out build/signoff/main-many)
 
 main-sat: build doc/runs
-	$(call record,main-sat,main at $(TT) with toff = -40 K (SAT set and DONE low expected),main --corner $(TT) --at toff=-40 --out build/signoff/main-sat)
+	$(call record,main-sat,main at $(TT) with toff = -40 K (SAT set and DONE low expected),main --corner $(TT) --samples 0 --at toff=-40 --out build/signoff/main-sat)
 
 trim-tt: build
 	signoff sim $(CONFIG) trim --corner $(TT) --out build/signoff/trim-tt
 
 main-d7: trim-tt doc/runs
 	toff=$$($(PYTHON) benches/edge_offset.py build/signoff/trim-tt/spec/trim/$(TT)/intervals.csv) && \
-	$(call record,main-d7,main at $(TT) with VOUT 0.2 mV past VH at the last code (D7),main --corner $(TT) --at toff=$$toff --out build/signoff/main-d7)
+	$(call record,main-d7,main at $(TT) with VOUT 0.2 mV past VH at the last code (D7),main --corner $(TT) --samples 0 --at toff=$$toff --out build/signoff/main-d7)
 
 clean:
 	rm -rf build

@@ -11,6 +11,12 @@ import orthem  # noqa: E402
 SPAN_K = 5.0
 STEP_K = 0.1
 CODES = (0, 63, -63)
+# tail and bias sinks, and the TIA's output sink: VDS over VDSAT (D5)
+SINKS = {
+    "itail_mirror": "xbias.xm4", "itail_cascode": "xbias.xm3", "tia_tail": "xbias.xm5",
+    "cmph_tail": "xbias.xm6", "cmpl_tail": "xbias.xm7", "window_mirror": "xbias.xm9",
+    "window_cascode": "xbias.xm8", "tia_output_sink": "xtia.xm7",
+}
 NULL_SPAN_K = 45.0
 NULL_STEP_K = 0.25
 HEADROOM_V = 0.2
@@ -22,13 +28,16 @@ def main():
     lines = [orthem.sensor(run, fit_file, static_code=0),
              "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control",
              f"dc vtemp_n {-SPAN_K} {SPAN_K} {STEP_K}",
-             "wrdata sweep.txt v(vout) v(vref)"]
+             "wrdata sweep.txt v(vout) v(vref)", "op"]
+    for name, device in SINKS.items():
+        model = f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8"
+        lines += [f"let margin = {model}[vds] - {model}[vdsat]", f"echo \"sink {name}: $&margin\""]
     for code in CODES:
         lines += orthem.set_code_commands(code, run.vdd)
         lines += [f"dc vtemp_n {-NULL_SPAN_K} {NULL_SPAN_K} {NULL_STEP_K}",
                   f"wrdata headroom{code + 63}.txt v(vout)-v(vref) v(tdr)-v(tsr) v(tdn)-v(tsn)", "destroy all"]
     lines += [".endc"]
-    run.ngspice("sens", "\n".join(lines))
+    log = run.ngspice("sens", "\n".join(lines))
 
     data = np.loadtxt(run.folder / "sweep.txt")
     offset, output = data[:, 0], data[:, 1] - data[:, 3]
@@ -41,6 +50,14 @@ def main():
         tag = {0: "0", 63: "p63", -63: "m63"}[code]
         figures[f"dr_headroom_margin_code{tag}_v"] = drain_r - HEADROOM_V
         figures[f"dn_headroom_margin_code{tag}_v"] = drain_n - HEADROOM_V
+    sinks = {line.split()[1].rstrip(":"): float(line.split()[2]) for line in log.splitlines() if line.startswith("sink ")}
+    if sorted(sinks) != sorted(SINKS):
+        raise orthem.BenchError(f"sink margins printed for {sorted(sinks)}, wanted {sorted(SINKS)}")
+    for name, margin in sinks.items():
+        figures[f"sink_margin_{name}_v"] = margin
+    figures["dr_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dr_headroom_margin_code"))
+    figures["dn_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dn_headroom_margin_code"))
+    figures["sink_margin_v"] = min(sinks.values())
     orthem.report(**figures)
 
 

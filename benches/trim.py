@@ -61,7 +61,7 @@ def code_interval(run, fit_file, code, guess, trips):
 
 def comparator_trips(run, fit_file):
     """Where each comparator switches, as VOUT less its window edge, from fine sweeps at code 0."""
-            "echo \"window $&v(xcore.vh) $&v(xcore.vl) $&v(vref) $&v(vout)\""]
+    body = ["op", "echo \"window $&v(xcore.vh) $&v(xcore.vl) $&v(vref) $&v(vout)\""]
     log = solve(run, fit_file, "window", body)
     words = [line.split()[1:] for line in log.splitlines() if line.startswith("window ")]
     if len(words) != 1:

@@ -1,0 +1,53 @@
+# Design failures
+
+Each failure met while building the first whole sensor, with its cause and fix. Figures are from
+the schematic.
+
+## Trim bits floated inside ot_trim
+The first sens run took over two minutes and showed singular-matrix warnings on
+`xtrim_r.en[2]`. xschem, asked for a commented top subcircuit (`top_subckt`), wrote the bus port
+as one word, `EN[5],EN[4],...,EN[0]`, and ngspice took it as a single port, so four enable bits
+were left unconnected without an error. The Makefile now netlists with `top_is_subckt`, which
+writes the six ports apart, and `tests/test_netlists.py` holds every cell's port line to the
+plan.
+
+## Power-up transient stopped with a time step too small
+The first main run stopped at 4 us, during the supply ramp, on a node of the bias cell. The
+bench's reference current was a full 5 uA from time zero while VDD was still near zero, which
+no tester source does. The reference now ramps with the supply, the ramp is 10 us long, the clock
+starts after it, and the transient uses Gear integration.
+
+## Every DC point of the whole sensor needs gmin stepping
+A DC point of the whole sensor costs about half a second, because ngspice fails its direct
+Newton iteration at every point, even one step away from a converged solution, and falls back to
+gmin stepping. Every cell converges on its own with ideal sources around it; the bias cell did
+not at first, because of its standard-VT PMOS mirror (W = 2 um fingers, L = 4 um). Moving that
+mirror to pfet_01v8_lvt cured the cell but not the whole sensor, and the options tried (itl2,
+rshunt, abstol, vntol, gmin, pivrel, KLU) changed nothing. The cause is not found. The trim bench
+therefore sweeps only the comparator edges finely, at code 0, and solves every code from three
+points around its null (six minutes at typical).
+
+## Headroom at codes ±63 read negative
+The first sens run printed DN − VS − 0.2 V = −0.14 V at code −63. It was taken at ΔT = 0, where
+code −63 drives VOUT to the rail and the TIA no longer holds DN. The margins are now taken at the
+offset that each code nulls, the operating point the plan meant.
+
+## Phase margin printed as 436 degrees
+ngspice's cph unwrapped the loop-gain phase upwards through the second-stage poles, so the
+phase at unity gain came out as +256 degrees rather than −104. The stab bench now takes the
+phase into (−360, 0] before adding 180 degrees, which gives 76 degrees at typical, the figure of
+the TIA cell bench.
+
+## Null range read zero
+The first trim run printed null_range_k = 0 although every adjacent pair of codes overlapped by
+at least 20 mV. The interval of code 0 sits at +0.72 to +1.51 K, because the sensor has a
+systematic offset of about −70 mV (1.1 K) at code 0, and the measurement walked out only from
+code 0. It now walks out from the code whose interval holds zero offset, and a test covers an
+offset on either side. The systematic offset itself is open: it comes from the different drain
+voltages of the two sides (DR sits about 0.13 V above DN at typical) and uses about 2 K of the
+trim range at ff_85C_1v89.
+
+## A crossing exactly on a sample was missed
+A test of the null-point reader found that `crossings` missed a crossing that fell exactly on a
+sample, where the product of neighbouring signs is zero. A sample on the level now counts as
+above it.
