@@ -16,7 +16,7 @@ CELLS := ot_bias ot_transducer ot_load ot_trim ot_tia ot_cmp ot_ladder
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 COSIM := build/rtl/ot_search_cosim.vvp
 
-.PHONY: all venv netlists rtl build signoff pending test search ci clean \
+.PHONY: plots all venv netlists rtl build signoff pending test search ci clean \
         outside main-ss main-many main-sat main-d7 trim-tt
 
 all: build
@@ -96,3 +96,7 @@ main-d7: trim-tt doc/runs
 
 clean:
 	rm -rf build
+
+# document plots from the last whole sign-off run
+plots:
+	$(PYTHON) benches/plots.py doc

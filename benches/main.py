@@ -110,8 +110,4 @@ def analyse(time, columns, vdd, offset):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except orthem.BenchError as error:
-        print(f"main bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    orthem.run_bench(main, "main")

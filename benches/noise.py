@@ -27,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except orthem.BenchError as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    orthem.run_bench(main, "noise")

@@ -62,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except orthem.BenchError as error:
-        print(f"sens bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    orthem.run_bench(main, "sens")

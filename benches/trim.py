@@ -126,8 +126,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except orthem.BenchError as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    orthem.run_bench(main, "trim")

@@ -1,6 +1,7 @@
 """Shared code of the Orthem command benches: ngspice runs, the transducer fit, measures."""
 
 import math
+import sys
 import os
 import re
 import subprocess
@@ -446,3 +447,12 @@ def at_null(offset, error, *nodes):
     if len(found) != 1:
         raise BenchError(f"the output crosses its reference {len(found)} times, not once")
     return [float(np.interp(found[0], offset, node)) for node in nodes]
+
+
+def run_bench(main, name):
+    """Run a bench's main(); a bench error is printed and gives a non-zero exit."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
