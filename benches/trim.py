@@ -16,8 +16,8 @@ import orthem  # noqa: E402
 CODES = range(-63, 64)
 FIRST_LSB_K = 0.45
 PROBE_K = 0.4
-TRIP_SPAN_K = 0.25
-TRIP_STEP_K = 0.005
+TRIP_SPAN_K = 0.2
+TRIP_STEP_K = 0.004
 LINEAR_MV = 150.0
 
 
@@ -60,30 +60,26 @@ def code_interval(run, fit_file, code, guess, trips):
 
 
 def comparator_trips(run, fit_file):
-    """Where each comparator switches, as VOUT less its window edge, from fine sweeps at code 0."""
-    body = ["op", "echo \"window $&v(xcore.vh) $&v(xcore.vl) $&v(vref) $&v(vout)\""]
-    log = solve(run, fit_file, "window", body)
-    words = [line.split()[1:] for line in log.splitlines() if line.startswith("window ")]
-    if len(words) != 1:
-        raise orthem.BenchError("the window levels were not printed once")
-    high, low, reference, output = (float(word) for word in words[0])
-    edges = {}
-    for name, level in (("high", high), ("low", low)):
-        # a first guess of the edge's offset at about 60 mV/K
-        guess = (level - output) / 0.06
+    """Where each comparator switches, as VOUT less its window edge, from fine sweeps at code 0
+    around the edges that VOUT's line through three points predicts."""
+    offsets, rows = probe(run, fit_file, 0, 0.0)
+    slope, intercept = np.polyfit(offsets, rows[:, 0], 1)
+    trips = {}
+    for name, level, output_column, edge_column, switch_column in (
+            ("high", rows[:, 2].mean(), 1, 3, 7), ("low", rows[:, 3].mean(), 1, 5, 9)):
+        guess = (level - intercept) / slope
         body = [f"dc vtemp_n {guess - TRIP_SPAN_K:.4f} {guess + TRIP_SPAN_K:.4f} {TRIP_STEP_K}",
                 f"wrdata trip_{name}.txt v(vout) v(xcore.vh) v(xcore.vl) v(above) v(below)"]
         solve(run, fit_file, f"trip_{name}", body)
         data = np.loadtxt(run.folder / f"trip_{name}.txt")
-        offset = data[:, 0]
-        output_column, edge_column, switch_column = ((1, 3, 7) if name == "high" else (1, 5, 9))
-        switch = data[:, switch_column]
-        found = orthem.crossings(offset, switch, run.vdd / 2)
+        found = orthem.crossings(data[:, 0], data[:, switch_column], run.vdd / 2)
         if len(found) != 1:
-            raise orthem.BenchError(f"the {name} comparator switches {len(found)} times near its edge")
+            raise orthem.BenchError(f"the {name} comparator switches {len(found)} times within "
+                                    f"{TRIP_SPAN_K} K of its predicted edge")
         at = found[0][0]
-        edges[name] = float(np.interp(at, offset, data[:, output_column]) - np.interp(at, offset, data[:, edge_column]))
-    return edges["high"], edges["low"]
+        trips[name] = float(np.interp(at, data[:, 0], data[:, output_column])
+                            - np.interp(at, data[:, 0], data[:, edge_column]))
+    return trips["high"], trips["low"]
 
 
 def main():

@@ -31,9 +31,10 @@ Faults in the plan
      - high
      - Up to 63 steps at 4 us, DONE within 290 us of START, the step placed at 320 us, a run
        without DONE fails, SAT flags an offset out of reach.
-     - ``main`` at ss_0C_1v71, toff = -17.5 K: 41 steps, DONE 170 us after START. The -27 K and
-       -40 K runs are make targets (``make main-many``, ``make main-sat``), recorded in
-       ``doc/runs/`` when run.
+     - ``main`` at ss_0C_1v71, toff = -17.5 K: 41 steps, DONE 170 us after START. Outside CI
+       (``doc/runs/``): toff = -27 K at tt takes 59 steps and DONE at 242 us; toff = -40 K
+       sets SAT at code -63 with DONE low, and that run exits non-zero, as a run without DONE
+       must.
    * - D3
      - alpha at a moderate inversion level was estimated near 1.9 %/K at ff_85C_1v89, which put
        S below 40 mV/K.
@@ -71,7 +72,9 @@ Faults in the plan
      - Two-flop synchronizer, one step every four clocks, DONE after two in-window samples,
        x never enters the state, bridge thresholds at VDD/2.
      - The Icarus bench drives x, both inputs high and toggling at the sampling edge (passes).
-       The run with VOUT 0.2 mV past VH is ``make main-d7``.
+       Outside CI, ``make main-d7`` sets toff = 14.446 K, which leaves VOUT 0.2 mV past VH at
+       code 27 (from the trim intervals at tt): the search stepped on to code 28, DONE rose
+       at 122 us and every code pin read a clean level (``doc/runs/main-d7.txt``).
    * - D8
      - Benches share no results, so a model bench would compare the model with itself.
      - medium
