@@ -88,15 +88,15 @@ def main():
     trips = comparator_trips(run, fit_file)
 
     intervals, centres, slopes = {}, {}, {}
+    # walk out from code 0, each guess extrapolated from the two codes before it
     for direction in (1, -1):
-        previous = [0.0, direction * FIRST_LSB_K]
         for magnitude in range(0 if direction > 0 else 1, 64):
             code = direction * magnitude
-            guess = previous[-1] if magnitude <= 1 else 2 * centres[code - direction] - centres[code - 2 * direction]
-            if magnitude == 0:
-                guess = 0.0
+            if magnitude < 2:
+                guess = centres.get(0, 0.0) + code * FIRST_LSB_K
+            else:
+                guess = 2 * centres[code - direction] - centres[code - 2 * direction]
             intervals[code], centres[code], slopes[code] = code_interval(run, fit_file, code, guess, trips)
-            previous.append(centres[code])
 
     overlap_k, where = orthem.least_overlap(intervals)
     steps = np.diff([centres[c] for c in CODES])

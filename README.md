@@ -49,28 +49,31 @@ temperature. One trim unit is worth 2·I_u/(I_T·α), about 0.47 K at typical.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run named in the
-last column. The temperature difference is applied through the gate-referred equivalent of a
-device temperature offset, fitted in each run at its own corner; against the kit device under a
-real temperature change it is within 0.05 % in drain current and 0.3 % in dId/dT
-(`tests/test_transducer.py`).
+Every figure below comes from the schematic (no block is drawn yet) and from the whole sign-off
+run, `signoff run signoff/orthem.toml`, made on this tree; the last column names the bench. The
+temperature difference is applied through the gate-referred equivalent of a device temperature
+offset, fitted in each run at its own corner. Against the kit device under a real temperature
+change it is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 
-| figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | run |
+| figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|---|
 | sensitivity at mid code (mV/K) | ≥ 40 | 63.4 | 75.0 | 49.0 | `sens` |
 | nonlinearity over ±5 K (% of span) | ≤ 1 | 0.26 | 0.32 | 0.19 | `sens` |
-| null range (K) | ≥ 20 | 29.2 | | | `trim` |
-| least overlap of adjacent codes (mV) | > 0 | 20.3 | | | `trim` |
-| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.066 / 0.125 | 0.015 / 0.150 | 0.007 / 0.421 | `main` |
-| noise 10 Hz to 10 kHz, estimate from .noise (mK rms) | ≤ 20 | 5.1 | 4.8 | 5.7 | `noise` |
-| phase margin into 10 pF (degrees) | ≥ 55 | 76.3 | 86.2 | 66.9 | `stab` |
-| supply power, idle after the search (uW) | ≤ 360 | 160 | 152 | 172 | `main` |
-| steps and DONE time, toff −17.5 K | ≤ 63, ≤ 290 us | 40, 166 us | 41, 170 us | 36, 151 us | `main` |
+| null range (K) | ≥ 20 | 29.2 | 27.5 | 33.8 | `trim` |
+| least overlap of adjacent codes (mV) | > 0 | 20.5 | 20.1 | 20.8 | `trim` |
+| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.279 / 0.038 | 0.015 / 0.150 | 0.007 / 0.421 | `main` |
+| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.368 | | | `main` |
+| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −39, 39, 162 us | −41, 41, 170 us | −36, 36, 151 us | `main` |
+| code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
+| noise 10 Hz to 10 kHz, estimate from .noise (mK rms) | ≤ 20 | 5.1 | | | `noise` |
+| phase margin into 10 pF (degrees) | ≥ 55 | 76.5 | 86.2 | 66.9 | `stab` |
+| supply power, idle after the search (uW) | ≤ 360 | 161 | 152 | 172 | `main` |
 
-The runs are `signoff sim signoff/orthem.toml BENCH --corner CORNER --samples 0`, made while
-designing; the whole sign-off run (`signoff run signoff/orthem.toml`) is what CI makes, and its
-table is in `build/signoff/orthem/spec/table.md`. The mismatch run of the residual row and the
-corners of the trim bench are made there.
+The ss and ff power figures are printed by the `main` runs of the search_corners row; the
+specification's power row holds at typical. The sensor has a systematic offset of about 1.1 K
+at code 0 at typical (`doc/failures.md`), which the trim absorbs. The plots `doc/sens_tt.png`
+and `doc/search_tt.png` are made by `make plots` (`benches/plots.py`) from the same run.
+Runs outside CI (D2 and D7 cases) are recorded in `doc/runs/`.
 
 ## Set-up and use
 
