@@ -23,7 +23,10 @@ def test_every_row_printed_at_every_corner():
     for row in limits["spec"]:
         bench = row["figure"].split(".")[0]
         if bench not in benches:
-            assert f"orthem:spec:{row['name']}" in pending, f"row {row['name']} has no bench and is not pending"
+            # signoff refuses a pending row over a stretch row, which gates nothing, so such a
+            # row is listed under a project key of its own name
+            key = row["name"].replace("_", "-") if row.get("stretch") else f"orthem:spec:{row['name']}"
+            assert key in pending, f"row {row['name']} has no bench and is not pending as {key}"
             continue
         for corner in row.get("corners", every_corner):
             if (row["name"], corner) not in printed:
