@@ -28,7 +28,9 @@ def test_every_row_printed_at_every_corner():
             key = row["name"].replace("_", "-") if row.get("stretch") else f"orthem:spec:{row['name']}"
             assert key in pending, f"row {row['name']} has no bench and is not pending as {key}"
             continue
-        for corner in row.get("corners", every_corner):
+        # a mismatch row runs its samples at the typical corner alone
+        typical = [corner["name"] for corner in limits["corner"] if corner["process"] == "tt"]
+        for corner in row.get("corners", typical if row.get("samples") else every_corner):
             if (row["name"], corner) not in printed:
                 missing.append(f"{row['name']} at {corner}")
     assert not missing, "no figure printed for " + ", ".join(missing)
