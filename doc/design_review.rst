@@ -55,8 +55,10 @@ Faults in the plan
        compliance.
      - high
      - VREF = 0.55 VDD, simple wide tail sinks, wide or low-VT input pairs.
-     - Cell benches of the first cut: tail margins over VDSAT at ss of +0.16 V (comparators)
-       and +0.42 V (TIA sink). Not yet printed by a signoff bench.
+     - ``sens`` prints VDS - VDSAT of every tail and bias sink; the project row sink_margin
+       (at least 0.1 V) gives 0.118 V (tt), 0.102 V (ss) and 0.095 V (ff, the lower device of
+       the ITAIL cascode), so it is open at ff. ``trim`` sweeps each comparator's trip at VH
+       and VL: within 1.1 mV of the window edge at every corner.
    * - D6
      - The window scaled with VDD and the trim step with Rf, so near the 31/32 carry some
        offsets had no code.
