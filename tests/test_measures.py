@@ -223,15 +223,6 @@ def test_fit_shift_refuses_curves_outside_the_current_range():
         orthem.fit_shift(curves, offsets)
 
 
-def test_values_and_need():
-    found = orthem.values("x = 1.5\nnoise totals: 3 4\ny = nan\n")
-    assert found["x"] == 1.5
-    with pytest.raises(orthem.BenchError):
-        orthem.need(found, "y")
-    with pytest.raises(orthem.BenchError):
-        orthem.need(found, "z")
-
-
 def test_split_sweeps_refuses_a_ragged_sweep():
     with pytest.raises(orthem.BenchError):
         orthem.split_sweeps(np.arange(10), np.arange(10), 3)

@@ -1,6 +1,5 @@
 """Shared code of the Orthem command benches: ngspice runs, the transducer fit, measures."""
 
-import math
 import sys
 import os
 import re
@@ -21,7 +20,6 @@ FIT_ORDER = (3, 2, 2)
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                         r"Timestep too small|no such command|Unable to open|Too (few|many) parameters", re.M)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -178,25 +176,6 @@ def fit_params(fit):
     for (i, j, k), value in fit["terms"].items():
         lines.append(f".param dt_c{i}{j}{k}={value:.9e}")
     return "\n".join(lines) + "\n"
-
-
-def values(text):
-    """Every `name = number` line of an ngspice log, the last one winning."""
-    found = {}
-    for name, number in VALUE_LINE.findall(text):
-        found[name.lower()] = float(number)
-    return found
-
-
-def need(found, *names):
-    """The named measures, or an error naming the first one that is missing or not finite."""
-    out = []
-    for name in names:
-        value = found.get(name.lower())
-        if value is None or not math.isfinite(value):
-            raise BenchError(f"the measure {name} is missing or not a number")
-        out.append(value)
-    return out
 
 
 def report(**figures):
