@@ -52,11 +52,7 @@ def code_interval(run, fit_file, code, guess, trips):
         guess = guess - error[1] / slope if slope > 0 else guess + np.sign(-error[1]) * 2.0
     else:
         raise orthem.BenchError(f"code {code}: VOUT did not come within {LINEAR_MV} mV of VREF near {guess:.2f} K")
-    slope, intercept = np.polyfit(offsets, rows[:, 0], 1)
-    high_level = float(np.mean(rows[:, 2])) + trips[0]
-    low_level = float(np.mean(rows[:, 3])) + trips[1]
-    centre = (float(np.mean(rows[:, 1])) - intercept) / slope
-    return ((low_level - intercept) / slope, (high_level - intercept) / slope), centre, slope
+    return orthem.window_interval(offsets, rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], trips)
 
 
 def comparator_trips(run, fit_file):

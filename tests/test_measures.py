@@ -47,30 +47,42 @@ def test_crossings_interpolate_both_directions():
     assert found[1][0] == pytest.approx(3.45)
 
 
-def steps(x, edge, rising, vdd=1.8, width=0.01):
-    level = vdd / (1 + np.exp(-(x - edge) / width))
-    return level if rising else vdd - level
+def line_rows(slope=0.064, null=1.1, half_window=0.025):
+    offsets = np.array([0.7, 1.1, 1.5])
+    reference = np.full(3, 0.97)
+    output = reference + slope * (offsets - null)
+    return offsets, output, reference, reference + half_window, reference - half_window
 
 
 def test_window_interval_known_edges():
-    x = np.arange(-1, 1, 0.005)
-    above = steps(x, 0.37, rising=True)
-    below = steps(x, -0.41, rising=False)
-    low, high = orthem.window_intervals(x, above, below, 0.9)
-    assert low == pytest.approx(-0.41, abs=1e-3)
-    assert high == pytest.approx(0.37, abs=1e-3)
+    offsets, output, reference, high, low = line_rows()
+    (low_edge, high_edge), centre, slope = orthem.window_interval(offsets, output, reference, high, low, (0.0, 0.0))
+    assert centre == pytest.approx(1.1)
+    assert slope == pytest.approx(0.064)
+    assert low_edge == pytest.approx(1.1 - 0.025 / 0.064)
+    assert high_edge == pytest.approx(1.1 + 0.025 / 0.064)
+
+
+@pytest.mark.parametrize("trips", [(0.002, -0.001), (-0.001, 0.002)])
+def test_window_interval_moves_each_edge_by_its_own_trip(trips):
+    offsets, output, reference, high, low = line_rows()
+    (low_edge, high_edge), _, _ = orthem.window_interval(offsets, output, reference, high, low, trips)
+    assert high_edge == pytest.approx(1.1 + (0.025 + trips[0]) / 0.064)
+    assert low_edge == pytest.approx(1.1 + (-0.025 + trips[1]) / 0.064)
 
 
 def test_window_interval_refuses_swapped_edges():
-    x = np.arange(-1, 1, 0.005)
+    offsets, output, reference, high, low = line_rows()
     with pytest.raises(orthem.BenchError):
-        orthem.window_intervals(x, steps(x, -0.4, True), steps(x, 0.4, False), 0.9)
+        orthem.window_interval(offsets, output, reference, low, high, (0.0, 0.0))
 
 
-def test_window_interval_refuses_a_missing_edge():
-    x = np.arange(-1, 1, 0.005)
+def test_window_interval_refuses_a_falling_output_and_missing_points():
+    offsets, output, reference, high, low = line_rows(slope=-0.064)
     with pytest.raises(orthem.BenchError):
-        orthem.window_intervals(x, np.zeros_like(x), steps(x, -0.4, False), 0.9)
+        orthem.window_interval(offsets, output, reference, high, low, (0.0, 0.0))
+    with pytest.raises(orthem.BenchError):
+        orthem.window_interval(offsets[:2], output[:2], reference, high, low, (0.0, 0.0))
 
 
 def ladder(step, half_width, codes=range(-5, 6)):

@@ -1,8 +1,8 @@
 """Shared code of the Orthem command benches: ngspice runs, the transducer fit, measures."""
 
-import sys
 import os
 import re
+import sys
 import subprocess
 from pathlib import Path
 
@@ -339,17 +339,21 @@ def crossings(x, y, level):
     return found
 
 
-def window_intervals(offsets, above, below, level):
-    """The offsets that land in the window for one code: BELOW falls at the low edge and
-    ABOVE rises at the high edge as the offset grows. Returns (low, high)."""
-    falling = [x for x, sign in crossings(offsets, below, level) if sign < 0]
-    rising = [x for x, sign in crossings(offsets, above, level) if sign > 0]
-    if len(falling) != 1 or len(rising) != 1:
-        raise BenchError(f"the window edges are not found once each (BELOW falls {len(falling)} times, "
-                         f"ABOVE rises {len(rising)} times)")
-    if rising[0] <= falling[0]:
-        raise BenchError(f"ABOVE rises at {rising[0]:.3f} K before BELOW falls at {falling[0]:.3f} K")
-    return falling[0], rising[0]
+def window_interval(offsets, output, reference, high, low, trips):
+    """One code's interval of offsets in the window, its null and its slope, from VOUT, VREF,
+    VH and VL at a few offsets where VOUT is linear. trips are the comparators' switching
+    points as VOUT less VH and VOUT less VL."""
+    offsets, output = np.asarray(offsets, float), np.asarray(output, float)
+    if offsets.size < 3 or offsets.size != output.size or not np.all(np.isfinite(output)):
+        raise BenchError("an interval needs at least three finite points of equal count")
+    slope, intercept = np.polyfit(offsets, output, 1)
+    if slope <= 0:
+        raise BenchError(f"VOUT falls with the offset ({1e3 * slope:.2f} mV/K)")
+    low_edge = (float(np.mean(low)) + trips[1] - intercept) / slope
+    high_edge = (float(np.mean(high)) + trips[0] - intercept) / slope
+    if high_edge <= low_edge:
+        raise BenchError(f"the window's high edge {high_edge:.3f} K lies below its low edge {low_edge:.3f} K")
+    return (low_edge, high_edge), (float(np.mean(reference)) - intercept) / slope, slope
 
 
 def null_range(intervals):
