@@ -51,3 +51,9 @@ trim range at ff_85C_1v89.
 A test of the null-point reader found that `crossings` missed a crossing that fell exactly on a
 sample, where the product of neighbouring signs is zero. A sample on the level now counts as
 above it.
+
+## Comparator edges not found at ff_85C_1v89
+The first whole sign-off run lost the trim figures at ff_85C_1v89: the fine sweep for each
+comparator's trip point was centred on an edge predicted at 60 mV/K, while the sensitivity there
+is 49 mV/K, so the high comparator never switched inside the ±0.25 K sweep. The edges are now
+predicted from VOUT's own line through three points at code 0, and the sweep is ±0.2 K.
