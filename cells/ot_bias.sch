@@ -400,14 +400,14 @@ C {devices/lab_pin.sym} 5230 1420 0 0 {name=l297 lab=VBN}
 C {devices/lab_pin.sym} 5270 1450 0 1 {name=l298 lab=VSS}
 C {devices/lab_pin.sym} 5270 1420 0 1 {name=l299 lab=VSS}
 T {VCN = VGS(M18) + 1.82u * R1} 1500 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 940 0 0 {name=M18 L=1 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 940 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 910 0 1 {name=l300 lab=VCN}
 C {devices/lab_pin.sym} 1480 940 0 0 {name=l301 lab=VCN}
 C {devices/lab_pin.sym} 1520 970 0 1 {name=l302 lab=vcn_r}
 C {devices/lab_pin.sym} 1520 940 0 1 {name=l303 lab=VSS}
-T {12 cascode fingers, same density as M1} 1580 920 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 1080 0 0 {name=R1 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {one W=1 finger, 12x the density of M1: its extra VGS grows with temperature as the tail headroom does} 1580 920 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1520 1080 0 0 {name=R1 L=48 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1520 1050 0 1 {name=l304 lab=vcn_r}
 C {devices/lab_pin.sym} 1520 1110 0 1 {name=l305 lab=VSS}
 C {devices/lab_pin.sym} 1500 1080 0 0 {name=l306 lab=VSS}
-T {about 110k: main mirror VDS near 0.2V} 1600 1060 0 0 0.16 0.16 {}
+T {about 47k: with M18 it leaves the ITAIL and IB_W mirrors 0.11 V over VDSAT at ff and the ITAIL cascode 0.11 V at ss} 1600 1060 0 0 0.16 0.16 {}
