@@ -1,0 +1,46 @@
+"""Common centroid of the drawn matched devices, from the GDS that make layout writes.
+
+Extraction and the kit's mismatch model cannot see where a device sits, so this is the one check
+of placement: each trim leg and each load half must have its centroid at the array centre."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import centroids  # noqa: E402
+
+TOLERANCE_UM = 0.1
+
+# block: groups with their placement counts, and the dummies around them
+BLOCKS = {
+    "ot_load": ({"ot_load_diode": 4, "ot_load_output": 4}, "ot_load_dummy"),
+    "ot_trim": ({f"ot_trim_leg{k}": 2 ** k for k in range(6)}, "ot_trim_dummy"),
+}
+
+
+def groups_of(block):
+    groups, dummy = BLOCKS[block]
+    found = centroids.placements(ROOT / "build" / "layout" / f"{block}.gds", [*groups, dummy], top=block)
+    return groups, found, centroids.array_centre(found.values())
+
+
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_unit_counts(block):
+    groups, found, _ = groups_of(block)
+    assert {name: len(found[name]) for name in groups} == groups
+
+
+@pytest.mark.parametrize("block", sorted(BLOCKS))
+def test_each_group_centred(block):
+    groups, found, middle = groups_of(block)
+    off = {}
+    for name in groups:
+        x, y = centroids.centroid(found[name])
+        off[name] = math.hypot(x - middle[0], y - middle[1])
+    print(f"\n{block}: centroid distance from the array centre (um): "
+          + ", ".join(f"{name} {distance:.4f}" for name, distance in off.items()))
+    assert max(off.values()) <= TOLERANCE_UM, f"{block}: a group lies off the array centre: {off}"
