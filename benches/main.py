@@ -19,6 +19,8 @@ SEARCH_COSIM = orthem.ROOT / "build" / "rtl" / "ot_search_cosim.vvp"
 
 OUTPUTS = [f"en_n{k}" for k in reversed(range(6))] + [f"en_r{k}" for k in reversed(range(6))]
 READOUT = [f"code{k}" for k in reversed(range(7))] + ["done", "sat"]
+COLUMNS = ["vout", "vref", *READOUT, "supply", "above", "below"]
+IDLE_WINDOW = (STOP_AT - 100e-6, STOP_AT - 0.5e-6)
 
 
 def pin(name, source, resistance="1k", capacitance="1p"):
@@ -27,10 +29,10 @@ def pin(name, source, resistance="1k", capacitance="1p"):
             f"c{name} {name}_pin 0 {capacitance}"]
 
 
-def deck(run, fit_file, offset):
+def deck(run, fit_file, offset, reference=orthem.IREF):
     vdd = run.vdd
     high = f"{vdd:.4f}"
-    lines = [orthem.sensor(run, fit_file, supply="ramp"), "",
+    lines = [orthem.sensor(run, fit_file, supply="ramp", reference=reference), "",
              "* offset temperature on the near transducer, then +1 K after DONE",
              f"vtemp_n temp_n 0 pwl(0 {offset} {STEP_AT} {offset} {STEP_AT + 1e-6:.6g} {offset + 1})",
              "vtemp_r temp_r 0 0", "", "* tester pins"]
@@ -51,7 +53,7 @@ def deck(run, fit_file, offset):
     ]
     lines += [f"xbuf_{n} pre_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__buf_2" for n in OUTPUTS]
     lines += ["", ".option method=gear", ".control", f"tran 20n {STOP_AT} 0 100n",
-              "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT) + " i(vsupply)",
+              "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT) + " i(vsupply) v(above) v(below)",
               ".endc"]
     return "\n".join(lines)
 
@@ -59,17 +61,29 @@ def deck(run, fit_file, offset):
 def main():
     run = orthem.Run()
     offset = run.param("toff", -17.5)
+    reference = run.param("iref", orthem.IREF)
     if not SEARCH_COSIM.is_file():
         raise orthem.BenchError(f"{SEARCH_COSIM} is missing: run make rtl")
     link = run.folder / "search.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(SEARCH_COSIM)
     fit_file, _ = run.fit_transducer()
-    run.ngspice("main", deck(run, fit_file, offset))
+    run.ngspice("main", deck(run, fit_file, offset, reference))
 
     data = np.loadtxt(run.folder / "wave.txt")
-    columns = {name: data[:, 2 * k + 1] for k, name in enumerate(["vout", "vref", *READOUT, "supply"])}
-    orthem.report(**analyse(data[:, 0], columns, run.vdd, offset))
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
+        raise orthem.BenchError(f"wave.txt holds {data.shape} values, not {len(COLUMNS)} columns")
+    columns = {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
+    if reference > 0:
+        orthem.report(**analyse(data[:, 0], columns, run.vdd, offset))
+        return
+
+    # without a reference the tester must read DONE low and clean levels on every pin
+    figures = analyse_without_reference(data[:, 0], columns, run.vdd)
+    orthem.report(**figures)
+    if figures["mid_rail_pins"] or figures["done"]:
+        raise orthem.BenchError(f"without IREF {figures['mid_rail_pins']:.0f} pins rest between logic levels "
+                                f"and DONE {'does not read' if figures['done'] else 'reads'} a clean low")
 
 
 def analyse(time, columns, vdd, offset):
@@ -107,6 +121,46 @@ def analyse(time, columns, vdd, offset):
         "done_us": 1e6 * (done_at - START_AT),
         "sat": float(sat_at is not None),
     }
+
+
+def analyse_without_reference(time, columns, vdd):
+    """Each output pin's level late in a run without IREF, the number of pins that rest or move
+    there between 30 % and 70 % of the supply, the longest time a pin spends there after START,
+    DONE and SAT (1 unless cleanly low), the code where it reads, and the supply current."""
+    time = np.asarray(time, float)
+    inside = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
+    if inside.sum() < 10:
+        raise orthem.BenchError("the run does not reach the idle window")
+    missing = [name for name in READOUT + ["above", "below", "supply"] if name not in columns]
+    if missing:
+        raise orthem.BenchError(f"no waveform for {', '.join(missing)}")
+    figures, clean = {}, {}
+    for name in READOUT + ["above", "below"]:
+        samples = np.asarray(columns[name], float)[inside]
+        if not np.all(np.isfinite(samples)):
+            raise orthem.BenchError(f"{name} holds values that are not numbers")
+        figures[f"{name}_v"] = float(samples.mean())
+        if samples.max() <= 0.3 * vdd:
+            clean[name] = 0
+        elif samples.min() >= 0.7 * vdd:
+            clean[name] = 1
+    figures["mid_rail_pins"] = len(READOUT) + 2 - len(clean)
+    transits = {name: orthem.longest_between(time, columns[name], 0.3 * vdd, 0.7 * vdd, after=START_AT)
+                for name in READOUT + ["above", "below"]}
+    figures["above_mid_rail_us"] = 1e6 * transits["above"]
+    figures["below_mid_rail_us"] = 1e6 * transits["below"]
+    figures["longest_mid_rail_us"] = 1e6 * max(transits.values())
+    done_at = orthem.first_rise(time, columns["done"], vdd / 2, after=START_AT)
+    if done_at is not None:
+        figures["done_us"] = 1e6 * (done_at - START_AT)
+    figures["done"] = float(clean.get("done", 1))
+    figures["sat"] = float(clean.get("sat", 1))
+    code_pins = [f"code{k}" for k in reversed(range(7))]
+    if all(name in clean for name in code_pins):
+        magnitude = int("".join(str(clean[name]) for name in code_pins[1:]), 2)
+        figures["code"] = -magnitude if clean["code6"] else magnitude
+    figures["supply_current_ua"] = -1e6 * orthem.mean_between(time, columns["supply"], *IDLE_WINDOW)
+    return figures
 
 
 if __name__ == "__main__":

@@ -20,6 +20,8 @@ SINKS = {
 NULL_SPAN_K = 45.0
 NULL_STEP_K = 0.25
 HEADROOM_V = 0.2
+SUPPLY_ENDS = {"low": 1.71, "high": 1.89}
+SUPPLY_STEP_K = 0.5
 
 
 def main():
@@ -28,7 +30,11 @@ def main():
     lines = [orthem.sensor(run, fit_file, static_code=0),
              "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control",
              f"dc vtemp_n {-SPAN_K} {SPAN_K} {STEP_K}",
-             "wrdata sweep.txt v(vout) v(vref)", "op"]
+             "wrdata sweep.txt v(vout) v(vref)"]
+    for name, level in SUPPLY_ENDS.items():
+        lines += [f"alter vsupply dc = {level}", f"dc vtemp_n {-SPAN_K} {SPAN_K} {SUPPLY_STEP_K}",
+                  f"wrdata supply_{name}.txt v(vout) v(vref)"]
+    lines += [f"alter vsupply dc = {run.vdd:.4f}", "op"]
     for name, device in SINKS.items():
         model = f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8"
         lines += [f"let margin = {model}[vds] - {model}[vdsat]", f"echo \"sink {name}: $&margin\""]
@@ -44,6 +50,17 @@ def main():
     slope, deviation = orthem.line_fit(offset, output)
 
     figures = {"sensitivity_mv_per_k": 1e3 * slope, "nonlinearity_pct": 100 * deviation}
+
+    # reading after trim at either end of the supply range, at code 0's null
+    moved = {}
+    for name in SUPPLY_ENDS:
+        data = np.loadtxt(run.folder / f"supply_{name}.txt")
+        moved[name] = (data[:, 0], data[:, 1] - data[:, 3])
+    null, shifts, worst = orthem.supply_shift(offset, output, slope, moved)
+    figures["null_offset_k"] = null
+    for name, shift in shifts.items():
+        figures[f"supply_shift_{name}_k"] = shift
+    figures["supply_shift_k"] = worst
     for code in CODES:
         data = np.loadtxt(run.folder / f"headroom{code + 63}.txt")
         drain_r, drain_n = orthem.at_null(data[:, 0], data[:, 1], data[:, 3], data[:, 5])

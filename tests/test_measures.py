@@ -256,3 +256,133 @@ def test_at_null_reads_nodes_where_the_error_crosses():
     assert orthem.at_null(offset, error, node)[0] == pytest.approx(0.525)
     with pytest.raises(orthem.BenchError):
         orthem.at_null(offset, -error, node)
+
+
+# supply shift of the trimmed reading (sens)
+
+def supply_sweeps(null=1.1, slope=0.065, low_mv=-18.0, high_mv=20.0):
+    offset = np.linspace(-5, 5, 101)
+    error = slope * (offset - null)
+    coarse = np.linspace(-5, 5, 21)
+    moved = {"low": (coarse, slope * (coarse - null) + 1e-3 * low_mv),
+             "high": (coarse, slope * (coarse - null) + 1e-3 * high_mv)}
+    return offset, error, slope, moved
+
+
+def test_supply_shift_known_answer():
+    offset, error, slope, moved = supply_sweeps()
+    null, shifts, worst = orthem.supply_shift(offset, error, slope, moved)
+    assert null == pytest.approx(1.1)
+    assert shifts["low"] == pytest.approx(-0.018 / 0.065)
+    assert shifts["high"] == pytest.approx(0.020 / 0.065)
+    assert worst == pytest.approx(0.020 / 0.065)
+
+
+@pytest.mark.parametrize("low_mv, high_mv", [(-30.0, 10.0), (10.0, -30.0)])
+def test_supply_shift_takes_the_larger_magnitude_in_either_order(low_mv, high_mv):
+    offset, error, slope, moved = supply_sweeps(low_mv=low_mv, high_mv=high_mv)
+    _, shifts, worst = orthem.supply_shift(offset, error, slope, moved)
+    assert worst == pytest.approx(0.030 / 0.065)
+    assert min(shifts.values()) == pytest.approx(-0.030 / 0.065)
+
+
+def test_supply_shift_refuses_garbled_input():
+    offset, error, slope, moved = supply_sweeps()
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, -error, slope, moved)
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, error, 0.0, moved)
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, error, slope, {"low": (moved["low"][0][:12], moved["low"][1][:12])})
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, error, slope, {"low": (moved["low"][0], np.full(21, np.nan))})
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, error, slope, {})
+
+
+# the main bench without a reference current
+
+def idle_columns(vdd=1.8, supply=2e-6, levels=None):
+    time = np.arange(0, main_bench.STOP_AT + 1e-9, 0.1e-6)
+    columns = {name: np.zeros_like(time) for name in main_bench.READOUT + ["above", "below"]}
+    columns["supply"] = np.full_like(time, -supply)
+    for name, level in (levels or {}).items():
+        columns[name] = np.full_like(time, level)
+    return time, columns
+
+
+def test_without_reference_known_answer():
+    time, columns = idle_columns(levels={"code6": 1.8, "code1": 1.8, "code0": 1.8})
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    assert figures["mid_rail_pins"] == 0
+    assert figures["done"] == 0 and figures["sat"] == 0
+    assert figures["code"] == -3
+    assert figures["code6_v"] == pytest.approx(1.8)
+    assert figures["supply_current_ua"] == pytest.approx(2.0)
+    assert "power_uw" not in figures
+
+
+@pytest.mark.parametrize("pin", ["above", "code3", "done"])
+def test_without_reference_counts_a_pin_between_levels(pin):
+    time, columns = idle_columns(levels={pin: 0.9})
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    assert figures["mid_rail_pins"] == 1
+    assert ("code" in figures) == (pin != "code3")
+    assert figures["done"] == (1.0 if pin == "done" else 0.0)
+
+
+def test_without_reference_counts_a_pin_that_moves_between_levels():
+    time, columns = idle_columns()
+    columns["below"] = np.where(np.sin(2e6 * time) > 0, 1.8, 0.0)
+    assert main_bench.analyse_without_reference(time, columns, 1.8)["mid_rail_pins"] == 1
+
+
+def test_without_reference_reads_done_high():
+    time, columns = idle_columns(levels={"done": 1.8})
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    assert figures["done"] == 1.0 and figures["mid_rail_pins"] == 0
+
+
+def test_without_reference_refuses_garbled_input():
+    time, columns = idle_columns()
+    del columns["below"]
+    with pytest.raises(orthem.BenchError, match="below"):
+        main_bench.analyse_without_reference(time, columns, 1.8)
+    time, columns = idle_columns()
+    columns["sat"][-100:] = np.nan
+    with pytest.raises(orthem.BenchError):
+        main_bench.analyse_without_reference(time, columns, 1.8)
+    time, columns = idle_columns()
+    short = time < 200e-6
+    with pytest.raises(orthem.BenchError):
+        main_bench.analyse_without_reference(time[short], {k: v[short] for k, v in columns.items()}, 1.8)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 7e-6), (7e-6, 3e-6)])
+def test_longest_between_takes_the_longer_stretch_in_either_order(first, second):
+    time = np.arange(0, 40e-6, 0.1e-6)
+    value = np.zeros_like(time)
+    value[(time >= 5e-6) & (time < 5e-6 + first)] = 0.9
+    value[(time >= 20e-6) & (time < 20e-6 + second)] = 0.9
+    assert orthem.longest_between(time, value, 0.54, 1.26) == pytest.approx(7e-6, abs=0.15e-6)
+    assert orthem.longest_between(time, value, 0.54, 1.26, after=19e-6) == pytest.approx(second, abs=0.15e-6)
+
+
+def test_longest_between_refuses_garbled_input():
+    with pytest.raises(orthem.BenchError):
+        orthem.longest_between([0, 1, 2], [0, np.nan, 0], 0.5, 1.3)
+    with pytest.raises(orthem.BenchError):
+        orthem.longest_between([0, 1, 2], [0, 1], 0.5, 1.3)
+
+
+def test_without_reference_times_a_slow_comparator_output():
+    time, columns = idle_columns()
+    columns["below"] = np.interp(time, [0, 30e-6, 50e-6, 1], [1.8, 1.8, 0, 0])
+    columns["done"] = np.where(time > 52e-6, 1.8, 0.0)
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    # 1.26 V down to 0.54 V on a 90 mV/us ramp
+    assert figures["below_mid_rail_us"] == pytest.approx(8.0, abs=0.15)
+    assert figures["above_mid_rail_us"] == 0
+    assert figures["longest_mid_rail_us"] == pytest.approx(8.0, abs=0.15)
+    assert figures["done_us"] == pytest.approx(1e6 * (52e-6 - main_bench.START_AT), abs=0.15)
+    assert figures["done"] == 1.0

@@ -261,7 +261,7 @@ def code_levels(code, vdd):
     return [vdd * b for b in side_n], [vdd * b for b in side_r]
 
 
-def sensor(run, fit_file, static_code=None, supply="dc"):
+def sensor(run, fit_file, static_code=None, supply="dc", reference=IREF):
     """The core, both transducers behind their temperature wrappers, and the bench around them.
 
     With static_code the trim pins are held by bench sources; otherwise the caller drives
@@ -277,7 +277,7 @@ def sensor(run, fit_file, static_code=None, supply="dc"):
         "* supply and reference current, each through a source impedance",
         f"vsupply vdd_source 0 {'pwl(0 0 1u 0 11u ' + format(vdd, '.4f') + ')' if supply == 'ramp' else format(vdd, '.4f')}",
         "rsupply vdd_source vdd 0.5",
-        f"iref vdd iref_pin {'pwl(0 0 1u 0 11u ' + format(IREF, 'g') + ')' if supply == 'ramp' else IREF}",
+        f"iref vdd iref_pin {'pwl(0 0 1u 0 11u ' + format(reference, 'g') + ')' if supply == 'ramp' else reference}",
         "riref vdd iref_pin 100meg",
         "ciref iref_pin 0 2p",
         "",
@@ -402,6 +402,26 @@ def mean_between(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def longest_between(time, value, low, high, after=0.0):
+    """The longest stretch after `after` during which value stays strictly between low and
+    high, from its first sample inside to the first sample outside."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise BenchError("a waveform needs at least two finite samples of equal count")
+    keep = time >= after
+    time, value = time[keep], value[keep]
+    inside = (value > low) & (value < high)
+    longest, start = 0.0, None
+    for k, flag in enumerate(inside):
+        if flag and start is None:
+            start = k
+        elif not flag and start is not None:
+            longest, start = max(longest, time[k] - time[start]), None
+    if start is not None:
+        longest = max(longest, time[-1] - time[start])
+    return float(longest)
+
+
 def signed_code(levels, vdd):
     """A sign-magnitude code read from its pin levels, sign first. A level between 30 % and
     70 % of the supply is no logic level."""
@@ -430,6 +450,31 @@ def at_null(offset, error, *nodes):
     if len(found) != 1:
         raise BenchError(f"the output crosses its reference {len(found)} times, not once")
     return [float(np.interp(found[0], offset, node)) for node in nodes]
+
+
+def supply_shift(offset, error, sensitivity, moved):
+    """How far the reading moves, in kelvin, when the supply moves with the offset held where
+    `error` (VOUT - VREF at the corner's supply) crosses zero. moved maps a name to the
+    (offset, error) sweep at another supply. Returns the null, each signed shift and the
+    largest magnitude."""
+    if not sensitivity > 0:
+        raise BenchError(f"a sensitivity of {sensitivity} V/K gives no reading")
+    found = [x for x, sign in crossings(offset, error, 0.0) if sign > 0]
+    if len(found) != 1:
+        raise BenchError(f"the output crosses its reference {len(found)} times, not once")
+    null = found[0]
+    shifts = {}
+    for name, (moved_offset, moved_error) in moved.items():
+        moved_offset, moved_error = np.asarray(moved_offset, float), np.asarray(moved_error, float)
+        if moved_offset.size < 2 or moved_offset.size != moved_error.size or not np.all(np.isfinite(moved_error)):
+            raise BenchError(f"the sweep at supply {name} needs at least two finite points of equal count")
+        if not moved_offset.min() <= null <= moved_offset.max():
+            raise BenchError(f"the null at {null:.3f} K lies outside the sweep at supply {name}")
+        order = np.argsort(moved_offset)
+        shifts[name] = float(np.interp(null, moved_offset[order], moved_error[order])) / sensitivity
+    if not shifts:
+        raise BenchError("no sweep at another supply")
+    return null, shifts, max(abs(value) for value in shifts.values())
 
 
 def run_bench(main, name):

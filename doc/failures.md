@@ -57,3 +57,29 @@ The first whole sign-off run lost the trim figures at ff_85C_1v89: the fine swee
 comparator's trip point was centred on an edge predicted at 60 mV/K, while the sensitivity there
 is 49 mV/K, so the high comparator never switched inside the ±0.25 K sweep. The edges are now
 predicted from VOUT's own line through three points at code 0, and the sweep is ±0.2 K.
+
+## Sink margin of the ITAIL mirror at ff_85C_1v89
+The sink_margin row read 0.095 V at ff_85C_1v89 against 0.1 V, at the lower device of the ITAIL
+cascode and, nearly as low, the IB_W mirror. Raising VCN with the old bias (a 12-finger diode
+over a 110 kOhm res_high_po) could not serve both corners, because the ITAIL cascode at
+ss_0C_1v71 sat at 0.102 V and lost what the mirror gained. The resistor's drop is largest at ss
+(cold, res high) while the tail's headroom is largest at ff. The VCN diode M18 is now one W = 1 um
+finger at 12 times the cascodes' current density, so part of the step between VCN and the mirror
+drains is a weak-inversion VGS difference that grows with temperature, and R1 is shortened to
+about 47 kOhm. The least sink margin is now 0.109 V (ff, ITAIL mirror), 0.110 V (ss, ITAIL
+cascode) and 0.118 V (tt), from operating points of the whole sensor at code 0.
+
+## DC convergence of the whole sensor
+Every DC point of the whole sensor still falls back to gmin stepping. A bisection in diagnosis
+decks (ideal sources around one block at a time, 1 mV steps) found it in three blocks alone: the
+bias cell, the TIA and the comparators, while the transducer pair with its load, the ladder and
+simple kit-device stages converge directly. In the bias cell it reduces to the ITAIL cascode pair
+with ideal gate voltages: Newton fails at every point when the upper device has 32 or more
+fingers (W = 66 um) and its source sits between about 0.17 and 0.27 V, and converges with 16
+fingers or with the source outside that window. A point 50 mV from the last converges where one
+1 mV away does not, every `op` fails the same way, a transient through the same points is
+unaffected, and the model's drain conductance agrees with a finite difference. Options tried
+without effect: itl2 up to 1000, abstol, reltol, vntol (loosened a hundredfold), gmin, rshunt,
+bypass, KLU against Sparse, pivtol and pivrel. The root cause inside the model (BSIM4 with
+rbodymod = 1 and many fingers is suspected) is not found, and the hour given to it is spent. The
+bench plan stays: trim solves each code from three points, and DC sweeps are kept short.
