@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, and the faults below were found by working
 concrete cases through it by hand. Each fix is built into the first circuit. The status column
-gives the outcome of the last run named in the last column; every figure there comes from the
-schematic (no block is drawn yet).
+gives the outcome of the last run named in the last column. Unless a row says otherwise, a
+figure comes from the last whole run, ``signoff run signoff/orthem.toml``, in which ot_load and
+ot_trim are simulated from their extracted layouts (capacitance only) and every other block from
+its schematic.
 
 Faults in the plan
 ------------------
@@ -31,7 +33,7 @@ Faults in the plan
      - high
      - Up to 63 steps at 4 us, DONE within 290 us of START, the step placed at 320 us, a run
        without DONE fails, SAT flags an offset out of reach.
-     - ``main`` at ss_0C_1v71, toff = -17.5 K: 41 steps, DONE 170 us after START. Outside CI
+     - ``main`` at ss_0C_1v71, toff = -17.5 K: 41 steps, DONE 174 us after START. Outside CI
        (``doc/runs/``): toff = -27 K at tt takes 59 steps and DONE at 242 us; toff = -40 K
        sets SAT at code -63 with DONE low, and that run exits non-zero, as a run without DONE
        must.
@@ -49,24 +51,26 @@ Faults in the plan
      - high
      - pfet_01v8_lvt load (W/L = 20/5), VG = 0.55 VDD.
      - ``sens`` prints DR - VS and DN - VS less 0.2 V at codes 0, +63 and -63, each at the
-       offset that its code nulls; the least is +0.23 V (ff, DN, code +63).
+       offset that its code nulls; the least is +0.23 V (ff, DN, code +63), and +0.22 V at
+       the crossing ff, 85 C, 1.71 V (``doc/runs/``).
    * - D5
      - The comparator and TIA tails sat in triode at ss_0C_1v71 behind a 0.25 V cascode
        compliance.
      - high
      - VREF = 0.55 VDD, simple wide tail sinks, wide or low-VT input pairs.
      - ``sens`` prints VDS - VDSAT of every tail and bias sink; the project row sink_margin
-       (at least 0.1 V) gives 0.118 V (tt), 0.102 V (ss) and 0.095 V (ff, the lower device of
-       the ITAIL cascode), so it is open at ff. ``trim`` sweeps each comparator's trip at VH
-       and VL: within 1.1 mV of the window edge at every corner.
+       (at least 0.1 V) gives 0.118 V (tt), 0.110 V (ss) and 0.109 V (ff) since the fix of
+       R4. ``trim`` sweeps each comparator's trip at VH and VL: within 1.1 mV of the window
+       edge at every corner.
    * - D6
      - The window scaled with VDD and the trim step with Rf, so near the 31/32 carry some
        offsets had no code.
      - high
      - VW = I_W R_W with I_W from IREF and R_W of the same res_high_po units as Rf; trim units
        in strong inversion.
-     - ``trim`` prints the least overlap of adjacent intervals (+20 mV at tt, at code -23) and
-       the least window-over-step ratio (1.67). The 20-sample run at ss is not made yet.
+     - ``trim`` prints the least overlap of adjacent intervals (20.5, 20.1 and 20.9 mV at tt,
+       ss and ff) and the least window-over-step ratio (1.62, ss). The 20-sample run at
+       ss_0C_1v71 is case R10 below.
    * - D7
      - A comparator output resting mid-rail reached the counter as x and half-enabled both
        trim sides.
@@ -124,3 +128,105 @@ Cases from the second reading
      - Model parameters from block simulations only; the whole-circuit sweep serves only as
        the reference.
      - The model is not built yet; the rule is written into its pending row.
+   * - R4
+     - The ITAIL mirror and the IB_W mirror sat 0.095 V and 0.097 V over VDSAT at
+       ff_85C_1v89, under the 0.1 V of D5; raising VCN alone starved the ITAIL cascode at
+       ss_0C_1v71 (0.102 V).
+     - medium
+     - VCN from a one-finger diode at 12 times the cascodes' current density over a 47 kOhm
+       res_high_po, so the step between VCN and the mirror drains grows with temperature as
+       the tail's headroom does.
+     - sink_margin: 0.118 V (tt), 0.110 V (ss), 0.109 V (ff); 0.103 V at the least crossing
+       (ss, res and cap low). Met.
+   * - R5
+     - stab opened the loop only at code 0 with VOUT near VREF, while the second stage and
+       DN's impedance move with the output level and the legs on.
+     - medium
+     - stab finds code 0's null and the codes that put VOUT near either end of its +-5 K
+       span, opens the loop at all three and prints the least margin.
+     - phase_margin: 75.4 degrees (tt, code +9), 86.0 (ss, code 0), 66.6 (ff, code +4); at
+       least 66.3 at the crossings. Met.
+   * - R6
+     - After DONE the reading moved about 0.3 K for 90 mV of VDD at typical (review run), a
+       large share of the residual limit.
+     - medium
+     - None yet. DR follows VDD while DN follows 0.55 VDD, so the transducers and the load
+       halves see drain voltages that move apart; with DN forced equal to DR the shift is
+       below 0.0005 K (diagnosis decks). Cascodes on the transducer drains or VREF from a
+       replica of the load diode would serve, and each changes the plan.
+     - sens prints supply_shift_k from DC points: 0.33 K (tt, each way), 0.66 K (ss and ff,
+       across the range). Open, in ``signoff/pending``.
+   * - R7
+     - Every DC point of the whole sensor needs gmin stepping, which makes DC sweeps slow and
+       extracted netlists slower.
+     - low
+     - None found in the hour given. Bisection places it in the bias cell (the ITAIL cascode
+       pair with many fingers in one window of source voltage), the TIA and the comparators;
+       no ngspice option helps (``doc/failures.md``).
+     - The trim bench keeps three points a code. A DC point still costs about 0.3 s.
+   * - R8
+     - The results did not say which blocks were drawn.
+     - low
+     - The README's results table names the extracted and the schematic blocks of each
+       figure.
+     - README, Results.
+   * - R9
+     - With no reference current, what does the tester see?
+     - medium
+     - None yet. An unbiased comparator reads in window, so the search sets DONE. A default
+       out-of-window state or a bias-present gate on DONE would serve, and each changes a
+       cell's ports.
+     - ``make main-noiref`` (tt, outside CI): DONE rose 22 us after START at code -4 with SAT
+       low; every pin read a clean level by the end, comparator L passed through mid-rail
+       for 11 us; supply current 4.9 uA. Open, in ``signoff/pending``.
+
+Faults in the plan for the drawn blocks, the model and the logic
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D10
+     - LOAD passed a synchronizer while START was read as a level, so a START just after LOAD
+       made a finished null of no search, and LOAD with START lost the stored code.
+     - high
+     - START and LOAD through the same synchronizer, acting on their synchronized edges in
+       the same cycle, LOAD first; both held three CLK periods.
+     - The stored-code load is not built yet (``signoff/pending``).
+   * - D11
+     - The model's gain lacked the load ratio and the source wires' degeneration, so no
+       planted fault could make model agreement fail.
+     - medium
+     - Both terms in the model's gain, and a fault on the parameter path (alpha taken as
+       alpha/2).
+     - The model is not built yet (``signoff/pending``).
+   * - D12
+     - The drawn blocks' rows are DC figures on a capacitance-only extraction and the kit's
+       mismatch draws ignore position, so a drawing without common centroid passed them.
+     - medium
+     - ot_trim on an odd 7 x 9 grid with leg 0 at the centre and leg 5 on the even cells of a
+       checkerboard inside a ring of dummies; ot_load as A B B A A B B A between two dummies.
+       ``tests/test_layout_centroids.py`` reads the GDS with KLayout's Python module.
+     - Every trim leg and both load halves sit 0.000 um from their array's centre (limit
+       0.1 um). The planted fault that swaps a leg-4 and a leg-5 unit passes LVS and puts leg
+       4 2.6 um off the centre, and the test catches it (``signoff/ot_trim.toml``, faults).
+   * - D13
+     - "DONE clears on the next ABOVE" written inside the search branch never runs, so that
+       logic fault could not be caught.
+     - medium
+     - Plant D1's slip instead, and check code, DONE and SAT across the step.
+     - The self-checking bench is not built yet (``signoff/pending``).
+   * - D14
+     - Crossing corners added to the main configuration rerun every row and break the CI
+       budget.
+     - medium
+     - The crossings live in ``benches/crossings.toml`` outside ``signoff/``; a crossing that
+       fails would get a small configuration of its own; supply shift from DC points.
+     - No crossing missed a row (``make crossings``, ``doc/runs/``), so none was added to
+       ``signoff/``. CI time: see the README.

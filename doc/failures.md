@@ -83,3 +83,53 @@ without effect: itl2 up to 1000, abstol, reltol, vntol (loosened a hundredfold),
 bypass, KLU against Sparse, pivtol and pivrel. The root cause inside the model (BSIM4 with
 rbodymod = 1 and many fingers is suspected) is not found, and the hour given to it is spent. The
 bench plan stays: trim solves each code from three points, and DC sweeps are kept short.
+
+## Port label moved onto a contact layer (ot_load)
+The first drawing of ot_load put the VDD label in the middle of the n-tap ring, on top of the
+contact strip, and Magic attached it to the local-interconnect contact layer rather than to
+metal 1. The label now sits on plain metal 1 beside the contacts, where sign-off finds the port.
+
+## Via rule at the trim array's gate bars and pads
+Magic's full rules flagged every via 1 on the trim units' gate bars and on the cascode and switch
+pads: the 0.26 um via was taller than the 0.23 um metal 1 that the device generator draws there,
+so metal 1 did not enclose it. Each such via now gets its own metal 1 square around it.
+
+## Every device cell of ot_trim came out empty
+A helper procedure of the layout script was named `snap`, which replaced Magic's own command of
+that name. The kit's device generators call it, so every device cell was written empty, without
+an error. Comparing the new GDS with the previous one showed it. The script's procedures now use
+names that Magic does not define (`on_grid`, `stub`; `drop` is a Magic command too).
+
+## Trim currents printed with two digits
+The trim block bench first wrote its currents with ngspice's `echo $&vector`, which prints two
+significant digits, too few for steps of a few per cent of a unit. It now writes them with
+`print ... >> steps.txt` under numdgt = 10.
+
+## Loop-gain bench lost its trim-current probe
+Once ot_trim was simulated from its extraction, stab stopped with "no such device" at every
+corner: it read the unit current from a switch inside ot_trim by instance name, and the flat
+extraction renames every device. The unit current now comes from the change of the DC current
+through the loop-break probe between codes 0 and +8, since with DN held by the loop all of the
+legs' current returns through Rf.
+
+## The reading moves with the supply after trim (open)
+sens now prints the shift of VOUT - VREF, in kelvin, when VDD moves from its value at the corner
+to either end of 1.71 to 1.89 V at the offset that code 0 nulls: 0.33 K at typical each way and
+0.66 K over the whole range at ss_0C_1v71 and ff_85C_1v89 (schematic, with ot_load and ot_trim
+extracted). DR follows VDD one for one while DN and the pair's common source follow about 0.55 of
+it, so the two transducers and the two load halves see drain voltages that move apart. Diagnosis
+decks showed that with DN forced equal to DR the shift falls below 0.0005 K and the systematic
+offset of about 1.1 K falls to 0.01 K. About nine tenths of it is the transducers' output
+conductance at L = 0.6 um. Cascodes on both transducer drains cut it to 0.03 K in a trial deck,
+and a VREF taken from a replica of the load diode would remove it too. Either changes the plan,
+so it is listed open and waits for that review.
+
+## A tester without IREF reads a finished null (open)
+With IREF absent, main at typical (outside CI) showed DONE rising 22 us after START at code -4
+with SAT low, every pin resting at a clean level by the end, and 4.9 uA of supply current. An
+unbiased comparator's OTA output is held only by leakage: comparator H stays low (in window)
+throughout, and comparator L drifts through mid-rail for 11 us, long enough for two in-window
+samples. The search logic cannot tell that from a true null. A fix must make an unbiased
+comparator read out of window (both ABOVE and BELOW high, which holds the search) or gate DONE
+with a bias-present signal. Both change a cell's ports or the plan, so it is listed open. The
+supply current, a twentieth of its biased value, tells a tester that the part is unbiased.
