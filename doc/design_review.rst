@@ -145,7 +145,7 @@ Cases from the second reading
      - stab finds code 0's null and the codes that put VOUT near either end of its +-5 K
        span, opens the loop at all three and prints the least margin.
      - phase_margin: 75.4 degrees (tt, code +9), 86.0 (ss, code 0), 66.6 (ff, code +4); at
-       least 66.3 at the crossings. Met.
+       least 66.2 at the crossings (ff, 85 C, 1.71 V). Met.
    * - R6
      - After DONE the reading moved about 0.3 K for 90 mV of VDD at typical (review run), a
        large share of the residual limit.
