@@ -179,6 +179,14 @@ Cases from the second reading
      - ``make main-noiref`` (tt, outside CI): DONE rose 22 us after START at code -4 with SAT
        low; every pin read a clean level by the end, comparator L passed through mid-rail
        for 11 us; supply current 4.9 uA. Open, in ``signoff/pending``.
+   * - R10
+     - The 20-sample mismatch run of the trim at ss_0C_1v71 (D6), where the window over the
+       step is least, had not been made.
+     - medium
+     - None needed.
+     - ``make trim-mismatch-ss`` (outside CI, ot_load and ot_trim extracted): worst null range
+       26.8 K (sample 10), least overlap of adjacent codes 13.2 mV (sample 20), least window
+       over step 1.36. Met in every sample.
 
 Faults in the plan for the drawn blocks, the model and the logic
 ----------------------------------------------------------------
