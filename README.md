@@ -49,36 +49,65 @@ temperature. One trim unit is worth 2·I_u/(I_T·α), about 0.47 K at typical.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the whole sign-off
-run, `signoff run signoff/orthem.toml`, made on this tree; the last column names the bench. The
-temperature difference is applied through the gate-referred equivalent of a device temperature
-offset, fitted in each run at its own corner. Against the kit device under a real temperature
-change it is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py`).
+Every figure below comes from the whole sign-off run, `signoff run signoff/orthem.toml`, made on
+this tree; the last column names the bench. In that run the two drawn blocks, the mirror load
+ot_load and both trim arrays ot_trim, are simulated from their extracted layouts (capacitance
+only), and every other block (ot_bias, ot_transducer, ot_tia, ot_cmp, ot_ladder) from its
+schematic with estimated wire loads, so each figure is a schematic figure with extracted ot_load
+and ot_trim. The transducers stay schematic because the chip places them. The temperature
+difference is applied through the gate-referred equivalent of a device temperature offset,
+fitted in each run at its own corner. Against the kit device under a real temperature change it
+is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 
 | figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|---|
 | sensitivity at mid code (mV/K) | ≥ 40 | 63.4 | 75.0 | 49.0 | `sens` |
 | nonlinearity over ±5 K (% of span) | ≤ 1 | 0.26 | 0.32 | 0.19 | `sens` |
-| null range (K) | ≥ 20 | 29.2 | 27.5 | 33.8 | `trim` |
-| least overlap of adjacent codes (mV) | > 0 | 20.5 | 20.1 | 20.8 | `trim` |
-| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.279 / 0.038 | 0.015 / 0.150 | 0.007 / 0.421 | `main` |
-| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.368 | | | `main` |
-| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −39, 39, 162 us | −41, 41, 170 us | −36, 36, 151 us | `main` |
+| shift of the trimmed reading across the supply range (K) | (no limit, open) | 0.33 | 0.66 | 0.65 | `sens` |
+| null range (K) | ≥ 20 | 29.3 | 27.5 | 33.7 | `trim` |
+| least overlap of adjacent codes (mV) | > 0 | 20.5 | 20.1 | 20.9 | `trim` |
+| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.273 / 0.043 | 0.048 / 0.133 | 0.064 / 0.437 | `main` |
+| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.401 | | | `main` |
+| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −39, 39, 162 us | −41, 41, 174 us | −36, 36, 151 us | `main` |
 | code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
 | noise 10 Hz to 10 kHz, estimate from .noise (mK rms) | ≤ 20 | 5.1 | | | `noise` |
-| phase margin into 10 pF (degrees) | ≥ 55 | 76.5 | 86.2 | 66.9 | `stab` |
-| supply power, idle after the search (uW) | ≤ 360 | 161 | 152 | 172 | `main` |
+| least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 75.4 | 86.0 | 66.6 | `stab` |
+| supply power, idle after the search (uW) | ≤ 360 | 161 | 152 | 171 | `main` |
+| least sink margin VDS − VDSAT (V) | ≥ 0.1 (own row) | 0.118 | 0.110 | 0.109 | `sens` |
 
 The ss and ff power figures are printed by the `main` runs of the search_corners row; the
 specification's power row holds at typical. The sensor has a systematic offset of about 1.1 K
-at code 0 at typical (`doc/failures.md`), which the trim absorbs. The plots `doc/sens_tt.png`
-and `doc/search_tt.png` are made by `make plots` (`benches/plots.py`) from the same run.
-Runs outside CI (D2 and D7 cases) are recorded in `doc/runs/`.
+at code 0 at typical, which the trim absorbs. It and the supply shift have one cause, the
+different drain voltages of the two sides (`doc/failures.md`), and the supply shift is open.
+
+The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
+and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
+their rows):
+
+| block | size (um) | own row | limit | tt | ss | ff | 20 samples at tt, worst |
+|---|---|---|---|---|---|---|---|
+| ot_load | 61.9 × 8.2 | output-to-diode ratio error at equal drains (%) | ≤ 0.5 | < 1e-8 | < 1e-8 | < 1e-8 | |
+| ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units) | ≤ 0.5 | 0.0006 | 0.0007 | 0.0003 | 0.121 |
+
+`tests/test_layout_centroids.py` reads both GDS files with KLayout's Python module and holds
+each trim leg's and each load half's centroid to its array's centre within 0.1 um: every one
+sits exactly on it. The plots `doc/sens_tt.png`, `doc/search_tt.png`, `doc/ot_load_layout.png`
+and `doc/ot_trim_layout.png` are made by `make plots` (`benches/plots.py` from the same run,
+`layout/plot.py` from the GDS).
+
+Runs outside CI are recorded in `doc/runs/` by make targets: the long searches of D2 and D7
+(`main-ss`, `main-many`, `main-sat`, `main-d7`), the crossings of the ranges (`crossings`: sens,
+stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res and cap
+high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`) and
+main without a reference current (`main-noiref`, whose failure is open). Every row holds at
+every crossing. `doc/design_review.rst` lists the review cases with their runs.
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45, xschem, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a run whose last
+ngspice 45, xschem, Icarus Verilog, Magic, Netgen and the sky130A kit under `$PDK_ROOT`; the
+build's Python environment installs KLayout's Python module from PyPI for the layout test and
+plots. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
 open list, `signoff/pending`.
 
@@ -89,8 +118,13 @@ make search    # builds everything and runs the whole sensor's trim search at ty
 make test      # the project's own tests
 ```
 
-`bash .ci/run` is the CI job: it installs what it uses, builds from source, runs
-`signoff run signoff/orthem.toml` whole, prints the open list and runs `make test`.
+`make layout` runs the two Magic scripts in batch and writes the GDS files to `build/layout/`
+(part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
+source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
+`ot_load.toml`, `ot_trim.toml`), prints the open list and runs `make test`. On
+this tree it took 1774 s (30 minutes) in a fresh clone on 8 cores with an empty HOME, of which
+the sensor's rows took 1691 s and the two drawn blocks under a minute; the crossings and the
+mismatch run at ss stay outside CI as make targets.
 
 ## Layout of the repository
 
@@ -99,7 +133,8 @@ make test      # the project's own tests
 | `cells/` | one xschem schematic for each leaf cell |
 | `spice/` | `orthem_core.spice` wires the cells with the transducer wire loads; `orthem.spice` adds the two transducers |
 | `rtl/` | `ot_search.sv`, the trim search |
+| `layout/` | Magic Tcl scripts of the drawn blocks, the GDS placement reader and the layout plotter |
 | `benches/` | the benches; `benches/lib/` holds the temperature wrapper, the d_cosim shell and the shared bench code |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `tests/` | measurement, wrapper, netlist and logic tests |
+| `signoff/` | the sign-off configurations (the sensor, and each drawn block), the locked limits and the open list |
+| `tests/` | measurement, wrapper, netlist, layout-centroid and logic tests; `tests/faults/` holds the planted faults |
 | `doc/` | design review, failures, datasheet notes and recorded runs |
