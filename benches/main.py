@@ -157,8 +157,7 @@ def analyse_without_reference(time, columns, vdd):
     figures["sat"] = float(clean.get("sat", 1))
     code_pins = [f"code{k}" for k in reversed(range(7))]
     if all(name in clean for name in code_pins):
-        magnitude = int("".join(str(clean[name]) for name in code_pins[1:]), 2)
-        figures["code"] = -magnitude if clean["code6"] else magnitude
+        figures["code"] = orthem.signed_code([figures[f"{name}_v"] for name in code_pins], vdd)
     figures["supply_current_ua"] = -1e6 * orthem.mean_between(time, columns["supply"], *IDLE_WINDOW)
     return figures
 

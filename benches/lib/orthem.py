@@ -459,10 +459,7 @@ def supply_shift(offset, error, sensitivity, moved):
     largest magnitude."""
     if not sensitivity > 0:
         raise BenchError(f"a sensitivity of {sensitivity} V/K gives no reading")
-    found = [x for x, sign in crossings(offset, error, 0.0) if sign > 0]
-    if len(found) != 1:
-        raise BenchError(f"the output crosses its reference {len(found)} times, not once")
-    null = found[0]
+    null = at_null(offset, error, offset)[0]
     shifts = {}
     for name, (moved_offset, moved_error) in moved.items():
         moved_offset, moved_error = np.asarray(moved_offset, float), np.asarray(moved_error, float)
