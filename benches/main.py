@@ -12,11 +12,13 @@ import orthem  # noqa: E402
 CLOCK_START = 14e-6
 RESET_RELEASE = 20e-6
 START_AT = 24.6e-6
+START_HELD = 3e-6
 STEP_AT = 320e-6
 STOP_AT = 350e-6
 EDGE = 10e-9
 SEARCH_COSIM = orthem.ROOT / "build" / "rtl" / "ot_search_cosim.vvp"
 
+STORED = [f"code_in{k}" for k in reversed(range(7))]
 OUTPUTS = [f"en_n{k}" for k in reversed(range(6))] + [f"en_r{k}" for k in reversed(range(6))]
 READOUT = [f"code{k}" for k in reversed(range(7))] + ["done", "sat"]
 COLUMNS = ["vout", "vref", *READOUT, "supply", "above", "below"]
@@ -38,13 +40,18 @@ def deck(run, fit_file, offset, reference=orthem.IREF):
              "vtemp_r temp_r 0 0", "", "* tester pins"]
     lines += pin("clk", f"pulse(0 {high} {CLOCK_START} {EDGE} {EDGE} {0.5e-6 - EDGE:.6g} 1u)", "100", "1p")
     lines += pin("rst", f"pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE:.6g} {high})")
-    lines += pin("start", f"pwl(0 0 {START_AT} 0 {START_AT + EDGE:.6g} {high} {START_AT + 1e-6:.6g} {high} "
-                          f"{START_AT + 1e-6 + EDGE:.6g} 0)")
+    lines += pin("start", f"pwl(0 0 {START_AT} 0 {START_AT + EDGE:.6g} {high} {START_AT + START_HELD:.6g} {high} "
+                          f"{START_AT + START_HELD + EDGE:.6g} 0)")
+    for name in ["load", *STORED]:
+        lines += pin(name, "0")
+    inputs = ["clk", "rst", "start", "load", *STORED]
     lines += [
         "", "* search logic in Icarus; comparator outputs cross into logic at half the supply",
-        "aadc [clk_pin rst_pin start_pin above below] [d_clk d_rst d_start d_above d_below] to_logic",
+        "aadc [" + " ".join(f"{n}_pin" for n in inputs) + " above below] ["
+        + " ".join(f"d_{n}" for n in inputs) + " d_above d_below] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1n fall_delay=1n",
-        "asearch [d_clk d_rst d_start d_above d_below] [" + " ".join(f"d_{n}" for n in OUTPUTS + READOUT) + "] search",
+        "asearch [" + " ".join(f"d_{n}" for n in inputs) + " d_above d_below] ["
+        + " ".join(f"d_{n}" for n in OUTPUTS + READOUT) + "] search",
         ".model search d_cosim simulation=\"ivlng\" sim_args=[\"./search.vvp\"]",
         "adac [" + " ".join(f"d_{n}" for n in OUTPUTS) + "] [" + " ".join(f"pre_{n}" for n in OUTPUTS) + "] to_pins",
         f".model to_pins dac_bridge out_low=0 out_high={high} t_rise=1n t_fall=1n",
@@ -68,7 +75,11 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(SEARCH_COSIM)
     fit_file, _ = run.fit_transducer()
-    run.ngspice("main", deck(run, fit_file, offset, reference))
+    log = run.ngspice("main", deck(run, fit_file, offset, reference))
+
+    # d_cosim only warns when its vectors and the shell's ports differ in width
+    if "mismatched XSPICE/co-simulator" in log:
+        raise orthem.BenchError("the search logic's ports do not match the deck; see main.log")
 
     data = np.loadtxt(run.folder / "wave.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):

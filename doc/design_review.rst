@@ -85,7 +85,9 @@ Faults in the plan
      - Benches share no results, so a model bench would compare the model with itself.
      - medium
      - The model bench makes its own transistor sweep and takes parameters from block runs.
-     - The model is not built yet; listed in ``signoff/pending``.
+     - ``model`` at every corner: the model's sensitivity is within 0.084, 0.039 and 0.197 %
+       of the bench's own transistor sweep at tt, ss and ff (limit 5 %). The planted fault
+       ``model_alpha_half`` makes model_agreement fail (``signoff/orthem.toml``, faults).
    * - D9
      - The temperature equivalent was fitted at I_T/2 over +-10 K but used near 3.7 uA and
        +-36 K.
@@ -127,7 +129,9 @@ Cases from the second reading
      - medium
      - Model parameters from block simulations only; the whole-circuit sweep serves only as
        the reference.
-     - The model is not built yet; the rule is written into its pending row.
+     - ``benches/lib/model_parameters.py`` simulates the transducer, ot_bias, ot_tia, ot_trim,
+       ot_load and ot_ladder on their own; the whole-circuit sweep enters only
+       sensitivity_error_pct. The fault that halves alpha on that path is caught.
    * - R4
      - The ITAIL mirror and the IB_W mirror sat 0.095 V and 0.097 V over VDSAT at
        ff_85C_1v89, under the 0.1 V of D5; raising VCN alone starved the ITAIL cascode at
@@ -206,14 +210,21 @@ Faults in the plan for the drawn blocks, the model and the logic
      - high
      - START and LOAD through the same synchronizer, acting on their synchronized edges in
        the same cycle, LOAD first; both held three CLK periods.
-     - The stored-code load is not built yet (``signoff/pending``).
+     - ``selfcheck`` runs the three sequences around the model at typical (START one and
+       two clocks after LOAD, LOAD and START rising together, CODE_IN held only three
+       periods), and ``tests/rtl`` the same with LOAD rising at four phases of CLK: all
+       pass (50 of 50 selfcheck checks).
    * - D11
      - The model's gain lacked the load ratio and the source wires' degeneration, so no
        planted fault could make model agreement fail.
      - medium
      - Both terms in the model's gain, and a fault on the parameter path (alpha taken as
        alpha/2).
-     - The model is not built yet (``signoff/pending``).
+     - Both terms are in the model's gain, with the load diode's feedback through the R
+       transducer's gds as well (``doc/failures.md``). model_agreement holds within 0.2 % at
+       every corner. The circuit fault ``load_ratio_slip`` (about 5 %) moves the model's
+       offset from 1.13 to 2.80 K and its sensitivity by 2.3 %, the transistors alike, and
+       ot_load's own row catches it. ``model_alpha_half`` makes model_agreement fail.
    * - D12
      - The drawn blocks' rows are DC figures on a capacitance-only extraction and the kit's
        mismatch draws ignore position, so a drawing without common centroid passed them.
@@ -229,7 +240,9 @@ Faults in the plan for the drawn blocks, the model and the logic
        logic fault could not be caught.
      - medium
      - Plant D1's slip instead, and check code, DONE and SAT across the step.
-     - The self-checking bench is not built yet (``signoff/pending``).
+     - The planted fault ``done_keeps_searching`` (D1's slip in ``rtl/ot_search.sv``) is
+       caught by selfcheck, which checks code, DONE and SAT across a +1 K step after DONE at
+       +12.5 and −17.5 K (the slip moved the code from 24 to 26 and from −38 to −37).
    * - D14
      - Crossing corners added to the main configuration rerun every row and break the CI
        budget.

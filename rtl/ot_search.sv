@@ -1,13 +1,15 @@
-// Trim search for the Orthem sensor. A sign-magnitude up/down counter moves the trim
-// code one unit every four clock periods: up while the window reports ABOVE, down while it
-// reports BELOW, and it holds when both or neither are set. Two consecutive in-window
-// samples set DONE, and an end code that still sees the same side sets SAT; either one
-// freezes the code until START or reset. Both comparator inputs pass a two-flop
-// synchronizer, and a sample that is not a clean 10, 01 or 00 never reaches the state.
+// Trim search for the Orthem sensor. A sign-magnitude up/down counter steps the trim code
+// every four clock periods while the window reports ABOVE or BELOW. Two in-window samples in
+// a row set DONE, an end code still out of the window sets SAT, and either one holds the
+// code until the next START, LOAD or reset. START and LOAD pass the same two-flop
+// synchronizer as the comparator inputs and act on their rising edges in the same cycle,
+// LOAD first: LOAD takes CODE_IN as the code and sets DONE, START searches afresh from 0.
 module ot_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       load,
+    input  logic [6:0] code_in,
     input  logic       above,
     input  logic       below,
     output logic [5:0] en_n,
@@ -36,15 +38,57 @@ module ot_search (
         end
     end
 
-    // step timer
+    // command synchronizer and edge detect
+    logic       start_known, load_known;
+    logic [6:0] code_known;
+    logic [2:0] start_sync, load_sync;
+    logic [6:0] code_sample;
+    logic       start_rise, load_rise;
+    logic       stored_negative;
+    logic [5:0] stored_magnitude;
+
+    // An unknown START, LOAD or CODE_IN bit reads as 0 through these ifs, so that it never
+    // reaches the state in simulation. In silicon they are plain wires.
+    always_comb begin
+        start_known = 1'b0;
+        load_known  = 1'b0;
+        code_known  = 7'd0;
+        if (start) start_known = 1'b1;
+        if (load)  load_known  = 1'b1;
+        for (int k = 0; k < 7; k++)
+            if (code_in[k]) code_known[k] = 1'b1;
+    end
+
+    assign start_rise = start_sync[1] && !start_sync[2];
+    assign load_rise  = load_sync[1] && !load_sync[2];
+
+    assign stored_magnitude = code_sample[5:0];
+    assign stored_negative  = code_sample[6] && (stored_magnitude != 6'd0);
+
+    // CODE_IN is sampled one clock before LOAD's edge acts, which leaves a clock of margin
+    // at either end of its three-period hold.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_sync  <= 3'b000;
+            load_sync   <= 3'b000;
+            code_sample <= 7'd0;
+        end else begin
+            start_sync  <= {start_sync[1:0], start_known};
+            load_sync   <= {load_sync[1:0], load_known};
+            code_sample <= code_known;
+        end
+    end
+
+    // step timer, restarted by every command so the first decision sees a settled window
     logic [1:0] phase;
     logic       tick;
 
     assign tick = (phase == 2'd3);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) phase <= 2'd0;
-        else        phase <= phase + 2'd1;
+        if (!rst_n)                        phase <= 2'd0;
+        else if (load_rise || start_rise)  phase <= 2'd0;
+        else                               phase <= phase + 2'd1;
     end
 
     // search state
@@ -65,7 +109,14 @@ module ot_search (
         next_sat            = sat;
         next_in_window_once = in_window_once;
 
-        if (start) begin
+        if (load_rise) begin
+            next_negative       = stored_negative;
+            next_magnitude      = stored_magnitude;
+            next_searching      = 1'b0;
+            next_done           = 1'b1;
+            next_sat            = 1'b0;
+            next_in_window_once = 1'b0;
+        end else if (start_rise) begin
             next_negative       = 1'b0;
             next_magnitude      = 6'd0;
             next_searching      = 1'b1;
@@ -107,11 +158,15 @@ module ot_search (
                     end
                     next_in_window_once = 1'b1;
                 end
+                // both high, or an unknown sample
                 default: next_in_window_once = 1'b0;
             endcase
         end
     end
 
+    // A LOAD can move the code from one sign to the other in a single clock. Each side's
+    // enables then wait one clock for the other side's to clear, so the switches break
+    // before they make.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             searching      <= 1'b0;
@@ -130,8 +185,8 @@ module ot_search (
             in_window_once <= next_in_window_once;
             done           <= next_done;
             sat            <= next_sat;
-            en_n           <= next_negative ? next_magnitude : 6'd0;
-            en_r           <= next_negative ? 6'd0 : next_magnitude;
+            en_n           <= (next_negative && en_r == 6'd0) ? next_magnitude : 6'd0;
+            en_r           <= (!next_negative && en_n == 6'd0) ? next_magnitude : 6'd0;
             code           <= {next_negative, next_magnitude};
         end
     end

@@ -1,7 +1,7 @@
 // Bench-only shell for ngspice d_cosim: one input and one output vector.
 `timescale 1ns / 1ps
 module ot_search_cosim (
-    input  logic [4:0]  din,
+    input  logic [12:0] din,
     output logic [20:0] dout
 );
     logic [5:0] en_n, en_r;
@@ -9,16 +9,18 @@ module ot_search_cosim (
     logic       done, sat;
 
     ot_search search (
-        .clk  (din[4]),
-        .rst_n(din[3]),
-        .start(din[2]),
-        .above(din[1]),
-        .below(din[0]),
-        .en_n (en_n),
-        .en_r (en_r),
-        .code (code),
-        .done (done),
-        .sat  (sat)
+        .clk    (din[12]),
+        .rst_n  (din[11]),
+        .start  (din[10]),
+        .load   (din[9]),
+        .code_in(din[8:2]),
+        .above  (din[1]),
+        .below  (din[0]),
+        .en_n   (en_n),
+        .en_r   (en_r),
+        .code   (code),
+        .done   (done),
+        .sat    (sat)
     );
 
     assign dout = {en_n, en_r, code, done, sat};

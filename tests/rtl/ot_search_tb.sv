@@ -4,6 +4,8 @@ module ot_search_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
+    logic       load = 1'b0;
+    logic [6:0] code_in = 7'd0;
     logic       above, below;
     logic [5:0] en_n, en_r;
     logic [6:0] code;
@@ -19,6 +21,7 @@ module ot_search_tb;
     // behavioural window: offset in trim units against the signed code
     int offset = 0;
     logic force_inputs = 1'b0;
+    int load_phases[] = '{1, 250, 500, 999};
 
     function automatic int signed_code();
         return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
@@ -31,6 +34,12 @@ module ot_search_tb;
         end
     end
 
+    // Icarus 13 returned true from $isunknown of a concatenation whose bits were all known,
+    // so unknown bits are found through the reduction XOR instead.
+    function automatic bit known(input logic [20:0] value);
+        return (^value) !== 1'bx;
+    endfunction
+
     task automatic check(input bit condition, input string what);
         checks++;
         if (!condition) begin
@@ -39,10 +48,25 @@ module ot_search_tb;
         end
     endtask
 
+    // commands are held for three clock periods
+    task automatic pulse_start();
+        @(negedge clk) start = 1'b1;
+        repeat (3) @(negedge clk);
+        start = 1'b0;
+    endtask
+
+    task automatic pulse_load(input logic [6:0] value);
+        @(negedge clk);
+        load = 1'b1;
+        code_in = value;
+        repeat (3) @(negedge clk);
+        load = 1'b0;
+        code_in = 7'd0;
+    endtask
+
     task automatic run_search(input int target);
         offset = target;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
         repeat (4 * 80) begin
             @(posedge clk);
             if (done || sat) break;
@@ -50,13 +74,21 @@ module ot_search_tb;
         repeat (2) @(posedge clk);
     endtask
 
-    // both sides never enabled, code never unknown
+    // both sides never enabled, not even from one clock to the next, code never unknown
+    logic [5:0] last_en_n = 6'd0, last_en_r = 6'd0;
+
     always @(posedge clk) if (rst_n) begin
         if ((en_n != 0) && (en_r != 0)) begin
             errors++;
             $display("FAIL both sides enabled at %0t", $time);
         end
-        if ($isunknown({en_n, en_r, code, done, sat})) begin
+        if ((last_en_n != 0 && en_r != 0) || (last_en_r != 0 && en_n != 0)) begin
+            errors++;
+            $display("FAIL enables changed side without a clock at zero at %0t", $time);
+        end
+        last_en_n = en_n;
+        last_en_r = en_r;
+        if (!known({en_n, en_r, code, done, sat})) begin
             errors++;
             $display("FAIL unknown output at %0t", $time);
         end
@@ -64,7 +96,7 @@ module ot_search_tb;
 
     initial begin
         repeat (3) @(posedge clk);
-        check(!$isunknown({en_n, en_r, code, done, sat}) && code == 0 && !done && !sat, "outputs after reset");
+        check(known({en_n, en_r, code, done, sat}) && code == 0 && !done && !sat, "outputs after reset");
         @(negedge clk) rst_n = 1'b1;
 
         // null across the 31/32 carry, both signs
@@ -99,10 +131,9 @@ module ot_search_tb;
         force_inputs = 1'b1;
         above = 1'bx;
         below = 1'b0;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
         repeat (40) @(posedge clk);
-        check(!$isunknown(code) && signed_code() == 0 && !done, "x on ABOVE holds the code");
+        check(known({14'd0, code}) && signed_code() == 0 && !done, "x on ABOVE holds the code");
         above = 1'b1;
         below = 1'b1;
         repeat (40) @(posedge clk);
@@ -119,17 +150,116 @@ module ot_search_tb;
                 #1 above = 1'b0;
             end
         join
-        check(!$isunknown({code, en_n, en_r, done, sat}), "toggling at the sampling edge keeps the state known");
+        check(known({en_n, en_r, code, done, sat}), "toggling at the sampling edge keeps the state known");
         force_inputs = 1'b0;
+
+        // stored code: taken, DONE set, and held against the window
+        offset = 40;
+        pulse_load(7'b0010100);
+        check(done && !sat && signed_code() == 20 && en_r == 20 && en_n == 0, "LOAD of +20");
+        repeat (40) @(posedge clk);
+        check(done && signed_code() == 20 && en_r == 20, "loaded code holds on ABOVE");
+        pulse_load(7'b1000000);
+        check(done && code == 7'd0 && en_n == 0 && en_r == 0, "LOAD of -0 reads as 0");
+
+        // across the sign, then out of SAT
+        pulse_load(7'b0010100);
+        pulse_load(7'b1001111);
+        repeat (2) @(posedge clk);
+        check(done && signed_code() == -15 && en_n == 15 && en_r == 0, "LOAD from +20 to -15");
+        run_search(-70);
+        check(sat && !done, "SAT before LOAD");
+        pulse_load(7'b0000111);
+        repeat (2) @(posedge clk);
+        check(done && !sat && signed_code() == 7 && en_r == 7, "LOAD clears SAT");
+
+        // LOAD stops a search in progress
+        offset = 40;
+        pulse_start();
+        repeat (30) @(posedge clk);
+        pulse_load(7'b0000101);
+        repeat (40) @(posedge clk);
+        check(done && !sat && signed_code() == 5, "LOAD stops a search");
+
+        // a START after LOAD searches afresh from code 0
+        run_search(-9);
+        check(done && signed_code() == -9, "START after LOAD nulls at -9");
+
+        // LOAD and START rising together: LOAD wins and the stored code stays
+        offset = 30;
+        fork
+            pulse_load(7'b0010110);
+            pulse_start();
+        join
+        repeat (40) @(posedge clk);
+        check(done && !sat && signed_code() == 22, "LOAD beats START in the same cycle");
+
+        // START one and two clocks after LOAD runs a real search
+        for (int lag = 1; lag <= 2; lag++) begin
+            offset = -11;
+            fork
+                pulse_load(7'b0010100);
+                begin
+                    repeat (lag) @(negedge clk);
+                    pulse_start();
+                end
+            join
+            check(!done && signed_code() == 0, $sformatf("START %0d clocks after LOAD starts from 0", lag));
+            repeat (4 * 80) begin
+                @(posedge clk);
+                if (done || sat) break;
+            end
+            check(done && signed_code() == -11, $sformatf("START %0d clocks after LOAD nulls at -11", lag));
+        end
+
+        // CODE_IN valid only for three periods from LOAD's rise, at any phase of CLK
+        foreach (load_phases[k]) begin
+            pulse_load(7'd0);
+            @(posedge clk);
+            #(load_phases[k]);
+            load = 1'b1;
+            code_in = 7'b1011010;
+            #3000 code_in = 7'b0100101;
+            #2000 load = 1'b0;
+            code_in = 7'd0;
+            repeat (2) @(posedge clk);
+            check(done && signed_code() == -26 && en_n == 26,
+                  $sformatf("CODE_IN taken with LOAD %0d ns after CLK", load_phases[k]));
+        end
+
+        // unknown LOAD and CODE_IN
+        pulse_load(7'b0000011);
+        load = 1'bx;
+        code_in = 7'bx;
+        repeat (20) @(posedge clk);
+        load = 1'b0;
+        code_in = 7'd0;
+        repeat (4) @(posedge clk);
+        check(known({en_n, en_r, code, done, sat}) && done && signed_code() == 3,
+              "x on LOAD and CODE_IN holds the code");
+
+        // reset wins over LOAD
+        @(negedge clk) begin
+            rst_n = 1'b0;
+            load = 1'b1;
+            code_in = 7'b0011111;
+        end
+        repeat (5) @(negedge clk);
+        check(code == 0 && en_n == 0 && en_r == 0 && !done && !sat, "reset holds the outputs against LOAD");
+        load = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
+        repeat (6) @(negedge clk);
+        check(code == 0 && !done && !sat, "a LOAD dropped in reset is not taken");
 
         // reset in the middle of a search
         offset = 40;
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        pulse_start();
         repeat (30) @(posedge clk);
         @(negedge clk) rst_n = 1'b0;
         #1 check(code == 0 && en_n == 0 && en_r == 0 && !done && !sat, "asynchronous reset clears the outputs");
         @(negedge clk) rst_n = 1'b1;
+        run_search(17);
+        check(done && signed_code() == 17, "START after reset nulls at +17");
 
         $display("%0d passed, %0d failed", checks - errors, errors);
         $finish;

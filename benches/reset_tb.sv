@@ -1,0 +1,58 @@
+// Reset test of ot_search: every output bit is printed in reset and after its release.
+`timescale 1ns / 1ps
+module reset_tb;
+    localparam int RESET_CLOCKS = 4;
+    localparam int RUN_CLOCKS = 48;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       start, load, above, below;
+    logic [6:0] code_in;
+    logic [5:0] en_n, en_r;
+    logic [6:0] code;
+    logic       done, sat;
+
+    ot_search dut (.*);
+
+    always #500 clk = ~clk;
+
+    task automatic show(input string name, input string stage);
+        $display("sample %s %s %b", name, stage, {en_n, en_r, code, done, sat});
+    endtask
+
+    // The inputs stay at the phase's level after release too, so an unknown input has
+    // every chance to reach an output.
+    task automatic run_phase(input string name, input logic level);
+        int in_reset = 0;
+        int released = 0;
+
+        $display("phase %s begin", name);
+        @(negedge clk);
+        {start, load, above, below} = {4{level}};
+        code_in = {7{level}};
+        rst_n = 1'b0;
+        #1 show(name, "reset");
+        in_reset++;
+        repeat (RESET_CLOCKS) begin
+            @(negedge clk) show(name, "reset");
+            in_reset++;
+        end
+
+        rst_n = 1'b1;
+        repeat (RUN_CLOCKS) begin
+            @(negedge clk) show(name, "run");
+            released++;
+        end
+        $display("phase %s end %0d %0d", name, in_reset, released);
+    endtask
+
+    // reset is asserted only after time zero, so that its falling edge is seen
+    initial begin
+        #10;
+        run_phase("0", 1'b0);
+        run_phase("1", 1'b1);
+        run_phase("x", 1'bx);
+        $display("reset test complete");
+        $finish(0);
+    end
+endmodule

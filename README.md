@@ -44,12 +44,15 @@ temperature. One trim unit is worth 2·I_u/(I_T·α), about 0.47 K at typical.
 | VOUT | output | sensor output, drives up to 10 pF |
 | VREF | output | reference of VOUT; the reading is VOUT − VREF; load at least 10 MOhm and at most 10 pF |
 | CLK, RST_N, START | input | 1 MHz clock, reset (low), start of a search |
+| LOAD, CODE_IN[6:0] | input | load of a stored trim code (sign and magnitude) in place of a search |
 | CODE[6:0] | output | trim code, CODE[6] is the sign |
 | DONE, SAT | output | search ended in the window; code at ±63 with the window still outside |
 
 ## Results
 
-Every figure below comes from the whole sign-off run, `signoff run signoff/orthem.toml`, made on
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics with their minimum,
+typical and maximum over the corners, the search and stored-code sequences, the real-number
+model and the curves. Every figure below comes from the whole sign-off run, `signoff run signoff/orthem.toml`, made on
 this tree; the last column names the bench. In that run the two drawn blocks, the mirror load
 ot_load and both trim arrays ot_trim, are simulated from their extracted layouts (capacitance
 only), and every other block (ot_bias, ot_transducer, ot_tia, ot_cmp, ot_ladder) from its
@@ -74,6 +77,12 @@ is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py
 | least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 75.4 | 86.0 | 66.6 | `stab` |
 | supply power, idle after the search (uW) | ≤ 360 | 161 | 152 | 171 | `main` |
 | least sink margin VDS − VDSAT (V) | ≥ 0.1 (own row) | 0.118 | 0.110 | 0.109 | `sens` |
+| model sensitivity against the transistors (%) | ≤ 5 | 0.084 | 0.039 | 0.197 | `model` |
+| model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.080 | 0.042 | 0.112 | `model` |
+| reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.19 | 0.23 | 0.23 | `model` |
+| self-checking bench, checks failed (of 50) | 0 | 0 | | | `selfcheck` |
+| outputs unknown after reset | 0 | 0 | | | `reset` |
+| routing violations; worst slack, slow and fast (ns) | 0; ≥ 0 | 0; 0.108 | | | `flow` |
 
 The ss and ff power figures are printed by the `main` runs of the search_corners row; the
 specification's power row holds at typical. The sensor has a systematic offset of about 1.1 K
@@ -91,21 +100,39 @@ their rows):
 
 `tests/test_layout_centroids.py` reads both GDS files with KLayout's Python module and holds
 each trim leg's and each load half's centroid to its array's centre within 0.1 um: every one
-sits exactly on it. The plots `doc/sens_tt.png`, `doc/search_tt.png`, `doc/ot_load_layout.png`
-and `doc/ot_trim_layout.png` are made by `make plots` (`benches/plots.py` from the same run,
-`layout/plot.py` from the GDS).
+sits exactly on it. The plots `doc/transfer.png`, `doc/trim_intervals.png`, `doc/search_tt.png`,
+`doc/ot_load_layout.png` and `doc/ot_trim_layout.png` are made by `make plots` (`benches/plots.py`
+from the last whole run, `layout/plot.py` from the GDS).
 
 Runs outside CI are recorded in `doc/runs/` by make targets: the long searches of D2 and D7
 (`main-ss`, `main-many`, `main-sat`, `main-d7`), the crossings of the ranges (`crossings`: sens,
 stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res and cap
 high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`) and
-main without a reference current (`main-noiref`, whose failure is open). Every row holds at
-every crossing. `doc/design_review.rst` lists the review cases with their runs.
+main without a reference current (`main-noiref`, whose failure is open), and two records of the
+real-number model at typical (`model-transfer`, `model-reading`). Every row holds at every
+crossing. `doc/design_review.rst` lists the review cases with their runs.
+
+## Model and logic views
+
+`model/orthem_model.sv` is the macro's real-number model for chip simulation in Icarus. Its
+parameters are plusargs that the `model` bench measures at each corner from block simulations
+alone (the transducer, ot_bias, ot_tia, ot_trim, ot_load and ot_ladder), and the bench judges the
+model against its own whole-circuit sweep. The search logic `rtl/ot_search.sv` has a
+self-checking bench around that model (`selfcheck`), a reset test (`reset`) and the kit's stock
+OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, run by the `flow` bench or `make flow`, with its
+output in `build/flow`). The datasheet describes their use.
+
+Five planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks can
+fail: a Miller capacitor cut to a tenth (phase_margin), a leg-4 and a leg-5 trim unit swapped in
+the drawing (the layout centroid test), the load's output half drawn and entered with a shorter
+channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter path
+(model_agreement) and DONE set without ending the search (selfcheck).
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45, xschem, Icarus Verilog, Magic, Netgen and the sky130A kit under `$PDK_ROOT`; the
+ngspice 45, xschem, Icarus Verilog, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, KLayout and the sky130A kit under `$PDK_ROOT`; the
 build's Python environment installs KLayout's Python module from PyPI for the layout test and
 plots. Only a run whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
@@ -132,9 +159,11 @@ mismatch run at ss stay outside CI as make targets.
 |---|---|
 | `cells/` | one xschem schematic for each leaf cell |
 | `spice/` | `orthem_core.spice` wires the cells with the transducer wire loads; `orthem.spice` adds the two transducers |
-| `rtl/` | `ot_search.sv`, the trim search |
+| `rtl/` | `ot_search.sv`, the trim search with its stored-code load |
+| `model/` | `orthem_model.sv`, the real-number model |
+| `flow/` | the OpenROAD flow of the search logic: `config.mk`, `constraint.sdc`, `run.sh` |
 | `layout/` | Magic Tcl scripts of the drawn blocks, the GDS placement reader and the layout plotter |
 | `benches/` | the benches; `benches/lib/` holds the temperature wrapper, the d_cosim shell and the shared bench code |
 | `signoff/` | the sign-off configurations (the sensor, and each drawn block), the locked limits and the open list |
 | `tests/` | measurement, wrapper, netlist, layout-centroid and logic tests; `tests/faults/` holds the planted faults |
-| `doc/` | design review, failures, datasheet notes and recorded runs |
+| `doc/` | datasheet, design review, failures, plots and recorded runs |

@@ -133,3 +133,60 @@ samples. The search logic cannot tell that from a true null. A fix must make an 
 comparator read out of window (both ABOVE and BELOW high, which holds the search) or gate DONE
 with a bias-present signal. Both change a cell's ports or the plan, so it is listed open. The
 supply current, a twentieth of its biased value, tells a tester that the part is unbiased.
+
+## Model sensitivity 1.6 % high
+The first model gave 64.5 mV/K against the transistors' 63.5 at typical, with the gain taken as
+(1 + k)/2 times the source wires' degeneration alone. The load diode (about 25 kOhm at DR) and
+the R transducer's output conductance (about 1 uS) take gds·rd/2 (1.3 %) off the pair's
+differential current, and the mirror's large-signal ratio (1.0028) sits 0.35 % above its
+incremental ratio (0.9993). The degeneration is now 1/(1 + gs·R_wire + gds·rd/2), measured from
+block simulations, and the gain takes the incremental ratio. The error is 0.08 %.
+
+## R-side trim units 2.5 % weak in the model
+Code +8 moved the transistors' output by −235.1 mV and code −8 by +241.2 mV at typical, while
+the model gave equal steps. The same diode and drain-conductance path hands part of every R-side
+unit back through the pair. The model now weighs R-side units by k − g·gds·rd (0.974 at
+typical), and the project row model_trim_weight holds the ±8 steps to the transistors within 1 %
+(0.08 % at typical).
+
+## Model comparators read x
+With every enable known, the model's ABOVE and BELOW were x and VOUT stuck at VREF. Icarus 13's
+`$isunknown` on a concatenation of the two enable vectors returned 1. Each vector is now tested on
+its own.
+
+## Load ratio read 0.4997
+A two-point DC sweep of the load's input current gave fewer points than asked for, and an index
+past the end silently returned the last point. The probe points are now set by `alter` and `op`
+one at a time, and the temperature sweep checks its length.
+
+## Model parameters garbled without an error
+Icarus reads `$value$plusargs("alpha=%f")` of a garbled value as 0 with only a warning. The model
+reads each plusarg as a string and converts it with `$sscanf`, and stops with `$fatal` on a
+missing, garbled or out-of-range value.
+
+## Flow slack read −2.2 ns for a path of +8 ns
+The first per-corner slack report of the OpenROAD flow took `[[$path_end path] slack]`, as the
+flow's own metrics script does, and got a wrong number. It now takes `[$path_end slack]`, and the
+flow bench checks the worst setup and hold slacks against the flow's final metrics within 1 ps.
+
+## Flow exit status hides routing violations
+A flow cut short after one detailed-route iteration left 51 violations and still exited 0. The
+flow bench counts the violations in the route report and checks them against the route metrics.
+
+## Flow read the clock period as text
+The flow's scan of the SDC for the clock period takes the word after `-period` literally, so a
+period given through a Tcl variable reached ABC as `$period`. `flow/config.mk` gives
+`ABC_CLOCK_PERIOD_IN_PS` itself.
+
+## Model reading off by 0.5 to 1.1 K at 20 K
+The stretch row model_reading reads the offset from the code and VOUT − VREF with the model's
+parameters and compares it with the offset applied. Three readings were tried at typical. A
+straight line through S and the unit step was off by 0.54 K at 20 K, because tanh compresses the
+transfer by about 2.8 % there. Inverting the model's own tanh transfer and applying it to the
+transistors' output at the model's code was off by 0.76 K at −20 K, with an error even in ΔT:
+alpha itself falls as a transducer warms. Adding the device's own d²ln Id/dT² (−2.1e-4 /K² at
+fixed bias) overcorrected to 1.15 K, since in the pair the tail holds the sum of the currents and
+the shared gate-source voltage falls as one side warms. The model now takes the curvature of the
+log ratio as d²ln Id/dT² − α·(dα/dV)/(d ln Id/dV), all from the transducer alone at its operating
+point (−9.3e-5 /K² at typical), and the reading is within 0.19, 0.23 and 0.23 K at tt, ss and ff.
+The model's nonlinearity over ±5 K moved from 0.03 % to 0.28 % against the transistors' 0.25 %.
