@@ -177,19 +177,27 @@ def worst_error(offsets, readings):
     return max(errors)
 
 
-def parse_readings(text, offsets):
-    """(offset, code, VOUT - VREF) of every search; one that did not end with DONE alone raises."""
+def parse_searches(text, offsets):
+    """(offset, code, ended with DONE alone, VOUT - VREF) of every search, in the order asked."""
     rows = READING.findall(text)
     if len(rows) != len(offsets):
         raise model_parameters.ModelError(f"{len(rows)} of {len(offsets)} searches printed a result")
-    results = []
+    searches = []
     for (offset, sign, magnitude, done, sat, output, reference), wanted in zip(rows, offsets):
         if abs(float(offset) - wanted) > 1e-5:
             raise model_parameters.ModelError(f"a search at {offset} K came where {wanted} K was due")
-        if done != "1" or sat != "0":
-            raise model_parameters.ModelError(f"the search at {wanted:+.2f} K ended with DONE {done} and SAT {sat}")
         code = -int(magnitude) if sign == "1" else int(magnitude)
-        results.append((wanted, code, float(output) - float(reference)))
+        searches.append((wanted, code, done == "1" and sat == "0", float(output) - float(reference)))
+    return searches
+
+
+def parse_readings(text, offsets):
+    """(offset, code, VOUT - VREF) of every search; one that did not end with DONE alone raises."""
+    results = []
+    for offset, code, done, error in parse_searches(text, offsets):
+        if not done:
+            raise model_parameters.ModelError(f"the search at {offset:+.2f} K did not end with DONE alone")
+        results.append((offset, code, error))
     return results
 
 

@@ -90,15 +90,7 @@ def reading(run, params):
     bench = run.folder / "reading_tb.sv"
     bench.write_text(model_bench.reading_bench(offsets, run.temp))
     text = model_parameters.run_model(run.folder, bench, params, sources=[model_bench.SEARCH], name="reading")
-    rows = model_bench.READING.findall(text)
-    if len(rows) != len(offsets):
-        raise model_parameters.ModelError(f"{len(rows)} of {len(offsets)} searches printed a result")
-    searches = []
-    for (offset, sign, magnitude, done, sat, output, reference), wanted in zip(rows, offsets):
-        if abs(float(offset) - wanted) > 1e-5:
-            raise model_parameters.ModelError(f"a search at {offset} K came where {wanted} K was due")
-        code = -int(magnitude) if sign == "1" else int(magnitude)
-        searches.append((wanted, code, done == "1" and sat == "0", float(output) - float(reference)))
+    searches = model_bench.parse_searches(text, offsets)
     fit_file, _ = run.fit_transducer()
     transistors = model_bench.transistor_points(run, fit_file, [(code, wanted) for wanted, code, _, _ in searches])
 
