@@ -191,21 +191,14 @@ def parse_searches(text, offsets):
     return searches
 
 
-def parse_readings(text, offsets):
-    """(offset, code, VOUT - VREF) of every search; one that did not end with DONE alone raises."""
-    results = []
-    for offset, code, done, error in parse_searches(text, offsets):
-        if not done:
-            raise model_parameters.ModelError(f"the search at {offset:+.2f} K did not end with DONE alone")
-        results.append((offset, code, error))
-    return results
-
-
 def reading_offsets(params):
     """Every READING_STEP_K across the span, and each side of both carries of the code."""
     offsets = list(np.arange(-READING_SPAN_K, READING_SPAN_K + 1e-9, READING_STEP_K))
     for units in (CARRY_UNITS, -CARRY_UNITS):
-        carry = reading(units, 0.0, params)
+        try:
+            carry = reading(units, 0.0, params)
+        except model_parameters.ModelError:
+            carry = linear_reading(units, 0.0, params)
         offsets += [carry - CARRY_NEAR_K, carry, carry + CARRY_NEAR_K]
     return [round(float(x), 4) for x in offsets]
 
@@ -244,6 +237,44 @@ def transistor_points(run, fit_file, points):
     return [found[name] for name in names]
 
 
+def reading_figures(run, params, fit_file):
+    """The reading row's figures. The model's reading inverts its own transfer, so on the model's
+    output it recovers the offset by construction, and the row applies it to the transistors'
+    output at the code that the model's search found, at the same offset. A search that did
+    not end with DONE alone, or an output that the transfer cannot read, leaves reading_error_k
+    unprinted and counts in reading_failures, so that model_agreement still stands."""
+    reading_at = reading_offsets(params)
+    bench = run.folder / "model_reading_tb.sv"
+    bench.write_text(reading_bench(reading_at, run.temp))
+    text = model_parameters.run_model(run.folder, bench, params, sources=[SEARCH], name="model_reading")
+    searches = parse_searches(text, reading_at)
+    done = [(offset, code, error) for offset, code, ended, error in searches if ended]
+    transistor_errors = transistor_points(run, fit_file, [(code, offset) for offset, code, _ in done]) if done else []
+
+    rows = []
+    for (offset, code, error), transistor in zip(done, transistor_errors):
+        try:
+            value = reading(code, transistor, params)
+        except model_parameters.ModelError:
+            value = math.nan
+        rows.append((offset, code, error, transistor, value))
+    with open(run.folder / "readings.csv", "w") as table:
+        table.write("offset_k,code,model_mv,transistor_mv,reading_k\n")
+        for offset, code, error, transistor, value in rows:
+            table.write(f"{offset},{code},{1e3 * error:.4f},{1e3 * transistor:.4f},{value:.5f}\n")
+
+    readable = [(offset, value) for offset, _, _, _, value in rows if math.isfinite(value)]
+    figures = {"reading_searches": len(searches), "reading_failures": len(searches) - len(readable)}
+    if readable and len(readable) == len(searches):
+        worst, where = worst_error([x for x, _ in readable], [r for _, r in readable])
+        figures.update({"reading_error_k": worst, "reading_worst_offset_k": where})
+        figures["reading_model_only_error_k"], _ = worst_error(
+            [x for x, _, _ in done], [reading(code, error, params) for _, code, error in done])
+        figures["reading_linear_error_k"], _ = worst_error(
+            [x for x, _, _ in done], [linear_reading(code, error, params) for _, code, error in done])
+    return figures
+
+
 def main():
     run = orthem.Run()
     details = {}
@@ -280,31 +311,7 @@ def main():
         for side in ("p8", "m8"))
 
     # reading after a search, from the code and the output alone
-    reading_at = reading_offsets(params)
-    bench = run.folder / "model_reading_tb.sv"
-    bench.write_text(reading_bench(reading_at, run.temp))
-    text = model_parameters.run_model(run.folder, bench, params, sources=[SEARCH], name="model_reading")
-    results = parse_readings(text, reading_at)
-    # The model's reading inverts its own transfer, so on the model's output it recovers the
-    # offset by construction. The row therefore applies it to the transistors' output at the
-    # code that the model's search found, at the same offset.
-    transistor_errors = transistor_points(run, fit_file, [(code, offset) for offset, code, _ in results])
-    worst, where = worst_error(reading_at, [reading(code, error, params)
-                                            for (_, code, _), error in zip(results, transistor_errors)])
-    with open(run.folder / "readings.csv", "w") as table:
-        table.write("offset_k,code,model_mv,transistor_mv,reading_k\n")
-        for (offset, code, error), transistor in zip(results, transistor_errors):
-            table.write(f"{offset},{code},{1e3 * error:.4f},{1e3 * transistor:.4f},"
-                        f"{reading(code, transistor, params):.5f}\n")
-    worst_self, _ = worst_error(reading_at, [reading(code, error, params) for _, code, error in results])
-    worst_linear, _ = worst_error(reading_at, [linear_reading(code, error, params) for _, code, error in results])
-    figures.update({
-        "reading_error_k": worst,
-        "reading_worst_offset_k": where,
-        "reading_model_only_error_k": worst_self,
-        "reading_linear_error_k": worst_linear,
-        "reading_searches": len(results),
-    })
+    figures.update(reading_figures(run, params, fit_file))
 
     figures.update({
         "alpha_pct_per_k": 100 * params["alpha"],

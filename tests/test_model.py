@@ -86,7 +86,9 @@ def test_search_reading_recovers_the_offset(tmp_path):
     bench = tmp_path / "reading_tb.sv"
     bench.write_text(model_bench.reading_bench(offsets, 27.0))
     text = model_parameters.run_model(tmp_path, bench, PARAMS, sources=[model_bench.SEARCH], name="reading")
-    results = model_bench.parse_readings(text, offsets)
+    searches = model_bench.parse_searches(text, offsets)
+    assert all(ended for _, _, ended, _ in searches)
+    results = [(offset, code, error) for offset, code, _, error in searches]
     # +17.5 K needs a positive code (side R) near I_T * tanh(alpha dT / 2) / (I_u w_R) = 57,
     # and the search stops at the first code whose window holds the offset
     assert results[2][1] == pytest.approx(1e-5 * math.tanh(0.2625) / (5e-8 * 0.9), abs=2)
@@ -273,22 +275,28 @@ def test_worst_error_refuses_unpaired_input():
         model_bench.worst_error([], [])
 
 
-def test_parse_readings():
+def test_parse_searches():
     text = ("reading -12.500000 1 28 1 0 0.956190233 0.968871045\n"
             "reading 2.500000 0 3 1 0 0.968757636 0.968871045\n")
-    results = model_bench.parse_readings(text, [-12.5, 2.5])
-    assert results[0][:2] == (-12.5, -28) and results[1][:2] == (2.5, 3)
-    assert results[0][2] == pytest.approx(0.956190233 - 0.968871045)
+    searches = model_bench.parse_searches(text, [-12.5, 2.5])
+    assert searches[0][:3] == (-12.5, -28, True) and searches[1][:3] == (2.5, 3, True)
+    assert searches[0][3] == pytest.approx(0.956190233 - 0.968871045)
+
+
+def test_parse_searches_marks_a_saturated_search():
+    text = "reading -12.500000 1 63 0 1 0.5 0.968871045\nreading 2.500000 0 3 1 0 0.9 0.968871045\n"
+    searches = model_bench.parse_searches(text, [-12.5, 2.5])
+    assert [ended for _, _, ended, _ in searches] == [False, True]
+    assert searches[0][1] == -63
 
 
 @pytest.mark.parametrize("text", [
-    "reading -12.500000 1 63 0 1 0.5 0.968871045\nreading 2.500000 0 3 1 0 0.9 0.968871045\n",
     "reading -12.500000 1 28 1 0 0.956190233 0.968871045\n",
     "reading -12.500000 1 28 1 0 0.956190233 0.968871045\nreading 5.000000 0 3 1 0 0.9 0.968871045\n",
 ])
-def test_parse_readings_refuses_saturated_missing_or_misplaced(text):
+def test_parse_searches_refuses_missing_or_misplaced(text):
     with pytest.raises(ModelError):
-        model_bench.parse_readings(text, [-12.5, 2.5])
+        model_bench.parse_searches(text, [-12.5, 2.5])
 
 
 def test_enables_follow_the_code_levels():

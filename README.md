@@ -71,12 +71,13 @@ is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py
 | least overlap of adjacent codes (mV) | > 0 | 20.5 | 20.1 | 20.9 | `trim` |
 | residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.273 / 0.043 | 0.048 / 0.133 | 0.064 / 0.437 | `main` |
 | residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.401 | | | `main` |
-| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −39, 39, 162 us | −41, 41, 174 us | −36, 36, 151 us | `main` |
+| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −39, 39, 166 us | −41, 41, 178 us | −36, 36, 154 us | `main` |
 | code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
 | noise 10 Hz to 10 kHz, estimate from .noise (mK rms) | ≤ 20 | 5.1 | | | `noise` |
 | least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 75.4 | 86.0 | 66.6 | `stab` |
 | supply power, idle after the search (uW) | ≤ 360 | 161 | 152 | 171 | `main` |
 | least sink margin VDS − VDSAT (V) | ≥ 0.1 (own row) | 0.118 | 0.110 | 0.109 | `sens` |
+| VREF open level (× VDD); source resistance (kOhm) | 0.54 to 0.56 (own row) | 0.550; 202 | 0.550; 217 | 0.549; 185 | `vref` |
 | model sensitivity against the transistors (%) | ≤ 5 | 0.084 | 0.039 | 0.197 | `model` |
 | model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.080 | 0.042 | 0.112 | `model` |
 | reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.19 | 0.23 | 0.23 | `model` |

@@ -86,18 +86,18 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 |---|---|---|---|---|---|---|
 | sensitivity | code 0, ±5 K | 49.0 | 63.4 | 75.0 | mV/K | `sens` |
 | nonlinearity | code 0, ±5 K, best-fit line | 0.19 | 0.26 | 0.32 | % of span | `sens` |
-| systematic offset | code 0 | −0.12 | 1.13 | 2.95 | K | `model` (transistor sweep) |
+| systematic offset | code 0 | −0.13 | 1.12 | 2.94 | K | `sens` |
 | null range | no gap between codes | 27.5 | 29.3 | 33.7 | K | `trim` |
 | least overlap of adjacent codes' windows | | 20.1 | 20.5 | 20.9 | mV | `trim` |
-| residual after the search | toff −17.5 and +12.5 K | 0.043 | | 0.437 | K | `main` |
+| residual after the search | toff −17.5 and +12.5 K | 0.043 | 0.273 | 0.437 | K | `main` |
 | residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.401 | K | `main` |
-| search time, START to DONE | toff −17.5 K | 151 | 162 | 174 | us | `main` |
+| search time, START to DONE | toff −17.5 K | 154 | 166 | 178 | us | `main` |
 | shift of the trimmed reading | VDD from 1.71 to 1.89 V | | 0.33 | 0.66 | K | `sens` |
 | input-referred noise, 10 Hz to 10 kHz | estimate from .noise | | 5.1 | | mK rms | `noise` |
 | phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.6 | 75.4 | 86.0 | degrees | `stab` |
 | supply power | idle after the search | 152 | 161 | 171 | uW | `main` |
-| VREF | open | 0.549 | 0.550 | 0.550 | × VDD | `vref` (schematic) |
-| VREF source resistance | | 185 | 202 | 217 | kOhm | `vref` (schematic) |
+| VREF | open | 0.549 | 0.550 | 0.550 | × VDD | `vref` (ot_ladder, schematic) |
+| VREF source resistance | | 185 | 202 | 217 | kOhm | `vref` (ot_ladder, schematic) |
 | window half-width VW | | 23.5 | 25.4 | 27.1 | mV | `model` (ot_ladder) |
 | trim unit I_u | ot_trim extracted | 64.7 | 65.7 | 66.8 | nA | `model` (ot_trim) |
 
@@ -234,7 +234,7 @@ overlap at every code, the carries between ±31 and ±32 included.
 
 ![search](search_tt.png)
 
-A search of −17.5 K at typical, followed by the +1 K step after DONE (`main`).
+A search of −17.5 K at typical, followed by the +1 K step after DONE (`main`). The three curves above are made by `make plots` from the run folders of the whole sign-off run.
 
 ![ot_load layout](ot_load_layout.png)
 
