@@ -150,9 +150,10 @@ make test      # the project's own tests
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
 `ot_load.toml`, `ot_trim.toml`), prints the open list and runs `make test`. On
-this tree it took 1774 s (30 minutes) in a fresh clone on 8 cores with an empty HOME, of which
-the sensor's rows took 1691 s and the two drawn blocks under a minute; the crossings and the
-mismatch run at ss stay outside CI as make targets.
+this tree it took 1390 s (23 minutes) in a fresh clone on 8 cores with an empty HOME, of which
+the sensor's rows took 1274 s, its three planted faults 57 s and the two drawn blocks under a
+minute; every configuration ended SIGNOFF PASS and the 207 tests passed. The crossings, the
+mismatch run at ss and the model's long records stay outside CI as make targets.
 
 ## Layout of the repository
 

@@ -190,3 +190,20 @@ the shared gate-source voltage falls as one side warms. The model now takes the 
 log ratio as d²ln Id/dT² − α·(dα/dV)/(d ln Id/dV), all from the transducer alone at its operating
 point (−9.3e-5 /K² at typical), and the reading is within 0.19, 0.23 and 0.23 K at tt, ss and ff.
 The model's nonlinearity over ±5 K moved from 0.03 % to 0.28 % against the transistors' 0.25 %.
+
+## The search never ran after the stored-code ports
+After LOAD and CODE_IN were added, the shell's input vector had 13 bits but the main bench's
+d_cosim instance still listed 5. ngspice only warned ("mismatched XSPICE/co-simulator input
+counts") and ran on: at +12.5 K DONE rose before START with code 0. The instance list is now built
+from the same list as the bridges, and the main bench fails on that warning.
+
+## Unknown outputs reported for known ones
+The logic's testbench counted about 170 unknown outputs that were not there: Icarus 13 returned
+true from `$isunknown` of a concatenation whose bits were all known. Both testbenches now test
+with the reduction XOR (`(^value) === 1'bx`).
+
+## A halved alpha crashed the model bench
+With the planted fault that halves alpha, the model's searches ended at codes whose transistor
+output the model's transfer cannot invert, and the bench stopped, so model_agreement gave no value
+and the fault counted as not caught. The reading now leaves its own figure unprinted when a
+search or an inversion fails, and the agreement figures stand.
