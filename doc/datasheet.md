@@ -169,8 +169,14 @@ at 20 K is off by about 0.7 K.
 
 Every parameter is a plusarg. The model stops with `$fatal` when one is missing, garbled or out
 of range. The `model` bench measures them from block simulations at its corner and writes them to
-`model_parameters.txt` in its run folder, one `name value unit` line each, and
-`benches/lib/model_parameters.py` turns that file into plusargs. At typical they are:
+`parameters.txt` in its run folder, one `name value unit` line each, and
+`benches/lib/model_parameters.py` turns that file into plusargs. A chip testbench that holds the
+model and the search logic runs, for example, as
+
+    iverilog -g2012 -o chip.vvp model/orthem_model.sv rtl/ot_search.sv chip_tb.sv
+    vvp chip.vvp +alpha=0.028954 +alpha_curvature=-9.30e-5 +i_t=10.021e-6 ...
+
+with every parameter of the table below. At typical they are:
 
 | plusarg | typical | unit | block simulation |
 |---|---|---|---|
@@ -197,7 +203,7 @@ of range. The `model` bench measures them from block simulations at its corner a
 | trim step ±8 codes, error against transistors (%) | 0.080 | 0.042 | 0.112 | ≤ 1 (own row) |
 | reading error over ±20 K (K) | 0.19 | 0.23 | 0.23 | ≤ 0.3 (stretch) |
 
-These figures come from `signoff sim signoff/orthem.toml model` at each corner, with ot_load and
+These figures come from the `model` bench of the whole sign-off run at each corner, with ot_load and
 ot_trim extracted. The reading is how a tester recovers the offset temperature from CODE and
 VOUT − VREF: the model's transfer, inverted with the part's parameters. The bench runs the model's
 search at 23 offsets from −20 to +20 K and at both carries of the code, then applies that reading
