@@ -16,7 +16,6 @@ import model as model_bench  # noqa: E402
 
 RTL = orthem.ROOT / "rtl" / "ot_search.sv"
 TESTBENCH = orthem.ROOT / "benches" / "selfcheck_tb.sv"
-KELVIN = 273.15
 FULL_SCALE = 63
 
 SWEEP_K = [step * 2.5 for step in range(-8, 9)]
@@ -79,7 +78,7 @@ def carry_offsets(params, sign):
 
 def plan_cases(params, temp):
     """The testbench's cases as (kind, name, offset, lowest code, highest code)."""
-    cases = [("ambient", "ambient", KELVIN + temp, 0, 0)]
+    cases = [("ambient", "ambient", model_bench.KELVIN + temp, 0, 0)]
     for offset in SWEEP_K:
         cases.append(("null", f"sweep_{offset:+.1f}K", offset, *allowed_codes(params, offset)))
 
@@ -171,8 +170,9 @@ def main(argv=None):
     for line in text.splitlines():
         if line.startswith("selfcheck: fail") or line.startswith("selfcheck: both"):
             print(line, file=sys.stderr)
+    carry = next(offset for _, name, offset, _, _ in cases if name == "carry_+31.5")
     orthem.report(failures=failures, checks_expected=expected, checks_passed=passed, checks_run=run_count,
-                  carry_offset_k=carry_offsets(params, 1)[31.5])
+                  carry_offset_k=carry)
 
 
 if __name__ == "__main__":

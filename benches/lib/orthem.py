@@ -18,8 +18,10 @@ FIT_OFFSETS_K = 40.0
 FIT_SOURCE_BULK = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
 FIT_ORDER = (3, 2, 2)
 
+# d_cosim only warns when its vectors and the co-simulated ports differ in width, so that counts too
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                        r"Timestep too small|no such command|Unable to open|Too (few|many) parameters", re.M)
+                        r"Timestep too small|no such command|Unable to open|Too (few|many) parameters|"
+                        r"mismatched XSPICE/co-simulator", re.M)
 
 
 class BenchError(RuntimeError):
