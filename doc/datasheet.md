@@ -103,7 +103,8 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 
 The trim code steps every four CLK periods and a search ends two in-window samples after the
 null, so a search that ends at code c reaches DONE about 4·|c| + 10 us after START rises (166 us
-for code −39 at typical). The longest search, 63 steps, takes about 262 us.
+for code −39 at typical). By the same rule the longest search, 63 steps, takes about 262 us; no
+run of 63 steps has been made.
 
 The supply shift is open. The near side's drain DN is held by the amplifier at 0.55·VDD, while
 DR follows VDD through the load diode, so the two transducers see different drain voltages and
@@ -142,7 +143,7 @@ The search logic is synthesised and routed by the kit's stock OpenROAD flow on s
 (`flow/run.sh`, about a minute on two cores), on a die of 62 × 62 um. It is timed at the
 library's slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) corners with a 5 % derate,
 CLK at 1 MHz with 1 ns of setup uncertainty. ABOVE, BELOW, START, LOAD, CODE_IN and RST_N are
-asynchronous to CLK and bounded to 10 ns of route. The `flow` bench's last run gave no routing
+asynchronous to CLK and bounded to 10 ns of route. The `flow` bench of the whole sign-off run gave no routing
 violation and a worst slack of 0.108 ns (hold, fast corner, a synchronizer stage). Setup slack
 is above 8 ns at both corners.
 
@@ -176,7 +177,8 @@ model and the search logic runs, for example, as
     iverilog -g2012 -o chip.vvp model/orthem_model.sv rtl/ot_search.sv chip_tb.sv
     vvp chip.vvp +alpha=0.028954 +alpha_curvature=-9.30e-5 +i_t=10.021e-6 ...
 
-with every parameter of the table below. At typical they are:
+with every parameter of the table below. At typical, from the `model` bench of the whole sign-off
+run (ot_load and ot_trim extracted, the other blocks schematic), they are:
 
 | plusarg | typical | unit | block simulation |
 |---|---|---|---|
@@ -222,10 +224,13 @@ serves both sides), each signed off on its own extraction with DRC, LVS and its 
 transducers stay schematic because the chip places them, and ot_bias, ot_tia, ot_cmp and
 ot_ladder are schematic with estimated wire loads.
 
-| block | size (um) | own row | limit | worst over corners |
+| block | size (um) | own row | limit | worst over corners, extracted |
 |---|---|---|---|---|
 | ot_load | 61.9 × 8.2 | output-to-diode ratio error (%) | ≤ 0.5 | < 1e-8 |
 | ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units), 20 mismatch samples | ≤ 0.5 | 0.121 |
+
+Both figures come from `signoff run signoff/ot_load.toml` and `signoff run signoff/ot_trim.toml`
+in CI (the ot_trim figure from its 20 mismatch samples at typical).
 
 ## Curves
 

@@ -207,3 +207,10 @@ With the planted fault that halves alpha, the model's searches ended at codes wh
 output the model's transfer cannot invert, and the bench stopped, so model_agreement gave no value
 and the fault counted as not caught. The reading now leaves its own figure unprinted when a
 search or an inversion fails, and the agreement figures stand.
+
+## First load-ratio fault broke DRC
+The planted circuit fault was first drawn as output fingers 5.25 um wide. The wider fingers put
+their source and drain strips 0.08 um from the gate bars, which Magic and KLayout both flagged
+(met1 spacing), so the fault would have been caught by DRC rather than by the ratio row. The
+fault now shortens the output fingers to L = 4.8 um, which keeps the layout DRC-clean and LVS
+matched and gives a ratio error of 4.9 % at ss_0C_1v71.
