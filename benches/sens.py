@@ -22,6 +22,9 @@ NULL_STEP_K = 0.25
 HEADROOM_V = 0.2
 SUPPLY_ENDS = {"low": 1.71, "high": 1.89}
 SUPPLY_STEP_K = 0.5
+# the main bench's offsets, read at the codes that the search reaches for them
+TRIMMED_OFFSETS_K = {"toff_m17p5": -17.5, "toff_p12p5": 12.5}
+TRIMMED_STEP_K = 0.25
 
 
 def main():
@@ -75,7 +78,45 @@ def main():
     figures["dr_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dr_headroom_margin_code"))
     figures["dn_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dn_headroom_margin_code"))
     figures["sink_margin_v"] = min(sinks.values())
+    figures.update(trimmed_linearity(run, fit_file))
     orthem.report(**figures)
+
+
+def trimmed_linearity(run, fit_file):
+    """Sensitivity and nonlinearity over +-SPAN_K around each of the main bench's offsets, at
+    the code that the search reaches for it."""
+    step = run.param("trimmed_step", TRIMMED_STEP_K)
+    codes = {label: orthem.search_code(run, fit_file, offset)[0] for label, offset in TRIMMED_OFFSETS_K.items()}
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control"]
+    for label, offset in TRIMMED_OFFSETS_K.items():
+        lines += orthem.set_code_commands(codes[label], run.vdd)
+        lines += [f"dc vtemp_n {offset - SPAN_K} {offset + SPAN_K} {step}",
+                  f"wrdata trimmed_{label}.txt v(vout) v(vref)", "destroy all"]
+    lines += [".endc"]
+    run.ngspice("sens_trimmed", "\n".join(lines))
+    sweeps = {label: np.loadtxt(run.folder / f"trimmed_{label}.txt", ndmin=2) for label in TRIMMED_OFFSETS_K}
+    return trimmed_figures(codes, sweeps, step)
+
+
+def trimmed_figures(codes, sweeps, step):
+    """Each offset's search code, sensitivity and nonlinearity from its wrdata sweep (offset,
+    VOUT, offset, VREF), and the worse of each over the offsets."""
+    figures = {}
+    for label, offset in TRIMMED_OFFSETS_K.items():
+        data = sweeps[label]
+        points = int(round(2 * SPAN_K / step)) + 1
+        if data.shape != (points, 4) or abs(data[0, 0] - (offset - SPAN_K)) > 1e-6 or abs(data[-1, 0] - (offset + SPAN_K)) > 1e-6:
+            raise orthem.BenchError(f"the sweep at {label} holds {data.shape} values, not {points} points "
+                                    f"from {offset - SPAN_K} to {offset + SPAN_K} K")
+        slope, deviation = orthem.line_fit(data[:, 0], data[:, 1] - data[:, 3])
+        if slope <= 0:
+            raise orthem.BenchError(f"VOUT falls with the offset at {label} ({1e3 * slope:.2f} mV/K)")
+        figures[f"search_code_{label}"] = codes[label]
+        figures[f"sensitivity_trimmed_{label}_mv_per_k"] = 1e3 * slope
+        figures[f"nonlinearity_trimmed_{label}_pct"] = 100 * deviation
+    figures["sensitivity_trimmed_mv_per_k"] = min(figures[f"sensitivity_trimmed_{label}_mv_per_k"] for label in TRIMMED_OFFSETS_K)
+    figures["nonlinearity_trimmed_pct"] = max(figures[f"nonlinearity_trimmed_{label}_pct"] for label in TRIMMED_OFFSETS_K)
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,9 +1,12 @@
 """Shared code of the Orthem command benches: ngspice runs, the transducer fit, measures."""
 
+import math
 import os
+import queue
 import re
 import sys
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -312,6 +315,122 @@ def set_code_commands(code, vdd):
     lines = [f"alter ven_n{k} dc = {level:.4f}" for k, level in zip(reversed(range(CODE_BITS)), levels_n)]
     lines += [f"alter ven_r{k} dc = {level:.4f}" for k, level in zip(reversed(range(CODE_BITS)), levels_r)]
     return lines
+
+
+
+class Session:
+    """One deck in ngspice's pipe mode, for benches that choose each operating point from the
+    one before. Every answer is checked for ngspice errors; a silent ngspice is a time-out."""
+
+    def __init__(self, run, name, body, seconds=120):
+        self.name, self.seconds, self.count = name, seconds, 0
+        deck = run.folder / f"{name}.sp"
+        deck.write_text(f"* {name} at {run.corner}\n.include \"{run.header}\"\n.include \"{run.netlist}\"\n"
+                        + body.strip() + "\n.end\n")
+        self.log = open(run.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        env=dict(os.environ, SPICE_USERINIT_DIR=str(run.folder)))
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def ask(self, commands, values):
+        """Run control commands, then return the named values (for example v(vout)) as floats."""
+        self.count += 1
+        mark = f"answer {self.count}:"
+        self.process.stdin.write("\n".join([*commands, f"echo {mark} " + " ".join(f"$&{v}" for v in values)]) + "\n")
+        self.process.stdin.flush()
+        text = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.seconds)
+            except queue.Empty:
+                raise BenchError(f"ngspice {self.name} gave no answer {self.count} within {self.seconds} s") from None
+            if line is None:
+                raise BenchError(f"ngspice {self.name} ended before answer {self.count}; see {self.log.name}")
+            self.log.write(line)
+            text.append(line)
+            if line.startswith(mark):
+                break
+        found = ERROR_LINE.search("".join(text))
+        if found:
+            raise BenchError(f"ngspice {self.name} failed at answer {self.count}: {found.group(0).strip()}")
+        words = line.split(mark, 1)[1].split()
+        if len(words) != len(values):
+            raise BenchError(f"ngspice {self.name} printed {len(words)} values for {len(values)} at answer {self.count}")
+        try:
+            return [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"ngspice {self.name} printed '{' '.join(words)}' at answer {self.count}") from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=self.seconds)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        while (line := self.lines.get()) is not None:
+            self.log.write(line)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+# the trim search at DC
+
+def logic_level(level, vdd):
+    """0 or 1 from a logic output's level; a level between 30 % and 70 % of the supply is neither."""
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise BenchError(f"'{level}' is no level") from None
+    if not math.isfinite(level) or 0.3 * vdd < level < 0.7 * vdd:
+        raise BenchError(f"a comparator output at {level:.4g} V is no logic level")
+    return int(level >= 0.5 * vdd)
+
+
+def walk_code(read, vdd, limit=2 ** CODE_BITS - 1):
+    """The code where ot_search stops, and the codes it passed: from 0, one up on ABOVE and one
+    down on BELOW (sign-magnitude, through 0), until both are low. read(code) returns the
+    ABOVE and BELOW levels at a code."""
+    code, visited = 0, []
+    while True:
+        if code in visited:
+            raise BenchError(f"the search comes back to code {code} after {visited}")
+        visited.append(code)
+        levels = read(code)
+        if levels is None or len(levels) != 2:
+            raise BenchError(f"code {code}: wanted the ABOVE and BELOW levels, got {levels}")
+        above, below = (logic_level(level, vdd) for level in levels)
+        if above and below:
+            raise BenchError(f"code {code}: ABOVE and BELOW are both high")
+        if not above and not below:
+            return code, visited
+        code += 1 if above else -1
+        if abs(code) > limit:
+            raise BenchError(f"the search walks past code {code - (1 if above else -1)} with the window still outside")
+
+
+def search_code(run, fit_file, offset, name=None):
+    """The code that ot_search reaches for an offset temperature on the near transducer, from
+    DC operating points of the whole sensor (one a step), and the codes passed on the way."""
+    body = "\n".join([sensor(run, fit_file, static_code=0), f"vtemp_n temp_n 0 {offset:.6g}", "vtemp_r temp_r 0 0"])
+    tag = f"{'m' if offset < 0 else 'p'}{abs(offset):g}".replace(".", "p")
+    with Session(run, name or f"search_{tag}", body) as session:
+        return walk_code(lambda code: session.ask([*set_code_commands(code, run.vdd), "op"], ["v(above)", "v(below)"]),
+                         run.vdd)
 
 
 # measurements
