@@ -1,0 +1,197 @@
+"""Known answers for the search's code at DC and the benches that read the sensor at it."""
+
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+import orthem  # noqa: E402
+import noise as noise_bench  # noqa: E402
+import sens as sens_bench  # noqa: E402
+
+VDD = 1.8
+
+
+def window_transfer(offset, unit=0.5, window=0.3, vdd=VDD):
+    """A made-up sensor: the error in kelvin is offset - unit * code, and the window is +-window K."""
+    def read(code):
+        error = offset - unit * code
+        return (vdd if error > window else 0.0, vdd if error < -window else 0.0)
+    return read
+
+
+# the search's walk
+
+@pytest.mark.parametrize("offset, expected", [(-17.5, -35), (12.2, 24), (0.1, 0)])
+def test_walk_known_answer_both_signs(offset, expected):
+    code, visited = orthem.walk_code(window_transfer(offset), VDD)
+    assert code == expected
+    step = 1 if expected >= 0 else -1
+    assert visited == list(range(0, expected + step, step))
+
+
+@pytest.mark.parametrize("offset, expected", [(16.0, 32), (-16.0, -32)])
+def test_walk_crosses_the_carry(offset, expected):
+    code, visited = orthem.walk_code(window_transfer(offset), VDD)
+    assert code == expected
+    assert visited[-2:] == [expected - (1 if expected > 0 else -1), expected]
+
+
+@pytest.mark.parametrize("offset", [32.0, -32.0])
+def test_walk_fails_past_the_end_codes(offset):
+    with pytest.raises(orthem.BenchError, match="walks past code"):
+        orthem.walk_code(window_transfer(offset), VDD)
+
+
+def test_walk_reaches_an_end_code_when_it_is_in_the_window():
+    assert orthem.walk_code(window_transfer(31.5), VDD)[0] == 63
+    assert orthem.walk_code(window_transfer(-31.5), VDD)[0] == -63
+
+
+def test_walk_fails_when_it_comes_back():
+    # a window narrower than a step: ABOVE at 2, BELOW at 3
+    with pytest.raises(orthem.BenchError, match="comes back"):
+        orthem.walk_code(window_transfer(1.2, window=0.1), VDD)
+
+
+@pytest.mark.parametrize("levels", [(VDD, VDD), (0.9, 0.0), (0.0, math.nan), (0.0,), None, ("high", 0.0)])
+def test_walk_fails_on_garbled_levels(levels):
+    with pytest.raises(orthem.BenchError):
+        orthem.walk_code(lambda code: levels, VDD)
+
+
+def test_logic_level_edges():
+    assert orthem.logic_level(0.3 * VDD, VDD) == 0
+    assert orthem.logic_level(0.7 * VDD, VDD) == 1
+    with pytest.raises(orthem.BenchError):
+        orthem.logic_level(0.31 * VDD, VDD)
+
+
+# the pipe-mode session, on a divider
+
+def divider_run(folder):
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    return SimpleNamespace(folder=folder, header=folder / "header.spice", netlist=folder / "cells.spice", corner="none")
+
+
+def test_session_answers_each_point(tmp_path):
+    body = "vin a 0 1\nr1 a b 3k\nr2 b 0 1k"
+    with orthem.Session(divider_run(tmp_path), "divider", body, seconds=30) as session:
+        assert session.ask(["op"], ["v(b)"]) == pytest.approx([0.25])
+        assert session.ask(["alter vin dc = 2", "op"], ["v(a)", "v(b)"]) == pytest.approx([2.0, 0.5])
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    with orthem.Session(divider_run(tmp_path), "divider", "vin a 0 1\nr1 a 0 1k", seconds=30) as session:
+        with pytest.raises(orthem.BenchError):
+            session.ask(["op", "nosuchcommand"], ["v(a)"])
+
+
+def test_session_fails_on_a_missing_vector(tmp_path):
+    with orthem.Session(divider_run(tmp_path), "divider", "vin a 0 1\nr1 a 0 1k", seconds=30) as session:
+        with pytest.raises(orthem.BenchError):
+            session.ask(["op"], ["v(nowhere)"])
+
+
+# noise at the trimmed and end codes
+
+def test_noise_totals_known_answer():
+    totals = noise_bench.noise_totals((CASES / "noise_totals.log").read_text(), ["code0", "toff_m17p5", "codep63"])
+    assert totals["toff_m17p5"] == (6.27731, 400.021)
+    assert totals["codep63"] == (9.94741, 494.692)
+
+
+@pytest.mark.parametrize("case, labels", [
+    ("noise_totals.log", ["code0", "toff_m17p5", "codep63", "codem63"]),
+    ("noise_totals.log", ["code0", "toff_m17p5"]),
+    ("noise_totals_garbled.log", ["code0", "toff_m17p5", "codep63"]),
+    ("noise_totals_twice.log", ["code0", "toff_m17p5", "codep63"]),
+])
+def test_noise_totals_refuse_missing_extra_and_garbled_lines(case, labels):
+    with pytest.raises(orthem.BenchError):
+        noise_bench.noise_totals((CASES / case).read_text(), labels)
+
+
+@pytest.mark.parametrize("first, second", [(6.3, 9.9), (9.9, 6.3)])
+def test_noise_worst_in_either_order(first, second):
+    points = {"toff_m17p5": (-39, -17.5), "codep63": (63, 33.4)}
+    totals = {"toff_m17p5": (first, 400.0), "codep63": (second, 500.0)}
+    figures = noise_bench.noise_figures(totals, points)
+    worst = "toff_m17p5" if first > second else "codep63"
+    assert figures["noise_mk"] == max(first, second)
+    assert figures["noise_worst_code"] == points[worst][0]
+    assert figures["noise_worst_offset_k"] == points[worst][1]
+    assert figures["output_noise_uv"] == totals[worst][1]
+    assert figures["noise_mk_toff_m17p5"] == first
+
+
+@pytest.mark.parametrize("null", [33.4, -28.8, 2.0])
+def test_find_null_through_a_saturated_output(null):
+    def error(offset):
+        return 0.9 * math.tanh(0.07 * (offset - null))
+    found = noise_bench.find_null(error, 0.47 * round(null / 0.47) - 3.0)
+    assert abs(error(found)) < 1e-3
+    assert found == pytest.approx(null, abs=0.02)
+
+
+@pytest.mark.parametrize("error", [lambda offset: -0.063 * (offset - 3.0), lambda offset: 0.5,
+                                   lambda offset: math.nan])
+def test_find_null_fails_without_a_rising_crossing(error):
+    with pytest.raises(orthem.BenchError):
+        noise_bench.find_null(error, 0.0)
+
+
+# sensitivity and linearity at the trimmed codes
+
+def trimmed_sweep(offset, slope, bump=0.0, step=0.25):
+    x = np.linspace(offset - sens_bench.SPAN_K, offset + sens_bench.SPAN_K, int(round(2 * sens_bench.SPAN_K / step)) + 1)
+    output = 0.97 + slope * (x - offset)
+    output[len(x) // 2] += bump
+    return np.column_stack([x, output, x, np.full_like(x, 0.97)])
+
+
+def test_trimmed_figures_known_answer():
+    sweeps = {"toff_m17p5": trimmed_sweep(-17.5, 0.0636), "toff_p12p5": trimmed_sweep(12.5, 0.0599, bump=0.00599)}
+    figures = sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
+    assert figures["sensitivity_trimmed_toff_m17p5_mv_per_k"] == pytest.approx(63.6, rel=1e-6)
+    assert figures["sensitivity_trimmed_mv_per_k"] == pytest.approx(59.9, rel=1e-6)
+    # the bump on a 599 mV span, less its share of the intercept
+    assert figures["nonlinearity_trimmed_pct"] == pytest.approx(100 * 0.00599 * (1 - 1 / 41) / 0.599, rel=1e-6)
+    assert figures["nonlinearity_trimmed_toff_m17p5_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["search_code_toff_p12p5"] == 24
+
+
+@pytest.mark.parametrize("low, high", [(0.055, 0.064), (0.064, 0.055)])
+def test_trimmed_figures_take_the_worse_in_either_order(low, high):
+    sweeps = {"toff_m17p5": trimmed_sweep(-17.5, low, bump=0.002), "toff_p12p5": trimmed_sweep(12.5, high, bump=0.004)}
+    figures = sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
+    assert figures["sensitivity_trimmed_mv_per_k"] == pytest.approx(1e3 * min(low, high), rel=1e-3)
+    assert figures["nonlinearity_trimmed_pct"] == max(figures["nonlinearity_trimmed_toff_m17p5_pct"],
+                                                       figures["nonlinearity_trimmed_toff_p12p5_pct"])
+    assert figures["nonlinearity_trimmed_pct"] > min(figures["nonlinearity_trimmed_toff_m17p5_pct"],
+                                                      figures["nonlinearity_trimmed_toff_p12p5_pct"])
+
+
+@pytest.mark.parametrize("damage", ["short", "shifted", "falling", "nan"])
+def test_trimmed_figures_refuse_a_bad_sweep(damage):
+    sweep = trimmed_sweep(12.5, 0.06)
+    if damage == "short":
+        sweep = sweep[:-1]
+    elif damage == "shifted":
+        sweep = trimmed_sweep(-12.5, 0.06)
+    elif damage == "falling":
+        sweep = trimmed_sweep(12.5, -0.06)
+    else:
+        sweep[3, 1] = np.nan
+    sweeps = {"toff_m17p5": trimmed_sweep(-17.5, 0.06), "toff_p12p5": sweep}
+    with pytest.raises(orthem.BenchError):
+        sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
