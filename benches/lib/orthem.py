@@ -317,6 +317,7 @@ def set_code_commands(code, vdd):
     return lines
 
 
+# ngspice in pipe mode
 
 class Session:
     """One deck in ngspice's pipe mode, for benches that choose each operating point from the

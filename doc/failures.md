@@ -214,3 +214,10 @@ their source and drain strips 0.08 um from the gate bars, which Magic and KLayou
 (met1 spacing), so the fault would have been caught by DRC rather than by the ratio row. The
 fault now shortens the output fingers to L = 4.8 um, which keeps the layout DRC-clean and LVS
 matched and gives a ratio error of 4.9 % at ss_0C_1v71.
+
+## The DC search read its own command
+The search for the trimmed code runs one ngspice session in pipe mode and asks for ABOVE and
+BELOW after each operating point. It first asked with a quoted echo, as the batch decks do. In
+pipe mode ngspice echoes every command after its prompt and leaves `$&` unexpanded inside
+quotes, so the first answer read back was the echoed command and held no levels. The answer is
+now an unquoted echo, taken only from a line that starts with its mark.
