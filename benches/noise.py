@@ -26,11 +26,13 @@ def find_null(error, guess, step=NULL_STEP_K, tolerance=NULL_MV * 1e-3, tries=NU
     before, error_before = guess, error(guess)
     now = guess + (-step if error_before > 0 else step)
     error_now = error(now)
-    for _ in range(tries):
+    for attempt in range(tries + 1):
         if not (math.isfinite(error_before) and math.isfinite(error_now)):
             raise orthem.BenchError(f"VOUT - VREF is no number near {now:.3f} K")
         if abs(error_now) < tolerance:
             return now
+        if attempt == tries:
+            break
         slope = (error_now - error_before) / (now - before)
         if slope > 0:
             move = max(-NULL_MOVE_K, min(NULL_MOVE_K, -error_now / slope))
