@@ -9,7 +9,7 @@ riref vdd iref_pin 100meg
 ciref iref_pin 0 2p
 
 * VBN and VCN from the bias cell, whose other outputs sink from the supply on branches of their own
-xbias vdd 0 iref_pin vdd vdd 0 vdd vdd vdd vbn vcn ot_bias
+xbias vdd 0 iref_pin vdd vdd 0 vdd vdd vdd vbn vcn bias_ok ot_bias
 
 * OUT held at 0.55 VDD, where the TIA holds DN, through a small source resistance
 vout out_source 0 {0.55 * vdd}

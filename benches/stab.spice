@@ -10,7 +10,7 @@ ciref iref_pin 0 2p
 
 xcore vdd 0 iref_pin vout vref above below dn fb
 + en_n5 en_n4 en_n3 en_n2 en_n1 en_n0 en_r5 en_r4 en_r3 en_r2 en_r1 en_r0
-+ tdn tgn tsn tdr tgr tsr orthem_core
++ tdn tgn tsn tdr tgr tsr bias_ok orthem_core
 xtransducer_n tdn tgn tsn 0 ot_transducer
 xtransducer_r tdr tgr tsr 0 ot_transducer
 

@@ -16,6 +16,7 @@ C {devices/iopin.sym} -300 -460 0 0 {name=p8 lab=IB_CMPL}
 C {devices/iopin.sym} -300 -440 0 0 {name=p9 lab=IB_W}
 C {devices/opin.sym} -300 -420 0 0 {name=p10 lab=VBN}
 C {devices/opin.sym} -300 -400 0 0 {name=p11 lab=VCN}
+C {devices/opin.sym} -300 -380 0 0 {name=p12 lab=BIAS_OK}
 T {main reference, 33 fingers W=1 L=4 at 5u} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M1 L=1 W=33 nf=33 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l12 lab=IREF}
@@ -411,3 +412,50 @@ C {devices/lab_pin.sym} 1520 1050 0 1 {name=l304 lab=vcn_r}
 C {devices/lab_pin.sym} 1520 1110 0 1 {name=l305 lab=VSS}
 C {devices/lab_pin.sym} 1500 1080 0 0 {name=l306 lab=VSS}
 T {about 47k: with M18 it leaves the ITAIL and IB_W mirrors 0.11 V over VDSAT at ff and the ITAIL cascode 0.11 V at ss} 1600 1060 0 0 0.16 0.16 {}
+T {BIAS_OK: a copy of IREF against a trip current that does not depend on IREF} 2000 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -60 0 0 {name=M20 L=4 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -90 0 1 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} 1980 -60 0 0 {name=l402 lab=trip_g}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l403 lab=trip_g}
+C {devices/lab_pin.sym} 2020 -60 0 1 {name=l404 lab=VDD}
+T {diode from VDD, 4 fingers as M10: (VDD - VSG)/R, 2.2u at tt} 2080 -80 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 80 0 0 {name=R2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 50 0 1 {name=l405 lab=trip_g}
+C {devices/lab_pin.sym} 2020 110 0 1 {name=l406 lab=trip_1}
+C {devices/lab_pin.sym} 2000 80 0 0 {name=l407 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 200 0 0 {name=R3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l408 lab=trip_1}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l409 lab=trip_2}
+C {devices/lab_pin.sym} 2000 200 0 0 {name=l410 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 320 0 0 {name=R4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 290 0 1 {name=l411 lab=trip_2}
+C {devices/lab_pin.sym} 2020 350 0 1 {name=l412 lab=trip_3}
+C {devices/lab_pin.sym} 2000 320 0 0 {name=l413 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 440 0 0 {name=R5 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 410 0 1 {name=l414 lab=trip_3}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l415 lab=VSS}
+C {devices/lab_pin.sym} 2000 440 0 0 {name=l416 lab=VSS}
+T {4 x 100 um, about 0.5M: no loop, so no start-up is needed} 2100 60 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -60 0 0 {name=M21 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -90 0 1 {name=l417 lab=VDD}
+C {devices/lab_pin.sym} 2480 -60 0 0 {name=l418 lab=trip_g}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l419 lab=ok_n}
+C {devices/lab_pin.sym} 2520 -60 0 1 {name=l420 lab=VDD}
+T {one finger: a quarter of the diode current holds ok_n at VDD} 2580 -80 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=M22 L=4 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 70 0 1 {name=l421 lab=ok_n}
+C {devices/lab_pin.sym} 2480 100 0 0 {name=l422 lab=IREF}
+C {devices/lab_pin.sym} 2520 130 0 1 {name=l423 lab=VSS}
+C {devices/lab_pin.sym} 2520 100 0 1 {name=l424 lab=VSS}
+T {11 of M2's 33 fingers: BIAS_OK rises at IREF = 1.5u (ss) to 2.6u (ff), below 4u, the low end of 5u +- 20 %} 2580 80 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -60 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -90 0 1 {name=l425 lab=VDD}
+C {devices/lab_pin.sym} 2980 -60 0 0 {name=l426 lab=ok_n}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l427 lab=BIAS_OK}
+C {devices/lab_pin.sym} 3020 -60 0 1 {name=l428 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l429 lab=BIAS_OK}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=l430 lab=ok_n}
+C {devices/lab_pin.sym} 3020 130 0 1 {name=l431 lab=VSS}
+C {devices/lab_pin.sym} 3020 100 0 1 {name=l432 lab=VSS}
+T {output inverter: its NMOS holds BIAS_OK low whenever IREF is absent or floating} 3080 80 0 0 0.16 0.16 {}

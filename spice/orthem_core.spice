@@ -3,10 +3,10 @@
 * loop-gain bench opens the loop between them.
 .subckt orthem_core VDD VSS IREF VOUT VREF ABOVE BELOW DN FB
 + EN_N5 EN_N4 EN_N3 EN_N2 EN_N1 EN_N0 EN_R5 EN_R4 EN_R3 EN_R2 EN_R1 EN_R0
-+ TDN TGN TSN TDR TGR TSR
++ TDN TGN TSN TDR TGR TSR BIAS_OK
 
 * bias and reference
-xbias VDD VSS IREF TAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN ot_bias
+xbias VDD VSS IREF TAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN BIAS_OK ot_bias
 xladder VDD VSS IB_W VG VREF VH VL ot_ladder
 
 * load and trim legs

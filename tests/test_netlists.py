@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = {
-    "ot_bias": "VDD VSS IREF ITAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN",
+    "ot_bias": "VDD VSS IREF ITAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN BIAS_OK",
     "ot_transducer": "D G S B",
     "ot_load": "VDD DR DN",
     "ot_trim": "VSS OUT VBN VCN EN[5] EN[4] EN[3] EN[2] EN[1] EN[0]",

@@ -105,7 +105,7 @@ def front_end(run):
     """Bias, ladder, load and both transducers on their wires, with DN held at VREF as the TIA
     holds it: the tail current, the operating point and the current left over at DN."""
     lines = [f".include \"{CORE}\"", *bench_supply(run),
-             "xbias vdd 0 iref_pin tail vdd 0 vdd vdd ib_w vbn vcn ot_bias",
+             "xbias vdd 0 iref_pin tail vdd 0 vdd vdd ib_w vbn vcn bias_ok ot_bias",
              "edn dn 0 vref 0 1",
              "xload vdd dr dn_load ot_load",
              "vmirror dn_load dn 0",
@@ -195,7 +195,7 @@ def load(run, point):
 def trim(run):
     """One ot_trim array biased by ot_bias with OUT held at VREF: its sink current at codes 0 and 63."""
     lines = [*bench_supply(run),
-             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn ot_bias",
+             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn bias_ok ot_bias",
              "eout out_hold 0 vref 0 1", "vsense out_hold out_source 0", "rout out_source out 100"]
     for bit in reversed(range(orthem.CODE_BITS)):
         lines += [f"ven{bit} en{bit}_source 0 0", f"ren{bit} en{bit}_source en{bit} 1k"]
@@ -215,7 +215,7 @@ def tia(run):
     edge_end = STEP_AT_S + STEP_EDGE_S / 2
     edge_start = STEP_AT_S - STEP_EDGE_S / 2
     lines = [f".include \"{CORE}\"", *bench_supply(run),
-             "xbias vdd 0 iref_pin vdd ib_tia1 ib_tia2 ib_cmph ib_cmpl ib_w vbn vcn ot_bias",
+             "xbias vdd 0 iref_pin vdd ib_tia1 ib_tia2 ib_cmph ib_cmpl ib_w vbn vcn bias_ok ot_bias",
              "xtia vdd 0 dn vref vout dn ib_tia1 ib_tia2 ot_tia",
              "xwire_dn dn tdn 0 ot_wire",
              f"isignal tdn 0 dc 0 pwl(0 0 {edge_start:.6g} 0 {edge_end:.6g} {STEP_CURRENT_A:g})",

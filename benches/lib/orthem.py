@@ -285,7 +285,7 @@ def sensor(run, fit_file, static_code=None, supply="dc", reference=IREF):
         "",
         "xcore vdd 0 iref_pin vout vref above below dn dn",
         f"+ {enables_n} {enables_r}",
-        "+ tdn tgn tsn tdr tgr tsr orthem_core",
+        "+ tdn tgn tsn tdr tgr tsr bias_ok orthem_core",
         "xtransducer_n tdn tgn tsn 0 temp_n transducer_dt",
         "xtransducer_r tdr tgr tsr 0 temp_r transducer_dt",
         "",
