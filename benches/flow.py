@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -9,7 +10,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import orthem  # noqa: E402
+import reset  # noqa: E402
 
 SCRIPT = orthem.ROOT / "flow" / "run.sh"
 WORK = orthem.ROOT / "build" / "flow"
@@ -140,9 +143,28 @@ def run_flow(work=WORK):
         raise orthem.BenchError(f"the flow failed (exit {done.returncode}); see {work}/flow.log\n{tail}")
 
 
+def cell_models():
+    """The kit's functional Verilog models of sky130_fd_sc_hd."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+
+
+def gate_reset(work, models=None):
+    """The reset testbench on the flow's final netlist with the kit's cell models. Icarus takes an
+    unknown in an RTL `if` as false, so only the gates show what an unknown input does."""
+    netlist = Path(work) / "results" / STAGE / "6_final.v"
+    log = reset.simulate(Path(work) / "gate_reset", netlist, models=cell_models() if models is None else models,
+                         defines=["FUNCTIONAL", "UNIT_DELAY=#1"], name="gate_reset")
+    in_reset, released, samples = reset.count_unknown(log)
+    return {"gate_unknown_outputs": in_reset + released, "gate_unknown_in_reset": in_reset,
+            "gate_unknown_after_release": released, "gate_reset_samples": samples}
+
+
 def main():
     run_flow()
-    orthem.report(**figures(WORK))
+    found = figures(WORK)
+    found.update(gate_reset(WORK))
+    orthem.report(**found)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
-"""The whole sensor with its search logic: power-up, reset, START, the search with an offset
-temperature on the near transducer, then a +1 K step after DONE."""
+"""The whole sensor with its search logic: power-up, reset, START (or LOAD of a stored code),
+the search with an offset temperature on the near transducer, then a +1 K step after DONE."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -15,14 +16,18 @@ START_AT = 24.6e-6
 START_HELD = 3e-6
 STEP_AT = 320e-6
 STOP_AT = 350e-6
+# Without IREF the window outputs are frozen from power-up, so a search whose DONE is not gated
+# ends within a few steps of START (22 us after START when it was last seen). 60 us after START
+# is fifteen steps, three times that, at a quarter of the full run's cost.
+STOP_WITHOUT_REFERENCE = START_AT + 60e-6
 EDGE = 10e-9
 SEARCH_COSIM = orthem.ROOT / "build" / "rtl" / "ot_search_cosim.vvp"
 
 STORED = [f"code_in{k}" for k in reversed(range(7))]
 OUTPUTS = [f"en_n{k}" for k in reversed(range(6))] + [f"en_r{k}" for k in reversed(range(6))]
 READOUT = [f"code{k}" for k in reversed(range(7))] + ["done", "sat"]
-COLUMNS = ["vout", "vref", *READOUT, "supply", "above", "below"]
-IDLE_WINDOW = (STOP_AT - 100e-6, STOP_AT - 0.5e-6)
+COLUMNS = ["vout", "vref", *READOUT, "supply", "above", "below", "bias_ok"]
+IDLE_WINDOW = (STOP_WITHOUT_REFERENCE - 40e-6, STOP_WITHOUT_REFERENCE - 0.5e-6)
 
 
 def pin(name, source, resistance="1k", capacitance="1p"):
@@ -31,26 +36,46 @@ def pin(name, source, resistance="1k", capacitance="1p"):
             f"c{name} {name}_pin 0 {capacitance}"]
 
 
-def deck(run, fit_file, offset, reference=orthem.IREF):
+def held(high, level):
+    """A tester level held with START's timing: high from START_AT for START_HELD when level is set."""
+    if not level:
+        return "0"
+    return (f"pwl(0 0 {START_AT} 0 {START_AT + EDGE:.6g} {high} {START_AT + START_HELD:.6g} {high} "
+            f"{START_AT + START_HELD + EDGE:.6g} 0)")
+
+
+def stored_bits(code):
+    """CODE_IN levels of a signed code, sign first: sign-magnitude as ot_search takes it."""
+    code = int(code)
+    if not -63 <= code <= 63:
+        raise orthem.BenchError(f"stored code {code} is outside -63..63")
+    magnitude = abs(code)
+    return [int(code < 0)] + [(magnitude >> k) & 1 for k in reversed(range(6))]
+
+
+def deck(run, fit_file, offset, reference=orthem.IREF, load_code=None):
     vdd = run.vdd
     high = f"{vdd:.4f}"
+    stop = STOP_AT if reference > 0 else STOP_WITHOUT_REFERENCE
     lines = [orthem.sensor(run, fit_file, supply="ramp", reference=reference), "",
              "* offset temperature on the near transducer, then +1 K after DONE",
              f"vtemp_n temp_n 0 pwl(0 {offset} {STEP_AT} {offset} {STEP_AT + 1e-6:.6g} {offset + 1})",
              "vtemp_r temp_r 0 0", "", "* tester pins"]
     lines += pin("clk", f"pulse(0 {high} {CLOCK_START} {EDGE} {EDGE} {0.5e-6 - EDGE:.6g} 1u)", "100", "1p")
     lines += pin("rst", f"pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE:.6g} {high})")
-    lines += pin("start", f"pwl(0 0 {START_AT} 0 {START_AT + EDGE:.6g} {high} {START_AT + START_HELD:.6g} {high} "
-                          f"{START_AT + START_HELD + EDGE:.6g} 0)")
-    for name in ["load", *STORED]:
-        lines += pin(name, "0")
+    lines += pin("start", held(high, load_code is None))
+    lines += pin("load", held(high, load_code is not None))
+    bits = stored_bits(load_code) if load_code is not None else [0] * len(STORED)
+    for name, bit in zip(STORED, bits):
+        lines += pin(name, held(high, bit))
     inputs = ["clk", "rst", "start", "load", *STORED]
     lines += [
-        "", "* search logic in Icarus; comparator outputs cross into logic at half the supply",
-        "aadc [" + " ".join(f"{n}_pin" for n in inputs) + " above below] ["
-        + " ".join(f"d_{n}" for n in inputs) + " d_above d_below] to_logic",
+        "", "* search logic in Icarus; comparator and BIAS_OK outputs cross into logic at half the supply",
+        "aadc [" + " ".join(f"{n}_pin" for n in inputs) + " above below bias_ok] ["
+        + " ".join(f"d_{n}" for n in inputs) + " d_above d_below d_bias_ok] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1n fall_delay=1n",
-        "asearch [" + " ".join(f"d_{n}" for n in inputs) + " d_above d_below] ["
+        "cbias_ok bias_ok 0 5f",
+        "asearch [" + " ".join(f"d_{n}" for n in inputs) + " d_above d_below d_bias_ok] ["
         + " ".join(f"d_{n}" for n in OUTPUTS + READOUT) + "] search",
         ".model search d_cosim simulation=\"ivlng\" sim_args=[\"./search.vvp\"]",
         "adac [" + " ".join(f"d_{n}" for n in OUTPUTS) + "] [" + " ".join(f"pre_{n}" for n in OUTPUTS) + "] to_pins",
@@ -59,8 +84,9 @@ def deck(run, fit_file, offset, reference=orthem.IREF):
         "", "* trim pins through standard-cell buffers",
     ]
     lines += [f"xbuf_{n} pre_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__buf_2" for n in OUTPUTS]
-    lines += ["", ".option method=gear", ".control", f"tran 20n {STOP_AT} 0 100n",
-              "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT) + " i(vsupply) v(above) v(below)",
+    lines += ["", ".option method=gear", ".control", f"tran 20n {stop} 0 100n",
+              "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT)
+              + " i(vsupply) v(above) v(below) v(bias_ok)",
               ".endc"]
     return "\n".join(lines)
 
@@ -69,13 +95,14 @@ def main():
     run = orthem.Run()
     offset = run.param("toff", -17.5)
     reference = run.param("iref", orthem.IREF)
+    load_code = stored_code(os.environ.get("SIGNOFF_LOAD_CODE"))
     if not SEARCH_COSIM.is_file():
         raise orthem.BenchError(f"{SEARCH_COSIM} is missing: run make rtl")
     link = run.folder / "search.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(SEARCH_COSIM)
     fit_file, _ = run.fit_transducer()
-    run.ngspice("main", deck(run, fit_file, offset, reference))
+    run.ngspice("main", deck(run, fit_file, offset, reference, load_code))
 
     data = np.loadtxt(run.folder / "wave.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
@@ -85,12 +112,21 @@ def main():
         orthem.report(**analyse(data[:, 0], columns, run.vdd, offset))
         return
 
-    # without a reference the tester must read DONE low and clean levels on every pin
-    figures = analyse_without_reference(data[:, 0], columns, run.vdd)
-    orthem.report(**figures)
-    if figures["mid_rail_pins"] or figures["done"]:
-        raise orthem.BenchError(f"without IREF {figures['mid_rail_pins']:.0f} pins rest between logic levels "
-                                f"and DONE {'does not read' if figures['done'] else 'reads'} a clean low")
+    # without a reference DONE must never rise, and BIAS_OK must stay low
+    orthem.report(**analyse_without_reference(data[:, 0], columns, run.vdd))
+
+
+def stored_code(text):
+    """The bench parameter load_code: absent for a search, else a whole code in -63..63."""
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise orthem.BenchError(f"load_code = {text!r} is not a number") from None
+    if not (-63 <= value <= 63 and value == int(value)):
+        raise orthem.BenchError(f"load_code = {text} is not a whole code in -63..63")
+    return int(value)
 
 
 def analyse(time, columns, vdd, offset):
@@ -131,29 +167,39 @@ def analyse(time, columns, vdd, offset):
 
 
 def analyse_without_reference(time, columns, vdd):
-    """Each output pin's level late in a run without IREF, the number of pins that rest or move
-    there between 30 % and 70 % of the supply, the longest time a pin spends there after START,
-    DONE and SAT (1 unless cleanly low), the code where it reads, and the supply current."""
+    """A run without IREF: whether DONE ever rose after reset (the row's figure, 0 when it never
+    did) and whether BIAS_OK ever left a clean low once the supply was up. Also each output pin's
+    level late in the run, the number of pins that rest or move there between 30 % and 70 % of the
+    supply, the longest time a pin spends there after START, DONE and SAT (1 unless cleanly low),
+    the code where it reads, and the supply current."""
     time = np.asarray(time, float)
     inside = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
     if inside.sum() < 10:
         raise orthem.BenchError("the run does not reach the idle window")
-    missing = [name for name in READOUT + ["above", "below", "supply"] if name not in columns]
+    watched = READOUT + ["above", "below"]
+    missing = [name for name in watched + ["supply", "bias_ok"] if name not in columns]
     if missing:
         raise orthem.BenchError(f"no waveform for {', '.join(missing)}")
     figures, clean = {}, {}
-    for name in READOUT + ["above", "below"]:
-        samples = np.asarray(columns[name], float)[inside]
-        if not np.all(np.isfinite(samples)):
+    for name in watched + ["bias_ok"]:
+        if not np.all(np.isfinite(np.asarray(columns[name], float))):
             raise orthem.BenchError(f"{name} holds values that are not numbers")
+
+    released = time > RESET_RELEASE + 1e-6
+    figures["done_rose"] = float(np.asarray(columns["done"], float)[released].max() > vdd / 2)
+    figures["bias_ok_max_v"] = float(np.asarray(columns["bias_ok"], float)[released].max())
+    figures["bias_ok_rose"] = float(figures["bias_ok_max_v"] > 0.3 * vdd)
+
+    for name in watched:
+        samples = np.asarray(columns[name], float)[inside]
         figures[f"{name}_v"] = float(samples.mean())
         if samples.max() <= 0.3 * vdd:
             clean[name] = 0
         elif samples.min() >= 0.7 * vdd:
             clean[name] = 1
-    figures["mid_rail_pins"] = len(READOUT) + 2 - len(clean)
+    figures["mid_rail_pins"] = len(watched) - len(clean)
     transits = {name: orthem.longest_between(time, columns[name], 0.3 * vdd, 0.7 * vdd, after=START_AT)
-                for name in READOUT + ["above", "below"]}
+                for name in watched}
     figures["above_mid_rail_us"] = 1e6 * transits["above"]
     figures["below_mid_rail_us"] = 1e6 * transits["below"]
     figures["longest_mid_rail_us"] = 1e6 * max(transits.values())

@@ -41,8 +41,9 @@ def sweep_bench(points, params, temp):
     """A testbench that holds each (code, offset) until the output settles and prints it."""
     settle_ns = max(1000, int(math.ceil(SETTLE_TAUS * params["tau"] * 1e9)))
     lines = ["`timescale 1ns / 1ps", "module model_sweep;",
-             "    real t_n, t_r, vout, vref;", "    logic [5:0] en_n, en_r;", "    logic above, below;",
-             "    orthem_model dut (.*);", "    initial begin", f"        t_r = {KELVIN + temp:.4f};"]
+             "    real t_n, t_r, vout, vref, iref;", "    logic [5:0] en_n, en_r;", "    logic above, below, bias_ok;",
+             "    orthem_model dut (.*);", "    initial begin", f"        t_r = {KELVIN + temp:.4f};",
+             f"        iref = {orthem.IREF:g};"]
     for code, offset in points:
         side_n, side_r = enables(code)
         lines += [f"        en_n = 6'd{side_n}; en_r = 6'd{side_r}; t_n = t_r + {offset:.6f};",
@@ -68,7 +69,7 @@ def model_points(run, params, points, name):
 
 
 def search_ports():
-    """The stored-code load ports tied off, where ot_search has them."""
+    """The stored-code load ports tied off and BIAS_OK from the model, where ot_search has them."""
     if not SEARCH.is_file():
         raise model_parameters.ModelError(f"{SEARCH} is missing")
     text = SEARCH.read_text()
@@ -81,6 +82,8 @@ def search_ports():
         tied.append(".load(1'b0)")
     if "code_in" in ports:
         tied.append(".code_in(7'd0)")
+    if "bias_ok" in ports:
+        tied.append(".bias_ok")
     return tied
 
 
@@ -90,7 +93,7 @@ def reading_bench(offsets, temp):
     tied = "".join(", " + port for port in search_ports())
     lines = [
         "`timescale 1ns / 1ps", "module model_reading;",
-        "    real t_n, t_r, vout, vref;", "    logic [5:0] en_n, en_r;", "    logic above, below;",
+        "    real t_n, t_r, vout, vref, iref;", "    logic [5:0] en_n, en_r;", "    logic above, below, bias_ok;",
         "    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;", "    logic [6:0] code;", "    logic done, sat;",
         "    orthem_model sensor (.*);",
         f"    ot_search search (.clk, .rst_n, .start, .above, .below, .en_n, .en_r, .code, .done, .sat{tied});",
@@ -112,6 +115,7 @@ def reading_bench(offsets, temp):
         "    endtask",
         "    initial begin",
         f"        t_r = {KELVIN + temp:.4f};",
+        f"        iref = {orthem.IREF:g};",
     ]
     lines += [f"        search_at({offset:.6f});" for offset in offsets]
     lines += ["        $finish;", "    end", "endmodule", ""]

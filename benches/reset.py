@@ -76,24 +76,30 @@ def count_unknown(log):
     return unknown["reset"], unknown["run"], sum(sum(counts.values()) for counts in seen.values())
 
 
-def simulate(folder, rtl=RTL):
-    """Compile and run the reset testbench in Icarus; return its log. Any failure raises."""
+def simulate(folder, rtl=RTL, models=(), defines=(), name="reset"):
+    """Compile and run the reset testbench in Icarus on the RTL, or on a gate netlist with the
+    cell models and defines it needs; return its log. Any failure raises."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise orthem.BenchError(f"{tool} is not installed")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "reset.vvp"
-    steps = [("iverilog", ["iverilog", "-g2012", "-o", str(image), str(Path(rtl).resolve()), str(TESTBENCH)]),
+    image = folder / f"{name}.vvp"
+    for path in [*models, rtl]:
+        if not Path(path).is_file():
+            raise orthem.BenchError(f"{path} is missing")
+    sources = [str(Path(path).resolve()) for path in [*models, rtl]] + [str(TESTBENCH)]
+    steps = [("iverilog", ["iverilog", "-g2012", *[f"-D{define}" for define in defines], "-o", str(image), *sources]),
              ("vvp", ["vvp", "-n", str(image)])]
-    for name, command in steps:
+    for tool, command in steps:
         try:
             done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
         except subprocess.TimeoutExpired:
-            raise orthem.BenchError(f"{name} timed out after 300 s") from None
-        (folder / f"reset.{name}.log").write_text(done.stdout + done.stderr)
+            raise orthem.BenchError(f"{tool} timed out after 300 s") from None
+        log = folder / f"{name}.{tool}.log"
+        log.write_text(done.stdout + done.stderr)
         if done.returncode != 0:
-            raise orthem.BenchError(f"{name} failed (exit {done.returncode}); see {folder / f'reset.{name}.log'}")
+            raise orthem.BenchError(f"{tool} failed (exit {done.returncode}); see {log}")
     return done.stdout
 
 

@@ -6,7 +6,7 @@ module reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       start, load, above, below;
+    logic       start, load, above, below, bias_ok;
     logic [6:0] code_in;
     logic [5:0] en_n, en_r;
     logic [6:0] code;
@@ -28,7 +28,7 @@ module reset_tb;
 
         $display("phase %s begin", name);
         @(negedge clk);
-        {start, load, above, below} = {4{level}};
+        {start, load, above, below, bias_ok} = {5{level}};
         code_in = {7{level}};
         rst_n = 1'b0;
         #1 show(name, "reset");

@@ -22,7 +22,7 @@ SWEEP_K = [step * 2.5 for step in range(-8, 9)]
 SATURATE_K = 35.0
 SATURATE_BEYOND_K = 5.0
 NAMED_K = {"step_positive": 12.5, "step_negative": -17.5, "after_load": 7.5, "restart": -12.5,
-           "after_reset": 17.5}
+           "after_reset": 17.5, "bias_late": -7.5, "bias_dip": 10.0}
 
 # A code counts as allowed up to this far outside its window's edge, because the model's
 # comparators decide on a settled output that can sit on the edge itself.
@@ -30,11 +30,11 @@ EDGE_K = 0.01
 
 # the testbench's own checks besides one for each null: SAT 3, +1 K steps 4, stored code 4,
 # LOAD in a search 1, START after LOAD 4, LOAD with START 1, CODE_IN hold 4, restart 2,
-# reset 2, monitors 2
-SEQUENCE_CHECKS = 27
+# reset 2, BIAS_OK late with START 2, LOAD before BIAS_OK 2, BIAS_OK dip 2, monitors 3
+SEQUENCE_CHECKS = 34
 
 LINE = re.compile(r"selfcheck: (?:(pass|fail): ([^|]+?)(?: \| .*)?|summary (\d+) run, (\d+) passed|"
-                  r"(both sides enabled at .*))")
+                  r"(both sides enabled at .*|side changed without a clock at zero at .*))")
 
 
 # where the model says each code nulls, from the model bench's own inverse transfer
@@ -168,7 +168,7 @@ def main(argv=None):
     expected = expected_checks(cases)
     failures, passed, run_count = count_failures(text, expected)
     for line in text.splitlines():
-        if line.startswith("selfcheck: fail") or line.startswith("selfcheck: both"):
+        if line.startswith(("selfcheck: fail", "selfcheck: both", "selfcheck: side")):
             print(line, file=sys.stderr)
     carry = next(offset for _, name, offset, _, _ in cases if name == "carry_+31.5")
     orthem.report(failures=failures, checks_expected=expected, checks_passed=passed, checks_run=run_count,

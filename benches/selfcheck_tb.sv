@@ -13,8 +13,8 @@ module selfcheck_tb;
     logic [5:0] en_n, en_r;
     logic [6:0] code;
     logic       done, sat;
-    logic       above, below;
-    real        t_n, t_r, vout, vref;
+    logic       above, below, bias_ok;
+    real        t_n, t_r, vout, vref, iref;
 
     orthem_model sensor (.*);
     ot_search search (.*);
@@ -90,8 +90,10 @@ module selfcheck_tb;
         return signed_code() >= lowest[index] && signed_code() <= highest[index];
     endfunction
 
-    // monitors: both trim sides at once, and any unknown output after the first reset
+    // monitors: both trim sides at once, a change of side without a clock at zero, and any
+    // unknown output after the first reset
     int both_sides = 0;
+    int side_changes = 0;
     int enable_changes = 0;
     int unknown_samples = 0;
     int known_samples = 0;
@@ -105,6 +107,21 @@ module selfcheck_tb;
         end
     end
 
+    // In zero-delay RTL both sides change on the same clock edge, so both are never seen
+    // non-zero at one instant even without break-before-make. We compare the registered
+    // outputs of each clock with those of the clock before instead.
+    logic [5:0] last_en_n = 6'd0, last_en_r = 6'd0;
+
+    always @(negedge clk) begin
+        if ((last_en_n != 6'd0 && en_r != 6'd0) || (last_en_r != 6'd0 && en_n != 6'd0)) begin
+            side_changes++;
+            $display("selfcheck: side changed without a clock at zero at %0t ns: en_n %b to %b, en_r %b to %b",
+                     $time, last_en_n, en_n, last_en_r, en_r);
+        end
+        last_en_n = en_n;
+        last_en_r = en_r;
+    end
+
     // Icarus 13 returned true from $isunknown of a concatenation whose bits were all known,
     // so unknown bits are found through the reduction XOR instead.
     always @(negedge clk) if (reset_done) begin
@@ -115,6 +132,10 @@ module selfcheck_tb;
     // tester actions, each command held for three clock periods
     task automatic set_offset(input real offset);
         t_n = t_r + offset;
+    endtask
+
+    task automatic set_reference(input bit present);
+        iref = present ? 5e-6 : 0.0;
     endtask
 
     task automatic pulse_start();
@@ -167,6 +188,7 @@ module selfcheck_tb;
         real ambient;
 
         read_cases();
+        set_reference(1'b1);
         ambient = offsets[find("ambient")];
         t_r = ambient;
         t_n = ambient;
@@ -297,9 +319,51 @@ module selfcheck_tb;
         search_at(index);
         check(nulled(index), $sformatf("START after reset nulls, %s", where(index)));
 
+        // IREF raised with START, BIAS_OK later: the search still runs and ends
+        index = find("bias_late");
+        set_offset(offsets[index]);
+        held_code = signed_code();
+        set_reference(1'b0);
+        @(negedge clk) start = 1'b1;
+        repeat (3) @(negedge clk);
+        start = 1'b0;
+        repeat (8) @(negedge clk);
+        check(!done && !sat && signed_code() == held_code && !bias_ok,
+              $sformatf("START before BIAS_OK waits with DONE low, code %0d kept", held_code));
+        set_reference(1'b1);
+        finish_search();
+        check(nulled(index), $sformatf("START held until BIAS_OK rises nulls, %s", where(index)));
+
+        // LOAD while BIAS_OK is low: taken at its rise, DONE low until then
+        held_code = signed_code();
+        set_reference(1'b0);
+        pulse_load(7'b1011001);
+        repeat (HOLD_CLOCKS) @(negedge clk);
+        check(!done && signed_code() == held_code, $sformatf("LOAD while BIAS_OK is low waits, code %0d kept", held_code));
+        set_reference(1'b1);
+        repeat (8) @(negedge clk);
+        check(done && !sat && signed_code() == -25 && en_n == 25 && en_r == 0, "LOAD of -25 taken at BIAS_OK's rise");
+
+        // a dip of BIAS_OK after DONE, with the window moved: DONE drops and returns, the code holds
+        index = find("bias_dip");
+        search_at(index);
+        held_code = signed_code();
+        held_done = done;
+        set_offset(offsets[index] + 3.0);
+        set_reference(1'b0);
+        repeat (HOLD_CLOCKS) @(negedge clk);
+        check(held_done && !done && !sat && signed_code() == held_code,
+              $sformatf("BIAS_OK dip after DONE drops DONE and holds code %0d, %s", held_code, where(index)));
+        set_reference(1'b1);
+        repeat (HOLD_CLOCKS) @(negedge clk);
+        check(done && !sat && signed_code() == held_code && above,
+              $sformatf("DONE returns with BIAS_OK, code %0d kept and no new search", held_code));
+
         // monitors
         check(both_sides == 0 && enable_changes > 100,
               $sformatf("EN_N and EN_R never both non-zero (%0d changes seen)", enable_changes));
+        check(side_changes == 0,
+              "EN_N and EN_R never change side without a clock at zero between them");
         check(unknown_samples == 0 && known_samples > 1000,
               $sformatf("no unknown output after reset (%0d samples)", known_samples));
 

@@ -16,7 +16,7 @@ proc port_group {args} {
 }
 
 set clock_port  [port_group clk]
-set comparators [port_group above below]
+set comparators [port_group above below bias_ok]
 set commands    [port_group start load {code_in[*]}]
 set reset       [port_group rst_n]
 set trim        [port_group {en_n[*]} {en_r[*]}]
@@ -55,9 +55,9 @@ set_load 0.1 $readout
 set asynchronous [concat $comparators $commands $reset]
 set_input_delay 0 {*}[at_mean_arrival clk] $asynchronous
 
-# ABOVE, BELOW, START and LOAD may change at any time and each enters through a
-# two-flop synchronizer, so their only bound is a short route (10 ns, a hundredth
-# of the period). CODE_IN is sampled every clock but used only on LOAD's
+# ABOVE, BELOW, BIAS_OK, START and LOAD may change at any time and each enters
+# through a two-flop synchronizer, so their only bound is a short route (10 ns, a
+# hundredth of the period). CODE_IN is sampled every clock but used only on LOAD's
 # synchronized edge, at least one period after it settles.
 set_max_delay 10 -ignore_clock_latency -from [concat $comparators $commands]
 

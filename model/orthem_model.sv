@@ -9,15 +9,20 @@
 // to its source wires and to the load diode on DR, and w_R is what an R-side unit is worth
 // after that mirror and diode. VOUT is clipped to the amplifier's swing and settles with the
 // closed loop's time constant, and the comparators switch at VREF + VW and VREF - VW.
+// BIAS_OK is high while the reference current into IREF exceeds the bias cell's trip current.
+// Below it the comparators are unbiased, and we let both read in window, which is what the
+// transistors showed with IREF absent and the case in which a DONE without bias is likeliest.
 module orthem_model (
     input  real        t_n,    // near transducer, K
     input  real        t_r,    // remote transducer, K
     input  logic [5:0] en_n,
     input  logic [5:0] en_r,
+    input  real        iref,   // A
     output real        vout,   // V
     output real        vref,   // V
     output logic       above,
-    output logic       below
+    output logic       below,
+    output logic       bias_ok
 );
 
     // plusargs, each from a block simulation at the corner
@@ -35,6 +40,7 @@ module orthem_model (
     real vout_min;        // V     ot_tia lowest output, large input current
     real vout_max;        // V     ot_tia highest output, large input current
     real tau;             // s     ot_tia step response into 10 pF and both comparators
+    real i_trip;          // A     ot_bias alone: IREF at which BIAS_OK rises, DC sweep of IREF
 
     localparam real STEP_NS = 10.0;
 
@@ -67,10 +73,11 @@ module orthem_model (
         vout_min      = required("vout_min");
         vout_max      = required("vout_max");
         tau           = required("tau");
+        i_trip        = required("i_trip");
 
         if (!(alpha > 0.0 && i_t > 0.0 && rf > 0.0 && k > 0.0 && degeneration > 0.0
               && degeneration <= 1.0 && i_u > 0.0 && trim_weight_r > 0.0 && vw > 0.0 && tau > 0.0
-              && vout_min < vref_level && vref_level < vout_max))
+              && i_trip > 0.0 && vout_min < vref_level && vref_level < vout_max))
             $fatal(1, "orthem_model: a parameter lies outside its range");
 
         gain    = (1.0 + k) / 2.0 * degeneration;
@@ -79,6 +86,8 @@ module orthem_model (
         vref    = vref_level;
 
         forever begin
+            bias_ok = iref > i_trip;
+
             // Unknown enables leave the trim current unknown, so the comparators read x. Each
             // vector is tested alone because Icarus 13 reports any concatenation as unknown.
             if ($isunknown(en_n) || $isunknown(en_r)) begin
@@ -91,8 +100,8 @@ module orthem_model (
                 if (target > vout_max) target = vout_max;
                 if (target < vout_min) target = vout_min;
                 settled = settled + (target - settled) * blend;
-                above   = settled > vref_level + vw;
-                below   = settled < vref_level - vw;
+                above   = bias_ok && settled > vref_level + vw;
+                below   = bias_ok && settled < vref_level - vw;
             end
             vout = settled;
             #(STEP_NS);

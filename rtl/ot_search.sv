@@ -4,6 +4,9 @@
 // code until the next START, LOAD or reset. START and LOAD pass the same two-flop
 // synchronizer as the comparator inputs and act on their rising edges in the same cycle,
 // LOAD first: LOAD takes CODE_IN as the code and sets DONE, START searches afresh from 0.
+// BIAS_OK from the bias cell pauses the step timer and holds the DONE pin low while the
+// reference current is missing; a command that arrives then waits for it, and the code is
+// never cleared by it.
 module ot_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,6 +15,7 @@ module ot_search (
     input  logic [6:0] code_in,
     input  logic       above,
     input  logic       below,
+    input  logic       bias_ok,
     output logic [5:0] en_n,
     output logic [5:0] en_r,
     output logic [6:0] code,
@@ -39,31 +43,33 @@ module ot_search (
     end
 
     // command synchronizer and edge detect
-    logic       start_known, load_known;
+    logic       start_known, load_known, bias_known;
     logic [6:0] code_known;
     logic [2:0] start_sync, load_sync;
+    logic [1:0] bias_sync;
+    logic       bias_seen;
     logic [6:0] code_sample;
     logic       start_rise, load_rise;
     logic       stored_negative;
     logic [5:0] stored_magnitude;
 
-    // An unknown START, LOAD or CODE_IN bit reads as 0 through these ifs, so that it never
-    // reaches the state in simulation. In silicon they are plain wires.
+    // An unknown START, LOAD, BIAS_OK or CODE_IN bit reads as 0 through these ifs, so that it
+    // never reaches the state in simulation. In silicon they are plain wires.
     always_comb begin
         start_known = 1'b0;
         load_known  = 1'b0;
+        bias_known  = 1'b0;
         code_known  = 7'd0;
-        if (start) start_known = 1'b1;
-        if (load)  load_known  = 1'b1;
+        if (start)   start_known = 1'b1;
+        if (load)    load_known  = 1'b1;
+        if (bias_ok) bias_known  = 1'b1;
         for (int k = 0; k < 7; k++)
             if (code_in[k]) code_known[k] = 1'b1;
     end
 
     assign start_rise = start_sync[1] && !start_sync[2];
     assign load_rise  = load_sync[1] && !load_sync[2];
-
-    assign stored_magnitude = code_sample[5:0];
-    assign stored_negative  = code_sample[6] && (stored_magnitude != 6'd0);
+    assign bias_seen  = bias_sync[1];
 
     // CODE_IN is sampled one clock before LOAD's edge acts, which leaves a clock of margin
     // at either end of its three-period hold.
@@ -71,56 +77,101 @@ module ot_search (
         if (!rst_n) begin
             start_sync  <= 3'b000;
             load_sync   <= 3'b000;
+            bias_sync   <= 2'b00;
             code_sample <= 7'd0;
         end else begin
             start_sync  <= {start_sync[1:0], start_known};
             load_sync   <= {load_sync[1:0], load_known};
+            bias_sync   <= {bias_sync[0], bias_known};
             code_sample <= code_known;
         end
     end
+
+    // Commands wait here while BIAS_OK is low. A later edge replaces an earlier one, and LOAD
+    // wins over a START whose edge comes in the same cycle. CODE_IN is kept from LOAD's edge,
+    // since the tester holds it for only three periods.
+    logic       pending_load, pending_start;
+    logic [6:0] pending_code;
+    logic       take_load, take_start;
+    logic [6:0] take_code;
+
+    always_comb begin
+        take_load  = pending_load;
+        take_start = pending_start;
+        take_code  = pending_code;
+        if (load_rise) begin
+            take_load  = 1'b1;
+            take_start = 1'b0;
+            take_code  = code_sample;
+        end else if (start_rise) begin
+            take_load  = 1'b0;
+            take_start = 1'b1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending_load  <= 1'b0;
+            pending_start <= 1'b0;
+            pending_code  <= 7'd0;
+        end else begin
+            pending_load  <= take_load && !bias_seen;
+            pending_start <= take_start && !bias_seen;
+            pending_code  <= take_code;
+        end
+    end
+
+    logic act_load, act_start;
+
+    assign act_load  = take_load && bias_seen;
+    assign act_start = take_start && bias_seen;
+
+    assign stored_magnitude = take_code[5:0];
+    assign stored_negative  = take_code[6] && (stored_magnitude != 6'd0);
 
     // step timer, restarted by every command so the first decision sees a settled window
     logic [1:0] phase;
     logic       tick;
 
-    assign tick = (phase == 2'd3);
+    assign tick = (phase == 2'd3) && bias_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                        phase <= 2'd0;
-        else if (load_rise || start_rise)  phase <= 2'd0;
-        else                               phase <= phase + 2'd1;
+        if (!rst_n)                      phase <= 2'd0;
+        else if (act_load || act_start)  phase <= 2'd0;
+        else                             phase <= phase + 2'd1;
     end
 
     // search state
     logic       searching;
+    logic       finished;
     logic       negative;
     logic [5:0] magnitude;
     logic       in_window_once;
 
     logic       next_negative;
     logic [5:0] next_magnitude;
-    logic       next_searching, next_done, next_sat, next_in_window_once;
+    logic       next_searching, next_finished, next_sat, next_in_window_once;
 
     always_comb begin
         next_negative       = negative;
         next_magnitude      = magnitude;
         next_searching      = searching;
-        next_done           = done;
+        next_finished       = finished;
         next_sat            = sat;
         next_in_window_once = in_window_once;
 
-        if (load_rise) begin
+        if (act_load) begin
             next_negative       = stored_negative;
             next_magnitude      = stored_magnitude;
             next_searching      = 1'b0;
-            next_done           = 1'b1;
+            next_finished       = 1'b1;
             next_sat            = 1'b0;
             next_in_window_once = 1'b0;
-        end else if (start_rise) begin
+        end else if (act_start) begin
             next_negative       = 1'b0;
             next_magnitude      = 6'd0;
             next_searching      = 1'b1;
-            next_done           = 1'b0;
+            next_finished       = 1'b0;
             next_sat            = 1'b0;
             next_in_window_once = 1'b0;
         end else if (searching && tick) begin
@@ -153,7 +204,7 @@ module ot_search (
                 end
                 2'b00: begin
                     if (in_window_once) begin
-                        next_done      = 1'b1;
+                        next_finished  = 1'b1;
                         next_searching = 1'b0;
                     end
                     next_in_window_once = 1'b1;
@@ -173,6 +224,7 @@ module ot_search (
             negative       <= 1'b0;
             magnitude      <= 6'd0;
             in_window_once <= 1'b0;
+            finished       <= 1'b0;
             done           <= 1'b0;
             sat            <= 1'b0;
             en_n           <= 6'd0;
@@ -183,7 +235,8 @@ module ot_search (
             negative       <= next_negative;
             magnitude      <= next_magnitude;
             in_window_once <= next_in_window_once;
-            done           <= next_done;
+            finished       <= next_finished;
+            done           <= next_finished && bias_seen;
             sat            <= next_sat;
             en_n           <= (next_negative && en_r == 6'd0) ? next_magnitude : 6'd0;
             en_r           <= (!next_negative && en_n == 6'd0) ? next_magnitude : 6'd0;

@@ -303,8 +303,8 @@ def test_supply_shift_refuses_garbled_input():
 # the main bench without a reference current
 
 def idle_columns(vdd=1.8, supply=2e-6, levels=None):
-    time = np.arange(0, main_bench.STOP_AT + 1e-9, 0.1e-6)
-    columns = {name: np.zeros_like(time) for name in main_bench.READOUT + ["above", "below"]}
+    time = np.arange(0, main_bench.STOP_WITHOUT_REFERENCE + 1e-9, 0.1e-6)
+    columns = {name: np.zeros_like(time) for name in main_bench.READOUT + ["above", "below", "bias_ok"]}
     columns["supply"] = np.full_like(time, -supply)
     for name, level in (levels or {}).items():
         columns[name] = np.full_like(time, level)
@@ -319,6 +319,7 @@ def test_without_reference_known_answer():
     assert figures["code"] == -3
     assert figures["code6_v"] == pytest.approx(1.8)
     assert figures["supply_current_ua"] == pytest.approx(2.0)
+    assert figures["done_rose"] == 0 and figures["bias_ok_rose"] == 0
     assert "power_uw" not in figures
 
 
@@ -341,6 +342,25 @@ def test_without_reference_reads_done_high():
     time, columns = idle_columns(levels={"done": 1.8})
     figures = main_bench.analyse_without_reference(time, columns, 1.8)
     assert figures["done"] == 1.0 and figures["mid_rail_pins"] == 0
+    assert figures["done_rose"] == 1.0
+
+
+def test_without_reference_sees_a_short_done_pulse_and_a_bias_ok_glitch():
+    time, columns = idle_columns()
+    # DONE high for 2 us after START and low again by the idle window
+    columns["done"] = np.where((time > 40e-6) & (time < 42e-6), 1.8, 0.0)
+    columns["bias_ok"] = np.where((time > 30e-6) & (time < 31e-6), 0.7, 0.0)
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    assert figures["done_rose"] == 1.0 and figures["done"] == 0.0
+    assert figures["bias_ok_rose"] == 1.0 and figures["bias_ok_max_v"] == pytest.approx(0.7)
+
+
+def test_without_reference_ignores_done_before_reset_release():
+    time, columns = idle_columns()
+    columns["done"] = np.where(time < main_bench.RESET_RELEASE, 0.9, 0.0)
+    columns["bias_ok"] = np.where(time < main_bench.RESET_RELEASE, 0.9, 0.1)
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    assert figures["done_rose"] == 0.0 and figures["bias_ok_rose"] == 0.0
 
 
 def test_without_reference_refuses_garbled_input():
@@ -353,7 +373,11 @@ def test_without_reference_refuses_garbled_input():
     with pytest.raises(orthem.BenchError):
         main_bench.analyse_without_reference(time, columns, 1.8)
     time, columns = idle_columns()
-    short = time < 200e-6
+    del columns["bias_ok"]
+    with pytest.raises(orthem.BenchError, match="bias_ok"):
+        main_bench.analyse_without_reference(time, columns, 1.8)
+    time, columns = idle_columns()
+    short = time < 40e-6
     with pytest.raises(orthem.BenchError):
         main_bench.analyse_without_reference(time[short], {k: v[short] for k, v in columns.items()}, 1.8)
 
@@ -386,3 +410,30 @@ def test_without_reference_times_a_slow_comparator_output():
     assert figures["longest_mid_rail_us"] == pytest.approx(8.0, abs=0.15)
     assert figures["done_us"] == pytest.approx(1e6 * (52e-6 - main_bench.START_AT), abs=0.15)
     assert figures["done"] == 1.0
+
+
+# the main bench's stored-code load
+
+def test_stored_bits_known_answer():
+    assert main_bench.stored_bits(-37) == [1, 1, 0, 0, 1, 0, 1]
+    assert main_bench.stored_bits(5) == [0, 0, 0, 0, 1, 0, 1]
+    assert main_bench.stored_bits(0) == [0] * 7
+    assert main_bench.stored_bits(63) == [0] + [1] * 6
+
+
+@pytest.mark.parametrize("code", [64, -64, 100])
+def test_stored_bits_refuse_a_code_out_of_range(code):
+    with pytest.raises(orthem.BenchError):
+        main_bench.stored_bits(code)
+
+
+def test_stored_code_reads_the_parameter():
+    assert main_bench.stored_code(None) is None
+    assert main_bench.stored_code("-12") == -12
+    assert main_bench.stored_code("12.0") == 12
+
+
+@pytest.mark.parametrize("text", ["", "twelve", "2.5", "64", "nan"])
+def test_stored_code_refuses_garbled_input(text):
+    with pytest.raises(orthem.BenchError):
+        main_bench.stored_code(text)

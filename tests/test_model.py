@@ -22,6 +22,7 @@ import model_records  # noqa: E402
 ModelError = model_parameters.ModelError
 PARAMS = model_parameters.read_parameters(CASES / "model_parameters.txt")
 PROBE = re.compile(r"^probe (\w+) (\S+) ([01x]) ([01x])$", re.M)
+BIAS = re.compile(r"^bias (\w+) ([01x]) ([01x]) ([01x])$", re.M)
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +30,8 @@ def probes(tmp_path_factory):
     text = model_parameters.run_model(tmp_path_factory.mktemp("probe"), CASES / "model_probe_tb.sv", PARAMS,
                                       name="probe")
     found = {name: (float(value), above, below) for name, value, above, below in PROBE.findall(text)}
-    assert len(found) == 14, text
+    found.update({name: (ok, above, below) for name, ok, above, below in BIAS.findall(text)})
+    assert len(found) == 17, text
     return found
 
 
@@ -65,6 +67,13 @@ def test_settles_with_its_time_constant(probes):
     assert change == pytest.approx(0.060, rel=1e-3)
     share = (probes["one_tau"][0] - probes["before_step"][0]) / change
     assert 0.60 < share < 0.65
+
+
+def test_bias_ok_follows_the_trip_current(probes):
+    # +1 K is 60 mV, above the window: ABOVE only while the bias is there
+    assert probes["above_trip"] == ("1", "1", "0")
+    assert probes["below_trip"] == ("0", "0", "0")
+    assert probes["absent"] == ("0", "0", "0")
 
 
 def test_unknown_enable_gives_unknown_window(probes):
@@ -106,7 +115,7 @@ def test_load_ratio_degeneration_and_offset_current(tmp_path):
     assert outputs[1] == pytest.approx(-0.040, rel=1e-6)
 
 
-@pytest.mark.parametrize("drop", ["tau", "trim_weight_r"])
+@pytest.mark.parametrize("drop", ["tau", "trim_weight_r", "i_trip"])
 def test_missing_plusarg_stops_the_model(tmp_path, drop):
     image = compile_probe(tmp_path)
     arguments = [a for a in model_parameters.plusargs(PARAMS) if not a.startswith(f"+{drop}=")]
@@ -316,6 +325,11 @@ def test_search_ports_tie_off_the_stored_code_load(tmp_path, monkeypatch):
     without.write_text("module ot_search (\n    input  logic clk,\n    output logic sat\n);\nendmodule\n")
     monkeypatch.setattr(model_bench, "SEARCH", with_load)
     assert model_bench.search_ports() == [".load(1'b0)", ".code_in(7'd0)"]
+    with_bias = tmp_path / "with_bias.sv"
+    with_bias.write_text(with_load.read_text().replace("    output logic       sat", "    input  logic       bias_ok,\n"
+                                                       "    output logic       sat"))
+    monkeypatch.setattr(model_bench, "SEARCH", with_bias)
+    assert model_bench.search_ports() == [".load(1'b0)", ".code_in(7'd0)", ".bias_ok"]
     monkeypatch.setattr(model_bench, "SEARCH", without)
     assert model_bench.search_ports() == []
     monkeypatch.setattr(model_bench, "SEARCH", tmp_path / "none.sv")
@@ -351,3 +365,43 @@ def test_reading_inverts_the_bent_transfer():
         exponent = 0.03 * offset - 1e-4 * offset ** 2 / 2
         error = 400e3 * (1e-5 * math.tanh(exponent / 2) + 5e-8 * model_bench.trim_units(-5, bent))
         assert model_bench.reading(-5, error, bent) == pytest.approx(offset, abs=1e-9)
+
+
+# the trip current of BIAS_OK
+
+def trip_sweep(trip=2e-6, vdd=1.8, falling=False):
+    current = np.arange(0, 6e-6 + 1e-12, 0.01e-6)
+    level = vdd / (1 + np.exp(-(current - trip) / 0.02e-6))
+    return current, (vdd - level if falling else level)
+
+
+@pytest.mark.parametrize("trip", [1.5e-6, 2.6e-6])
+def test_trip_current_known_answer(trip):
+    current, level = trip_sweep(trip)
+    assert model_parameters.trip_current(current, level, 1.8) == pytest.approx(trip, abs=1e-9)
+
+
+def test_trip_current_refuses_garbled_input():
+    current, level = trip_sweep()
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(*trip_sweep(falling=True), 1.8)
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(current, np.zeros_like(level), 1.8)
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(current, np.full_like(level, 1.8), 1.8)
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(current[::-1], level[::-1], 1.8)
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(current[:2], level[:2], 1.8)
+    bouncing = level.copy()
+    bouncing[(current > 3e-6) & (current < 3.1e-6)] = 0.0
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(current, bouncing, 1.8)
+    with pytest.raises(ModelError):
+        model_parameters.trip_current(current, np.where(current > 5e-6, np.nan, level), 1.8)
+
+
+def test_bias_trip_of_the_cell_at_typical(tmp_path):
+    # the cell's own sweep at typical rises at about 1.95 uA, well inside 0 to the 4 uA low end of IREF
+    run = orthem.local_run("tt_27C_1v80", tmp_path, ["ot_bias"])
+    assert 1.6e-6 < model_parameters.bias_trip(run) < 2.3e-6

@@ -18,4 +18,4 @@ def test_search_bench(tmp_path):
     summary = [line for line in done.stdout.splitlines() if line.endswith(" failed")]
     assert summary, "the bench printed no summary"
     passed, failed = (int(word) for word in summary[-1].replace(",", "").split()[::2])
-    assert failed == 0 and passed >= 36
+    assert failed == 0 and passed >= 48

@@ -134,10 +134,10 @@ def test_product_passes(tmp_path, capsys, parameters):
 @pytest.mark.parametrize("parameters", PARAMETER_FILES)
 def test_done_that_keeps_searching_is_caught(tmp_path, capsys, parameters):
     source = selfcheck.RTL.read_text()
-    slip = "                        next_done      = 1'b1;\n                        next_searching = 1'b0;\n"
+    slip = "                        next_finished  = 1'b1;\n                        next_searching = 1'b0;\n"
     assert source.count(slip) == 1
     copy = tmp_path / "ot_search.sv"
-    copy.write_text(source.replace(slip, "                        next_done      = 1'b1;\n"))
+    copy.write_text(source.replace(slip, "                        next_finished  = 1'b1;\n"))
     run_bench(tmp_path, parameters, copy)
     assert figures(capsys.readouterr().out)["failures"] >= 2
 

@@ -29,6 +29,7 @@ PARAMETERS = {
     "vout_min": "V",
     "vout_max": "V",
     "tau": "s",
+    "i_trip": "A",
 }
 
 ALPHA_STEP_K = 1.0
@@ -348,6 +349,7 @@ def block_parameters(run, details=None):
         "vout_min": amplifier["vout_min"],
         "vout_max": amplifier["vout_max"],
         "tau": amplifier["tau"],
+        "i_trip": bias_trip(run),
     }
     check(params)
     if details is not None:
@@ -437,3 +439,39 @@ def run_model(folder, testbench, params, sources=(), name="model"):
     if done.returncode != 0 or re.search(r"^(FATAL|ERROR)", text, re.M):
         raise ModelError(f"Icarus run {name} failed (exit {done.returncode}); see {folder / (name + '.log')}")
     return text
+
+
+# BIAS_OK
+
+TRIP_SWEEP_A = (0.0, 6e-6, 0.01e-6)
+
+
+def bias_trip(run):
+    """ot_bias alone, its outputs sinking from the supply: the reference current at which BIAS_OK
+    rises through half the supply on a DC sweep of IREF from zero."""
+    low, high, step = TRIP_SWEEP_A
+    lines = [f"vsupply vdd_source 0 {run.vdd:.4f}", "rsupply vdd_source vdd 0.5",
+             f"iref vdd iref_pin {orthem.IREF}", "riref vdd iref_pin 100meg", "ciref iref_pin 0 2p",
+             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd vdd vbn vcn bias_ok ot_bias",
+             "cbias_ok bias_ok 0 5f",
+             ".control", f"dc iref {low:g} {high:g} {step:g}", "wrdata model_bias_ok.txt v(bias_ok)", ".endc"]
+    run.ngspice("model_bias_ok", "\n".join(lines), SIMULATION_MINUTES)
+    sweep = read_columns(run.folder / "model_bias_ok.txt", 1)
+    return trip_current(sweep[:, 0], sweep[:, 1], run.vdd)
+
+
+def trip_current(current, level, vdd):
+    """The one current at which a logic output rises through half the supply. The output must
+    start as a clean low (below 30 % of the supply) and end as a clean high (above 70 %)."""
+    current, level = np.asarray(current, float), np.asarray(level, float)
+    if current.size < 3 or current.size != level.size or not np.all(np.isfinite(level)):
+        raise ModelError("a trip sweep needs at least three finite points of equal count")
+    if not np.all(np.diff(current) > 0):
+        raise ModelError("a trip sweep must rise in current")
+    if level[0] > 0.3 * vdd or level[-1] < 0.7 * vdd:
+        raise ModelError(f"BIAS_OK runs from {level[0]:.3f} V to {level[-1]:.3f} V, not from a clean low "
+                         f"to a clean high")
+    found = orthem.crossings(current, level, vdd / 2)
+    if len(found) != 1 or found[0][1] < 0:
+        raise ModelError(f"BIAS_OK crosses half the supply {len(found)} times, not once rising")
+    return found[0][0]

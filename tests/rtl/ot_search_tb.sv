@@ -7,6 +7,7 @@ module ot_search_tb;
     logic       load = 1'b0;
     logic [6:0] code_in = 7'd0;
     logic       above, below;
+    logic       bias_ok = 1'b1;
     logic [5:0] en_n, en_r;
     logic [6:0] code;
     logic       done, sat;
@@ -20,6 +21,7 @@ module ot_search_tb;
 
     // behavioural window: offset in trim units against the signed code
     int offset = 0;
+    int held;
     logic force_inputs = 1'b0;
     int load_phases[] = '{1, 250, 500, 999};
 
@@ -62,6 +64,14 @@ module ot_search_tb;
         repeat (3) @(negedge clk);
         load = 1'b0;
         code_in = 7'd0;
+    endtask
+
+    task automatic wait_search();
+        repeat (4 * 80) begin
+            @(posedge clk);
+            if (done || sat) break;
+        end
+        repeat (2) @(posedge clk);
     endtask
 
     task automatic run_search(input int target);
@@ -260,6 +270,66 @@ module ot_search_tb;
         @(negedge clk) rst_n = 1'b1;
         run_search(17);
         check(done && signed_code() == 17, "START after reset nulls at +17");
+
+        // BIAS_OK low: START is held and acted on at its rise
+        @(negedge clk) bias_ok = 1'b0;
+        offset = -21;
+        pulse_start();
+        repeat (40) @(posedge clk);
+        check(!done && signed_code() == 17, "START while BIAS_OK is low waits");
+        @(negedge clk) bias_ok = 1'b1;
+        wait_search();
+        check(done && !sat && signed_code() == -21, "START held over BIAS_OK low nulls at -21 after its rise");
+
+        // LOAD while BIAS_OK is low: DONE low and the code unchanged until the rise
+        @(negedge clk) bias_ok = 1'b0;
+        repeat (4) @(posedge clk);
+        check(!done && signed_code() == -21, "DONE falls with BIAS_OK and the code holds");
+        pulse_load(7'b0001001);
+        repeat (20) @(posedge clk);
+        check(!done && signed_code() == -21, "LOAD while BIAS_OK is low waits");
+        @(negedge clk) bias_ok = 1'b1;
+        repeat (6) @(posedge clk);
+        check(done && !sat && signed_code() == 9 && en_r == 9, "LOAD held over BIAS_OK low is taken at its rise");
+
+        // a dip after DONE keeps the code and starts no search
+        offset = 30;
+        @(negedge clk) bias_ok = 1'b0;
+        repeat (30) @(posedge clk);
+        check(!done && signed_code() == 9, "BIAS_OK dip after DONE: DONE low, code held");
+        @(negedge clk) bias_ok = 1'b1;
+        repeat (40) @(posedge clk);
+        check(done && signed_code() == 9, "BIAS_OK back: DONE returns with the code, no new search");
+
+        // a dip in the middle of a search pauses it
+        offset = 25;
+        pulse_start();
+        repeat (30) @(posedge clk);
+        @(negedge clk) bias_ok = 1'b0;
+        repeat (3) @(posedge clk);
+        held = signed_code();
+        repeat (40) @(posedge clk);
+        check(!done && signed_code() == held && held > 0 && held < 25, "BIAS_OK dip pauses a search");
+        @(negedge clk) bias_ok = 1'b1;
+        wait_search();
+        check(done && signed_code() == 25, "paused search resumes and nulls at +25");
+
+        // an unknown BIAS_OK reads as low
+        @(negedge clk) bias_ok = 1'bx;
+        repeat (10) @(posedge clk);
+        check(known({en_n, en_r, code, done, sat}) && !done && signed_code() == 25, "x on BIAS_OK holds DONE low");
+        @(negedge clk) bias_ok = 1'b1;
+        repeat (4) @(posedge clk);
+        check(done && signed_code() == 25, "DONE returns after x on BIAS_OK");
+
+        // reset drops a command that waits on BIAS_OK
+        @(negedge clk) bias_ok = 1'b0;
+        pulse_load(7'b1000111);
+        @(negedge clk) rst_n = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
+        @(negedge clk) bias_ok = 1'b1;
+        repeat (10) @(posedge clk);
+        check(code == 0 && !done && !sat, "reset drops a LOAD held over BIAS_OK low");
 
         $display("%0d passed, %0d failed", checks - errors, errors);
         $finish;
