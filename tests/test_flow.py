@@ -143,3 +143,36 @@ def test_figures_missing_corner(tmp_path):
     text = "\n".join(line for line in slack_text().splitlines() if not line.startswith("fast"))
     with pytest.raises(BenchError, match="fast"):
         flow.figures(finished(tmp_path, text))
+
+
+# the reset testbench on the final netlist
+
+def netlist_folder(folder, text):
+    results = folder / "results" / flow.STAGE
+    results.mkdir(parents=True)
+    (results / "6_final.v").write_text(text)
+    return folder
+
+
+def test_gate_reset_of_a_clean_netlist_counts_zero(tmp_path):
+    # the RTL stands in for the netlist, compiled beside the kit's cell models
+    work = netlist_folder(tmp_path, (ROOT / "rtl" / "ot_search.sv").read_text())
+    found = flow.gate_reset(work)
+    assert found["gate_unknown_outputs"] == 0 and found["gate_reset_samples"] >= 150
+
+
+def test_gate_reset_counts_an_output_left_out_of_reset(tmp_path):
+    source = (ROOT / "rtl" / "ot_search.sv").read_text()
+    broken = source.replace("            sat            <= 1'b0;\n", "", 1)
+    assert broken != source
+    found = flow.gate_reset(netlist_folder(tmp_path, broken))
+    assert found["gate_unknown_in_reset"] >= 5
+    assert found["gate_unknown_outputs"] == found["gate_unknown_in_reset"] + found["gate_unknown_after_release"]
+
+
+def test_gate_reset_without_netlist_or_models_fails(tmp_path):
+    with pytest.raises(BenchError, match="6_final.v"):
+        flow.gate_reset(tmp_path)
+    work = netlist_folder(tmp_path / "work", (ROOT / "rtl" / "ot_search.sv").read_text())
+    with pytest.raises(BenchError, match="missing"):
+        flow.gate_reset(work, models=[tmp_path / "no_cells.v"])

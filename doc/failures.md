@@ -214,3 +214,23 @@ their source and drain strips 0.08 um from the gate bars, which Magic and KLayou
 (met1 spacing), so the fault would have been caught by DRC rather than by the ratio row. The
 fault now shortens the output fingers to L = 4.8 um, which keeps the layout DRC-clean and LVS
 matched and gives a ratio error of 4.9 % at ss_0C_1v71.
+
+## BIAS_OK tripped above the low end of IREF at ff
+The first BIAS_OK copied IREF with 7 of the main mirror's 33 fingers against a quarter of the
+trip branch's current (a PMOS diode from VDD into 400 um of res_high_po). On the cell's own DC
+sweep of IREF it rose at 2.37 uA at ss_0C_1v71 but at 4.09 uA at ff_85C_1v89, above the 4 uA low
+end of a 5 uA ± 20 % reference: low resistance, a lower VSG and a hotter diode all raise the trip
+current there. The copy now has 11 fingers, a third of IREF, and BIAS_OK rises at 1.48, 1.95 and
+2.57 uA at ss, tt and ff (1.74 and 2.27 uA at the two crossings).
+
+## A START held over BIAS_OK low was expected at code 0
+The self-checking bench first checked that a START raised while BIAS_OK is low leaves the code at
+0. It leaves the previous search's code instead, since the START has not acted yet; that is the
+intended behaviour. The check now holds the code that was there before the START.
+
+## An ungated DONE pin alone is not seen without IREF
+The planted fault for D17 was first only the DONE pin's gate removed. With IREF absent the step
+tick is gated as well, so the search never ends and DONE never rises: the whole-circuit run
+without IREF cannot see that slip (the self-checking bench's dip after DONE does). The planted
+fault now removes both gates, which is the slip of synchronizing BIAS_OK and never using it, and
+gives back the search that ended at code −4 without a reference.
