@@ -3,6 +3,7 @@
 module reset_tb;
     localparam int RESET_CLOCKS = 4;
     localparam int RUN_CLOCKS = 48;
+    localparam int SETTLE_NS = 20;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -20,8 +21,10 @@ module reset_tb;
         $display("sample %s %s %b", name, stage, {en_n, en_r, code, done, sat});
     endtask
 
-    // The inputs stay at the phase's level after release too, so an unknown input has
-    // every chance to reach an output.
+    // A known level stays on the inputs after release too. An unknown one is taken to 0 at
+    // release, because on the gate netlist an input held at x reaches the state through any
+    // synchronizer; the x phase then shows that nothing unknown from the reset period is left
+    // in the state. The first sample waits SETTLE_NS for the netlist's reset tree.
     task automatic run_phase(input string name, input logic level);
         int in_reset = 0;
         int released = 0;
@@ -31,7 +34,7 @@ module reset_tb;
         {start, load, above, below, bias_ok} = {5{level}};
         code_in = {7{level}};
         rst_n = 1'b0;
-        #1 show(name, "reset");
+        #(SETTLE_NS) show(name, "reset");
         in_reset++;
         repeat (RESET_CLOCKS) begin
             @(negedge clk) show(name, "reset");
@@ -39,6 +42,10 @@ module reset_tb;
         end
 
         rst_n = 1'b1;
+        if (level === 1'bx) begin
+            {start, load, above, below, bias_ok} = 5'b00000;
+            code_in = 7'd0;
+        end
         repeat (RUN_CLOCKS) begin
             @(negedge clk) show(name, "run");
             released++;
