@@ -1,12 +1,11 @@
 // Trim search for the Orthem sensor. A sign-magnitude up/down counter steps the trim code
-// every four clock periods while the window reports ABOVE or BELOW. Two in-window samples in
-// a row set DONE, an end code still out of the window sets SAT, and either one holds the
-// code until the next START, LOAD or reset. START and LOAD pass the same two-flop
-// synchronizer as the comparator inputs and act on their rising edges in the same cycle,
-// LOAD first: LOAD takes CODE_IN as the code and sets DONE, START searches afresh from 0.
-// BIAS_OK from the bias cell pauses the step timer and holds the DONE pin low while the
-// reference current is missing; a command that arrives then waits for it, and the code is
-// never cleared by it.
+// every four clock periods while the window reports ABOVE or BELOW, until two in-window
+// samples in a row set DONE or an end code still outside sets SAT; either one holds the code
+// until the next START, LOAD or reset. START, LOAD and BIAS_OK pass the same two-flop
+// synchronizer as the comparator inputs, and the commands act on their rising edges, LOAD
+// first: LOAD takes CODE_IN as the code and sets DONE, START searches afresh from 0. While
+// BIAS_OK is low the step timer pauses, the DONE pin reads low and a new command waits for
+// its rise, but the code is kept.
 module ot_search (
     input  logic       clk,
     input  logic       rst_n,
