@@ -332,6 +332,7 @@ def main():
         "vout_min_v": params["vout_min"],
         "vout_max_v": params["vout_max"],
         "tau_us": 1e6 * params["tau"],
+        "bias_trip_ua": 1e6 * params["i_trip"],
         "source_conductance_us": 1e6 * details["gs_s"],
         "drain_conductance_r_us": 1e6 * details["gds_r_s"],
         "diode_resistance_kohm": 1e-3 * details["r_diode_ohm"],
