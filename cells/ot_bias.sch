@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 2020 -90 0 1 {name=l401 lab=VDD}
 C {devices/lab_pin.sym} 1980 -60 0 0 {name=l402 lab=trip_g}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l403 lab=trip_g}
 C {devices/lab_pin.sym} 2020 -60 0 1 {name=l404 lab=VDD}
-T {diode from VDD, 4 fingers as M10: (VDD - VSG)/R, 2.2u at tt} 2080 -80 0 0 0.16 0.16 {}
+T {diode from VDD, 4 fingers as M10: (VDD - VSG)/R, 2.8u at tt (2.1u ss, 3.6u ff)} 2080 -80 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2020 80 0 0 {name=R2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 50 0 1 {name=l405 lab=trip_g}
 C {devices/lab_pin.sym} 2020 110 0 1 {name=l406 lab=trip_1}
@@ -435,13 +435,13 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2020 440 0 0 {name=R5 L=100 model=res_high
 C {devices/lab_pin.sym} 2020 410 0 1 {name=l414 lab=trip_3}
 C {devices/lab_pin.sym} 2020 470 0 1 {name=l415 lab=VSS}
 C {devices/lab_pin.sym} 2000 440 0 0 {name=l416 lab=VSS}
-T {4 x 100 um, about 0.5M: no loop, so no start-up is needed} 2100 60 0 0 0.16 0.16 {}
+T {4 x 100 um, about 400k: no loop, so no start-up is needed} 2100 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -60 0 0 {name=M21 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -90 0 1 {name=l417 lab=VDD}
 C {devices/lab_pin.sym} 2480 -60 0 0 {name=l418 lab=trip_g}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l419 lab=ok_n}
 C {devices/lab_pin.sym} 2520 -60 0 1 {name=l420 lab=VDD}
-T {one finger: a quarter of the diode current holds ok_n at VDD} 2580 -80 0 0 0.16 0.16 {}
+T {one finger: a quarter of the diode current (0.7u at tt) holds ok_n at VDD} 2580 -80 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 100 0 0 {name=M22 L=4 W=11 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 70 0 1 {name=l421 lab=ok_n}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l422 lab=IREF}
