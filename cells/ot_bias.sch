@@ -458,4 +458,4 @@ C {devices/lab_pin.sym} 3020 70 0 1 {name=l429 lab=BIAS_OK}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l430 lab=ok_n}
 C {devices/lab_pin.sym} 3020 130 0 1 {name=l431 lab=VSS}
 C {devices/lab_pin.sym} 3020 100 0 1 {name=l432 lab=VSS}
-T {output inverter: its NMOS holds BIAS_OK low whenever IREF is absent or floating} 3080 80 0 0 0.16 0.16 {}
+T {output inverter, W=1 L=0.5: drives one logic input, and L limits the crowbar current while ok_n crosses; its NMOS holds BIAS_OK low whenever IREF is absent or floating} 3080 80 0 0 0.16 0.16 {}
