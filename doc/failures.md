@@ -234,3 +234,14 @@ tick is gated as well, so the search never ends and DONE never rises: the whole-
 without IREF cannot see that slip (the self-checking bench's dip after DONE does). The planted
 fault now removes both gates, which is the slip of synchronizing BIAS_OK and never using it, and
 gives back the search that ended at code −4 without a reference.
+
+## The reset test on the routed gates counted 987 unknown outputs
+The first run of the reset testbench on the flow's final netlist, with the kit's cell models,
+counted 21 unknown bits in reset and 966 after release. The 21 were the first sample of the
+first phase, taken 1 ns after RST_N fell, before the reset had passed the netlist's buffer tree
+(one unit delay a cell). The 966 were every sample of the x phase after release: there the
+inputs stayed at x, and on gates an x at a synchronizer's first flop reaches the state whatever
+the design does, which the RTL hid because Icarus reads `if (x)` as false. The first sample now
+waits 20 ns, and in the x phase the inputs are unknown through reset and go to 0 at its
+release, so the test shows that nothing unknown from the reset period stays in the state. Both
+the RTL and the gates now give 0.
