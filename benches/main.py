@@ -1,6 +1,7 @@
 """The whole sensor with its search logic: power-up, reset, START (or LOAD of a stored code),
 the search with an offset temperature on the near transducer, then a +1 K step after DONE."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -91,10 +92,14 @@ def deck(run, fit_file, offset, reference=orthem.IREF, load_code=None):
     return "\n".join(lines)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-reference", action="store_true",
+                        help="run without IREF up to 60 us after START, and print whether DONE rose")
+    options = parser.parse_args(argv)
     run = orthem.Run()
     offset = run.param("toff", -17.5)
-    reference = run.param("iref", orthem.IREF)
+    reference = 0.0 if options.no_reference else run.param("iref", orthem.IREF)
     load_code = stored_code(os.environ.get("SIGNOFF_LOAD_CODE"))
     if not SEARCH_COSIM.is_file():
         raise orthem.BenchError(f"{SEARCH_COSIM} is missing: run make rtl")
