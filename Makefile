@@ -130,8 +130,8 @@ crossings-%: build doc/runs
 	    echo "exit status $$?"; done; } > doc/runs/crossings-$*.txt; cat doc/runs/crossings-$*.txt
 
 main-noiref: build doc/runs
-	$(call record,main-noiref,main at $(TT) with no reference current (R9 and D17: DONE never rises and BIAS_OK stays low),main --corner $(TT) --samples 0 --at toff=-17.5 --at iref=0 -j $(CORES) --out build/corners/main-noiref)
-	{ echo "# the bench's own figures"; cat build/corners/main-noiref/spec/main/*/command.log; } >> doc/runs/main-noiref.txt
+	$(call record,main-noiref,the whole sensor at $(TT) without a reference current (R9 and D17: DONE never rises and BIAS_OK stays low),noref --corner $(TT) --samples 0 -j 1 --out build/corners/main-noiref)
+	{ echo "# the bench's own figures"; cat build/corners/main-noiref/spec/noref/*/command.log; } >> doc/runs/main-noiref.txt
 
 trim-mismatch-ss: build doc/runs
 	$(call record,trim-mismatch-ss,trim at $(SS) over 20 fixed-seed mismatch samples (D6),trim --corner $(SS) --samples 20 -j $(CORES) --out build/corners/trim-mismatch-ss,benches/trim_mismatch.toml)

@@ -228,12 +228,14 @@ The self-checking bench first checked that a START raised while BIAS_OK is low l
 0. It leaves the previous search's code instead, since the START has not acted yet; that is the
 intended behaviour. The check now holds the code that was there before the START.
 
-## An ungated DONE pin alone is not seen without IREF
-The planted fault for D17 was first only the DONE pin's gate removed. With IREF absent the step
-tick is gated as well, so the search never ends and DONE never rises: the whole-circuit run
-without IREF cannot see that slip (the self-checking bench's dip after DONE does). The planted
-fault now removes both gates, which is the slip of synchronizing BIAS_OK and never using it, and
-gives back the search that ended at code −4 without a reference.
+## An ungated DONE pin is not seen without IREF
+The planted fault for D17 was first the DONE pin's gate removed, then the step tick's gate as
+well. Neither changed the run without IREF at typical (DONE low, code 0): a START that arrives
+while BIAS_OK is low waits for it, so without IREF no search ever begins. The whole-circuit run
+can only see a slip that lets the search start, so its fault now ties the synchronized BIAS_OK
+high. With that patch DONE rose 22.4 us after START at code −3, as it did before BIAS_OK
+existed. The DONE pin's gate alone is planted too, and the self-checking bench catches it with
+its BIAS_OK dip after DONE (4 checks fail).
 
 ## The reset test on the routed gates counted 987 unknown outputs
 The first run of the reset testbench on the flow's final netlist, with the kit's cell models,
