@@ -437,3 +437,8 @@ def test_stored_code_reads_the_parameter():
 def test_stored_code_refuses_garbled_input(text):
     with pytest.raises(orthem.BenchError):
         main_bench.stored_code(text)
+
+
+def test_main_refuses_an_unknown_option():
+    with pytest.raises(SystemExit):
+        main_bench.main(["--without-bias"])
