@@ -447,7 +447,7 @@ C {devices/lab_pin.sym} 2520 70 0 1 {name=l421 lab=ok_n}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l422 lab=IREF}
 C {devices/lab_pin.sym} 2520 130 0 1 {name=l423 lab=VSS}
 C {devices/lab_pin.sym} 2520 100 0 1 {name=l424 lab=VSS}
-T {11 of M2's 33 fingers: BIAS_OK rises at IREF = 1.5u (ss) to 2.6u (ff), below 4u, the low end of 5u +- 20 %} 2580 80 0 0 0.16 0.16 {}
+T {11 of M2's 33 fingers: BIAS_OK rises at IREF = 1.5u (ss) to 2.6u (ff), below 4.5u, the low end of 5u +- 10 %} 2580 80 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -60 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -90 0 1 {name=l425 lab=VDD}
 C {devices/lab_pin.sym} 2980 -60 0 0 {name=l426 lab=ok_n}

@@ -402,6 +402,6 @@ def test_trip_current_refuses_garbled_input():
 
 
 def test_bias_trip_of_the_cell_at_typical(tmp_path):
-    # the cell's own sweep at typical rises at about 1.95 uA, well inside 0 to the 4 uA low end of IREF
+    # the cell's own sweep at typical rises at about 1.95 uA, well inside 0 to the 4.5 uA low end of IREF
     run = orthem.local_run("tt_27C_1v80", tmp_path, ["ot_bias"])
     assert 1.6e-6 < model_parameters.bias_trip(run) < 2.3e-6
