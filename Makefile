@@ -18,7 +18,7 @@ COSIM := build/rtl/ot_search_cosim.vvp
 
 .PHONY: plots all venv netlists rtl layout build signoff pending test search ci clean flow \
         outside main-ss main-many main-sat main-d7 trim-tt crossings main-noiref trim-mismatch-ss \
-        model-transfer model-reading stored-code-temperature
+        model-transfer model-reading stored-code-temperature main-iref-late
 
 all: build
 
@@ -87,8 +87,8 @@ search: build
 ci: signoff pending test
 
 # runs outside CI; each writes its result to doc/runs/
-outside: main-ss main-many main-sat main-d7 crossings main-noiref trim-mismatch-ss model-transfer model-reading \
-         stored-code-temperature
+outside: main-ss main-many main-sat main-d7 crossings main-noiref main-iref-late trim-mismatch-ss model-transfer \
+         model-reading stored-code-temperature
 
 doc/runs:
 	@mkdir -p $@
@@ -132,6 +132,9 @@ crossings-%: build doc/runs
 main-noiref: build doc/runs
 	$(call record,main-noiref,the whole sensor at $(TT) without a reference current (R9 and D17: DONE never rises and BIAS_OK stays low),noref --corner $(TT) --samples 0 -j 1 --out build/corners/main-noiref)
 	{ echo "# the bench's own figures"; cat build/corners/main-noiref/spec/noref/*/command.log; } >> doc/runs/main-noiref.txt
+
+main-iref-late: build doc/runs
+	$(call record,main-iref-late,main at $(TT) with toff = -17.5 K and IREF raised with START (D17: the search still runs and ends),main --corner $(TT) --samples 0 --at toff=-17.5 --at iref_at=0 -j 1 --out build/corners/main-iref-late)
 
 trim-mismatch-ss: build doc/runs
 	$(call record,trim-mismatch-ss,trim at $(SS) over 20 fixed-seed mismatch samples (D6),trim --corner $(SS) --samples 20 -j $(CORES) --out build/corners/trim-mismatch-ss,benches/trim_mismatch.toml)

@@ -3,6 +3,7 @@ the search with an offset temperature on the near transducer, then a +1 K step a
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,11 +55,22 @@ def stored_bits(code):
     return [int(code < 0)] + [(magnitude >> k) & 1 for k in reversed(range(6))]
 
 
-def deck(run, fit_file, offset, reference=orthem.IREF, load_code=None):
+def late_reference(text, reference, at):
+    """The sensor's text with IREF held at zero until `at` and ramped over 10 us from there."""
+    source = re.compile(r"^iref vdd iref_pin .*$", re.M)
+    if len(source.findall(text)) != 1:
+        raise orthem.BenchError("the sensor has no single IREF source line to delay")
+    return source.sub(f"iref vdd iref_pin pwl(0 0 {at:.6g} 0 {at + 10e-6:.6g} {reference:g})", text)
+
+
+def deck(run, fit_file, offset, reference=orthem.IREF, load_code=None, reference_at=None):
     vdd = run.vdd
     high = f"{vdd:.4f}"
     stop = STOP_AT if reference > 0 else STOP_WITHOUT_REFERENCE
-    lines = [orthem.sensor(run, fit_file, supply="ramp", reference=reference), "",
+    sensor = orthem.sensor(run, fit_file, supply="ramp", reference=reference)
+    if reference_at is not None:
+        sensor = late_reference(sensor, reference, reference_at)
+    lines = [sensor, "",
              "* offset temperature on the near transducer, then +1 K after DONE",
              f"vtemp_n temp_n 0 pwl(0 {offset} {STEP_AT} {offset} {STEP_AT + 1e-6:.6g} {offset + 1})",
              "vtemp_r temp_r 0 0", "", "* tester pins"]
@@ -101,13 +113,16 @@ def main(argv=None):
     offset = run.param("toff", -17.5)
     reference = 0.0 if options.no_reference else run.param("iref", orthem.IREF)
     load_code = stored_code(os.environ.get("SIGNOFF_LOAD_CODE"))
+    # IREF late: raised with START (iref_at = 0) or that many seconds after it
+    late = os.environ.get("SIGNOFF_IREF_AT")
+    reference_at = START_AT + float(late) if late is not None else None
     if not SEARCH_COSIM.is_file():
         raise orthem.BenchError(f"{SEARCH_COSIM} is missing: run make rtl")
     link = run.folder / "search.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(SEARCH_COSIM)
     fit_file, _ = run.fit_transducer()
-    run.ngspice("main", deck(run, fit_file, offset, reference, load_code))
+    run.ngspice("main", deck(run, fit_file, offset, reference, load_code, reference_at))
 
     data = np.loadtxt(run.folder / "wave.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):

@@ -442,3 +442,14 @@ def test_stored_code_refuses_garbled_input(text):
 def test_main_refuses_an_unknown_option():
     with pytest.raises(SystemExit):
         main_bench.main(["--without-bias"])
+
+
+def test_late_reference_delays_the_one_iref_source():
+    text = "vsupply a 0 1\niref vdd iref_pin pwl(0 0 1u 0 11u 5e-06)\nriref vdd iref_pin 100meg\n"
+    late = main_bench.late_reference(text, 5e-6, 24.6e-6)
+    assert "iref vdd iref_pin pwl(0 0 2.46e-05 0 3.46e-05 5e-06)\n" in late
+    assert late.count("\niref vdd iref_pin") == 1 and "riref vdd iref_pin 100meg" in late
+    with pytest.raises(orthem.BenchError):
+        main_bench.late_reference("riref vdd iref_pin 100meg\n", 5e-6, 24.6e-6)
+    with pytest.raises(orthem.BenchError):
+        main_bench.late_reference(text + text, 5e-6, 24.6e-6)
