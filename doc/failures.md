@@ -221,3 +221,44 @@ BELOW after each operating point. It first asked with a quoted echo, as the batc
 pipe mode ngspice echoes every command after its prompt and leaves `$&` unexpanded inside
 quotes, so the first answer read back was the echoed command and held no levels. The answer is
 now an unquoted echo, taken only from a line that starts with its mark.
+
+## BIAS_OK tripped above the low end of IREF at ff
+The first BIAS_OK copied IREF with 7 of the main mirror's 33 fingers against a quarter of the
+trip branch's current (a PMOS diode from VDD into 400 um of res_high_po). On the cell's own DC
+sweep of IREF it rose at 2.37 uA at ss_0C_1v71 but at 4.09 uA at ff_85C_1v89, within 10 % of the
+4.5 uA low end of a 5 uA ± 10 % reference: low resistance, a lower VSG and a hotter diode all
+raise the trip current there. The copy now has 11 fingers, a third of IREF, and BIAS_OK rises at 1.48, 1.95 and
+2.57 uA at ss, tt and ff (1.74 and 2.27 uA at the two crossings).
+
+## A START held over BIAS_OK low was expected at code 0
+The self-checking bench first checked that a START raised while BIAS_OK is low leaves the code at
+0. It leaves the previous search's code instead, since the START has not acted yet; that is the
+intended behaviour. The check now holds the code that was there before the START.
+
+## An ungated DONE pin is not seen without IREF
+The planted fault for D17 was first the DONE pin's gate removed, then the step tick's gate as
+well. Neither changed the run without IREF at typical (DONE low, code 0): a START that arrives
+while BIAS_OK is low waits for it, so without IREF no search ever begins. The whole-circuit run
+can only see a slip that lets the search start, so its fault now ties the synchronized BIAS_OK
+high. With that patch DONE rose 22.4 us after START at code −3, as it did before BIAS_OK
+existed. The DONE pin's gate alone is planted too, and the self-checking bench catches it with
+its BIAS_OK dip after DONE (4 checks fail).
+
+## The reset test on the routed gates counted 987 unknown outputs
+The first run of the reset testbench on the flow's final netlist, with the kit's cell models,
+counted 21 unknown bits in reset and 966 after release. The 21 were the first sample of the
+first phase, taken 1 ns after RST_N fell, before the reset had passed the netlist's buffer tree
+(one unit delay a cell). The 966 were every sample of the x phase after release: there the
+inputs stayed at x, and on gates an x at a synchronizer's first flop reaches the state whatever
+the design does, which the RTL hid because Icarus reads `if (x)` as false. The first sample now
+waits 20 ns, and in the x phase the inputs are unknown through reset and go to 0 at its
+release, so the test shows that nothing unknown from the reset period stays in the state. Both
+the RTL and the gates now give 0.
+
+## A ± 20 % reference would cost the sensitivity at ff
+IREF was first to be stated as 5 uA ± 20 %. The sensitivity goes with the tail current, which is
+a copy of IREF: main at tt_27C_1v80 with toff = −17.5 K measured 52.7 mV/K at 4 uA and 74.4 mV/K
+at 6 uA against 63.8 mV/K at 5 uA. Scaled the same way, the 49.0 mV/K of ff_85C_1v89 would fall
+to about 39 mV/K at 4 uA, below the specification's 40 mV/K. The stated tolerance is now ± 10 %
+(about 44 mV/K at ff at 4.5 uA, by the same scaling; not simulated), and BIAS_OK's trip is held
+below 4.5 uA.
