@@ -1,5 +1,6 @@
 * ot_trim steps: sink current of one trim array at every code, OUT at the TIA's virtual ground
 .include ../build/cells/ot_bias.spice
+.include ../build/cells/ot_ladder.spice
 
 * supply and reference current through source impedances
 vsupply vdd_source 0 {vdd}
@@ -9,10 +10,17 @@ riref vdd iref_pin 100meg
 ciref iref_pin 0 2p
 
 * VBN and VCN from the bias cell, whose other outputs sink from the supply on branches of their own
-xbias vdd 0 iref_pin vdd vdd 0 vdd vdd vdd vbn vcn ot_bias
+xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn ot_bias
 
-* OUT held at 0.55 VDD, where the TIA holds DN, through a small source resistance
-vout out_source 0 {0.55 * vdd}
+* the ladder's VREF, loaded as the VREF pin may be
+xladder vdd 0 ib_w vg vref vh vl ot_ladder
+rvref vref 0 10meg
+cvref vref 0 10p
+
+* OUT held at VREF, where the TIA holds DN, through a small source resistance; the
+* controlled source stands for the TIA's loop and is part of the testbench only
+eout out_hold 0 vref 0 1
+vout out_source out_hold 0
 rout out_source out 100
 
 * enables from the search logic's buffers, moved by the control section
@@ -36,7 +44,7 @@ set numdgt=10
 op
 let supply = v(vdd_source)
 set supply = $&supply
-echo "* code and sink current (A) of ot_trim at OUT = 0.55 VDD" > steps.txt
+echo "* code and sink current (A) of ot_trim at OUT = VREF" > steps.txt
 
 * code = 32 b5 + 16 b4 + ... + b0, counting up from 0 to 63
 foreach b5 0 1

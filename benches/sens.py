@@ -15,7 +15,14 @@ CODES = (0, 63, -63)
 SINKS = {
     "itail_mirror": "xbias.xm4", "itail_cascode": "xbias.xm3", "tia_tail": "xbias.xm5",
     "cmph_tail": "xbias.xm6", "cmpl_tail": "xbias.xm7", "window_mirror": "xbias.xm9",
-    "window_cascode": "xbias.xm8", "tia_output_sink": "xtia.xm7",
+    "window_cascode": "xbias.xm8", "tia_output_sink": "xtia.xm7", "vref_sink": "xladder.xm7",
+}
+# the stack from VDD to VSS and the VREF replica beside it: VDS over VDSAT at each code's null
+# (D15); the load is found by its nets, because its extraction names its fingers afresh
+STACK = {
+    "transducer_n": ("xtransducer_n.x1.xm1", "nfet_01v8"), "transducer_r": ("xtransducer_r.x1.xm1", "nfet_01v8"),
+    "tail_cascode": ("xcore.xbias.xm3", "nfet_01v8"), "tail_mirror": ("xcore.xbias.xm4", "nfet_01v8"),
+    "vref_replica": ("xcore.xladder.xm6", "pfet_01v8_lvt"), "vref_sink": ("xcore.xladder.xm7", "nfet_01v8"),
 }
 NULL_SPAN_K = 45.0
 NULL_STEP_K = 0.25
@@ -38,10 +45,16 @@ def main():
     for name, device in SINKS.items():
         model = f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8"
         lines += [f"let margin = {model}[vds] - {model}[vdsat]", f"echo \"sink {name}: $&margin\""]
+    stack = dict(STACK)
+    for role, (name, model) in orthem.load_devices(run.netlist).items():
+        stack[f"load_{role}"] = (f"xcore.xload.{name}", model)
+    parameters = [f"@m.{path}.msky130_fd_pr__{model}[{key}]" for path, model in stack.values() for key in ("vds", "vdsat")]
+    lines.append("save v(vout) v(vref) v(tdr) v(tsr) v(tdn) v(tsn) " + " ".join(parameters))
     for code in CODES:
         lines += orthem.set_code_commands(code, run.vdd)
         lines += [f"dc vtemp_n {-NULL_SPAN_K} {NULL_SPAN_K} {NULL_STEP_K}",
-                  f"wrdata headroom{code + 63}.txt v(vout)-v(vref) v(tdr)-v(tsr) v(tdn)-v(tsn)", "destroy all"]
+                  f"wrdata headroom{code + 63}.txt v(vout)-v(vref) v(tdr)-v(tsr) v(tdn)-v(tsn) " + " ".join(parameters),
+                  "destroy all"]
     lines += [".endc"]
     log = run.ngspice("sens", "\n".join(lines))
 
@@ -57,7 +70,7 @@ def main():
         data = np.loadtxt(run.folder / f"supply_{name}.txt")
         moved[name] = (data[:, 0], data[:, 1] - data[:, 3])
     null, shifts, worst = orthem.supply_shift(offset, output, slope, moved)
-    figures["null_offset_k"] = null
+    figures["code0_offset_k"] = null
     for name, shift in shifts.items():
         figures[f"supply_shift_{name}_k"] = shift
     figures["supply_shift_k"] = worst
@@ -67,6 +80,10 @@ def main():
         tag = {0: "0", 63: "p63", -63: "m63"}[code]
         figures[f"dr_headroom_margin_code{tag}_v"] = drain_r - HEADROOM_V
         figures[f"dn_headroom_margin_code{tag}_v"] = drain_n - HEADROOM_V
+        columns = [data[:, 7 + 2 * k] for k in range(2 * len(stack))]
+        values = orthem.at_null(data[:, 0], data[:, 1], *columns)
+        for k, name in enumerate(stack):
+            figures[f"stack_margin_{name}_code{tag}_v"] = abs(values[2 * k]) - abs(values[2 * k + 1])
     sinks = {line.split()[1].rstrip(":"): float(line.split()[2]) for line in log.splitlines() if line.startswith("sink ")}
     if sorted(sinks) != sorted(SINKS):
         raise orthem.BenchError(f"sink margins printed for {sorted(sinks)}, wanted {sorted(SINKS)}")
@@ -75,6 +92,7 @@ def main():
     figures["dr_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dr_headroom_margin_code"))
     figures["dn_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dn_headroom_margin_code"))
     figures["sink_margin_v"] = min(sinks.values())
+    figures["stack_margin_v"] = min(v for k, v in figures.items() if k.startswith("stack_margin_"))
     orthem.report(**figures)
 
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Every resistor is the res_high_po_0p35 L = 20 unit that the TIA feedback uses, so window and trim step track} -200 -1760 0 0 0.2 0.2 {}
-T {G divider, 18 over 22 units} -60 -1600 0 0 0.2 0.2 {}
+T {G divider, 17 over 23 units, so VS keeps the tail cascode 0.1 V clear at code -63, ss_0C_1v71} -60 -1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -1440 0 0 {name=RG1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -1470 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 -1410 0 0 {name=l2 lab=VG_UPPER_1}
@@ -72,14 +72,14 @@ C {devices/lab_pin.sym} 0 -210 0 0 {name=l47 lab=VG_UPPER_16}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -160 0 0 {name=RG17 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -190 0 0 {name=l49 lab=VG_UPPER_16}
-C {devices/lab_pin.sym} 0 -130 0 0 {name=l50 lab=VG_UPPER_17}
+C {devices/lab_pin.sym} 0 -130 0 0 {name=l50 lab=VG}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l51 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -80 0 0 {name=RG18 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -110 0 0 {name=l52 lab=VG_UPPER_17}
-C {devices/lab_pin.sym} 0 -50 0 0 {name=l53 lab=VG}
+C {devices/lab_pin.sym} 0 -110 0 0 {name=l52 lab=VG}
+C {devices/lab_pin.sym} 0 -50 0 0 {name=l53 lab=VG_LOWER_0}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RG19 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l55 lab=VG}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l55 lab=VG_LOWER_0}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l56 lab=VG_LOWER_1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 80 0 0 {name=RG20 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -166,167 +166,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 1680 0 0 {name=RG40 L=20 model=res_high_
 C {devices/lab_pin.sym} 0 1650 0 0 {name=l118 lab=VG_LOWER_21}
 C {devices/lab_pin.sym} 0 1710 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} -20 1680 0 0 {name=l120 lab=VSS}
-T {REF divider, 18 over 22 units} 340 -1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1440 0 0 {name=RREF1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -1470 0 0 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 400 -1410 0 0 {name=l122 lab=VREF_UPPER_1}
-C {devices/lab_pin.sym} 380 -1440 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1360 0 0 {name=RREF2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -1390 0 0 {name=l124 lab=VREF_UPPER_1}
-C {devices/lab_pin.sym} 400 -1330 0 0 {name=l125 lab=VREF_UPPER_2}
-C {devices/lab_pin.sym} 380 -1360 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1280 0 0 {name=RREF3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -1310 0 0 {name=l127 lab=VREF_UPPER_2}
-C {devices/lab_pin.sym} 400 -1250 0 0 {name=l128 lab=VREF_UPPER_3}
-C {devices/lab_pin.sym} 380 -1280 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1200 0 0 {name=RREF4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -1230 0 0 {name=l130 lab=VREF_UPPER_3}
-C {devices/lab_pin.sym} 400 -1170 0 0 {name=l131 lab=VREF_UPPER_4}
-C {devices/lab_pin.sym} 380 -1200 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1120 0 0 {name=RREF5 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -1150 0 0 {name=l133 lab=VREF_UPPER_4}
-C {devices/lab_pin.sym} 400 -1090 0 0 {name=l134 lab=VREF_UPPER_5}
-C {devices/lab_pin.sym} 380 -1120 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1040 0 0 {name=RREF6 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -1070 0 0 {name=l136 lab=VREF_UPPER_5}
-C {devices/lab_pin.sym} 400 -1010 0 0 {name=l137 lab=VREF_UPPER_6}
-C {devices/lab_pin.sym} 380 -1040 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -960 0 0 {name=RREF7 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -990 0 0 {name=l139 lab=VREF_UPPER_6}
-C {devices/lab_pin.sym} 400 -930 0 0 {name=l140 lab=VREF_UPPER_7}
-C {devices/lab_pin.sym} 380 -960 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -880 0 0 {name=RREF8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -910 0 0 {name=l142 lab=VREF_UPPER_7}
-C {devices/lab_pin.sym} 400 -850 0 0 {name=l143 lab=VREF_UPPER_8}
-C {devices/lab_pin.sym} 380 -880 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -800 0 0 {name=RREF9 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -830 0 0 {name=l145 lab=VREF_UPPER_8}
-C {devices/lab_pin.sym} 400 -770 0 0 {name=l146 lab=VREF_UPPER_9}
-C {devices/lab_pin.sym} 380 -800 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -720 0 0 {name=RREF10 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -750 0 0 {name=l148 lab=VREF_UPPER_9}
-C {devices/lab_pin.sym} 400 -690 0 0 {name=l149 lab=VREF_UPPER_10}
-C {devices/lab_pin.sym} 380 -720 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -640 0 0 {name=RREF11 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -670 0 0 {name=l151 lab=VREF_UPPER_10}
-C {devices/lab_pin.sym} 400 -610 0 0 {name=l152 lab=VREF_UPPER_11}
-C {devices/lab_pin.sym} 380 -640 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -560 0 0 {name=RREF12 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -590 0 0 {name=l154 lab=VREF_UPPER_11}
-C {devices/lab_pin.sym} 400 -530 0 0 {name=l155 lab=VREF_UPPER_12}
-C {devices/lab_pin.sym} 380 -560 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -480 0 0 {name=RREF13 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -510 0 0 {name=l157 lab=VREF_UPPER_12}
-C {devices/lab_pin.sym} 400 -450 0 0 {name=l158 lab=VREF_UPPER_13}
-C {devices/lab_pin.sym} 380 -480 0 0 {name=l159 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -400 0 0 {name=RREF14 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -430 0 0 {name=l160 lab=VREF_UPPER_13}
-C {devices/lab_pin.sym} 400 -370 0 0 {name=l161 lab=VREF_UPPER_14}
-C {devices/lab_pin.sym} 380 -400 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -320 0 0 {name=RREF15 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -350 0 0 {name=l163 lab=VREF_UPPER_14}
-C {devices/lab_pin.sym} 400 -290 0 0 {name=l164 lab=VREF_UPPER_15}
-C {devices/lab_pin.sym} 380 -320 0 0 {name=l165 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -240 0 0 {name=RREF16 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -270 0 0 {name=l166 lab=VREF_UPPER_15}
-C {devices/lab_pin.sym} 400 -210 0 0 {name=l167 lab=VREF_UPPER_16}
-C {devices/lab_pin.sym} 380 -240 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -160 0 0 {name=RREF17 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -190 0 0 {name=l169 lab=VREF_UPPER_16}
-C {devices/lab_pin.sym} 400 -130 0 0 {name=l170 lab=VREF_UPPER_17}
-C {devices/lab_pin.sym} 380 -160 0 0 {name=l171 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -80 0 0 {name=RREF18 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -110 0 0 {name=l172 lab=VREF_UPPER_17}
-C {devices/lab_pin.sym} 400 -50 0 0 {name=l173 lab=VREF}
-C {devices/lab_pin.sym} 380 -80 0 0 {name=l174 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=RREF19 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l175 lab=VREF}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l176 lab=VREF_LOWER_1}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l177 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 80 0 0 {name=RREF20 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 50 0 0 {name=l178 lab=VREF_LOWER_1}
-C {devices/lab_pin.sym} 400 110 0 0 {name=l179 lab=VREF_LOWER_2}
-C {devices/lab_pin.sym} 380 80 0 0 {name=l180 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 160 0 0 {name=RREF21 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 130 0 0 {name=l181 lab=VREF_LOWER_2}
-C {devices/lab_pin.sym} 400 190 0 0 {name=l182 lab=VREF_LOWER_3}
-C {devices/lab_pin.sym} 380 160 0 0 {name=l183 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 240 0 0 {name=RREF22 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 210 0 0 {name=l184 lab=VREF_LOWER_3}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l185 lab=VREF_LOWER_4}
-C {devices/lab_pin.sym} 380 240 0 0 {name=l186 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 320 0 0 {name=RREF23 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 290 0 0 {name=l187 lab=VREF_LOWER_4}
-C {devices/lab_pin.sym} 400 350 0 0 {name=l188 lab=VREF_LOWER_5}
-C {devices/lab_pin.sym} 380 320 0 0 {name=l189 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=RREF24 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l190 lab=VREF_LOWER_5}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l191 lab=VREF_LOWER_6}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 480 0 0 {name=RREF25 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 450 0 0 {name=l193 lab=VREF_LOWER_6}
-C {devices/lab_pin.sym} 400 510 0 0 {name=l194 lab=VREF_LOWER_7}
-C {devices/lab_pin.sym} 380 480 0 0 {name=l195 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 560 0 0 {name=RREF26 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 530 0 0 {name=l196 lab=VREF_LOWER_7}
-C {devices/lab_pin.sym} 400 590 0 0 {name=l197 lab=VREF_LOWER_8}
-C {devices/lab_pin.sym} 380 560 0 0 {name=l198 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 640 0 0 {name=RREF27 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 610 0 0 {name=l199 lab=VREF_LOWER_8}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l200 lab=VREF_LOWER_9}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l201 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 720 0 0 {name=RREF28 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 690 0 0 {name=l202 lab=VREF_LOWER_9}
-C {devices/lab_pin.sym} 400 750 0 0 {name=l203 lab=VREF_LOWER_10}
-C {devices/lab_pin.sym} 380 720 0 0 {name=l204 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 800 0 0 {name=RREF29 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l205 lab=VREF_LOWER_10}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l206 lab=VREF_LOWER_11}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l207 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 880 0 0 {name=RREF30 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 850 0 0 {name=l208 lab=VREF_LOWER_11}
-C {devices/lab_pin.sym} 400 910 0 0 {name=l209 lab=VREF_LOWER_12}
-C {devices/lab_pin.sym} 380 880 0 0 {name=l210 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 960 0 0 {name=RREF31 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l211 lab=VREF_LOWER_12}
-C {devices/lab_pin.sym} 400 990 0 0 {name=l212 lab=VREF_LOWER_13}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l213 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1040 0 0 {name=RREF32 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1010 0 0 {name=l214 lab=VREF_LOWER_13}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l215 lab=VREF_LOWER_14}
-C {devices/lab_pin.sym} 380 1040 0 0 {name=l216 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1120 0 0 {name=RREF33 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1090 0 0 {name=l217 lab=VREF_LOWER_14}
-C {devices/lab_pin.sym} 400 1150 0 0 {name=l218 lab=VREF_LOWER_15}
-C {devices/lab_pin.sym} 380 1120 0 0 {name=l219 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=RREF34 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l220 lab=VREF_LOWER_15}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l221 lab=VREF_LOWER_16}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l222 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1280 0 0 {name=RREF35 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1250 0 0 {name=l223 lab=VREF_LOWER_16}
-C {devices/lab_pin.sym} 400 1310 0 0 {name=l224 lab=VREF_LOWER_17}
-C {devices/lab_pin.sym} 380 1280 0 0 {name=l225 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1360 0 0 {name=RREF36 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1330 0 0 {name=l226 lab=VREF_LOWER_17}
-C {devices/lab_pin.sym} 400 1390 0 0 {name=l227 lab=VREF_LOWER_18}
-C {devices/lab_pin.sym} 380 1360 0 0 {name=l228 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RREF37 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1410 0 0 {name=l229 lab=VREF_LOWER_18}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l230 lab=VREF_LOWER_19}
-C {devices/lab_pin.sym} 380 1440 0 0 {name=l231 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1520 0 0 {name=RREF38 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1490 0 0 {name=l232 lab=VREF_LOWER_19}
-C {devices/lab_pin.sym} 400 1550 0 0 {name=l233 lab=VREF_LOWER_20}
-C {devices/lab_pin.sym} 380 1520 0 0 {name=l234 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RREF39 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l235 lab=VREF_LOWER_20}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l236 lab=VREF_LOWER_21}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l237 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1680 0 0 {name=RREF40 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1650 0 0 {name=l238 lab=VREF_LOWER_21}
-C {devices/lab_pin.sym} 400 1710 0 0 {name=l239 lab=VSS}
-C {devices/lab_pin.sym} 380 1680 0 0 {name=l240 lab=VSS}
 T {about 3.6 pF on each reference, bottom plate (c1) to VSS} 700 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 0 {name=l241 lab=VG}
@@ -391,3 +230,51 @@ C {devices/opin.sym} -400 -2020 0 0 {name=p284 lab=VG}
 C {devices/opin.sym} -400 -2000 0 0 {name=p285 lab=VREF}
 C {devices/opin.sym} -400 -1980 0 0 {name=p286 lab=VH}
 C {devices/opin.sym} -400 -1960 0 0 {name=p287 lab=VL}
+T {reference: replica of the ot_load diode at its own current, so VREF = DR at code 0} 1900 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -700 0 0 {name=M6 L=5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -730 0 1 {name=l290 lab=VDD}
+C {devices/lab_pin.sym} 1980 -700 0 0 {name=l291 lab=VREF}
+C {devices/lab_pin.sym} 2020 -670 0 1 {name=l292 lab=VREF}
+C {devices/lab_pin.sym} 2020 -700 0 1 {name=l293 lab=VDD}
+T {same size as ot_load's diode, 4 x 5 um} 2060 -720 0 0 0.2 0.2 {}
+T {eight copies of M5: 8 I_W = I_T/2 less 3 %, about what the VREF pin's 10 MOhm draws} 1900 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M7 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=l294 lab=VREF}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l295 lab=SINK}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=l296 lab=VSS}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=l297 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=M8 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=l298 lab=VREF}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l299 lab=SINK}
+C {devices/lab_pin.sym} 2220 -270 0 1 {name=l300 lab=VSS}
+C {devices/lab_pin.sym} 2220 -300 0 1 {name=l301 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -330 0 1 {name=l302 lab=VREF}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l303 lab=SINK}
+C {devices/lab_pin.sym} 2420 -270 0 1 {name=l304 lab=VSS}
+C {devices/lab_pin.sym} 2420 -300 0 1 {name=l305 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -300 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -330 0 1 {name=l306 lab=VREF}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l307 lab=SINK}
+C {devices/lab_pin.sym} 2620 -270 0 1 {name=l308 lab=VSS}
+C {devices/lab_pin.sym} 2620 -300 0 1 {name=l309 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=M11 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -330 0 1 {name=l310 lab=VREF}
+C {devices/lab_pin.sym} 2780 -300 0 0 {name=l311 lab=SINK}
+C {devices/lab_pin.sym} 2820 -270 0 1 {name=l312 lab=VSS}
+C {devices/lab_pin.sym} 2820 -300 0 1 {name=l313 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=M12 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -330 0 1 {name=l314 lab=VREF}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=l315 lab=SINK}
+C {devices/lab_pin.sym} 3020 -270 0 1 {name=l316 lab=VSS}
+C {devices/lab_pin.sym} 3020 -300 0 1 {name=l317 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -330 0 1 {name=l318 lab=VREF}
+C {devices/lab_pin.sym} 3180 -300 0 0 {name=l319 lab=SINK}
+C {devices/lab_pin.sym} 3220 -270 0 1 {name=l320 lab=VSS}
+C {devices/lab_pin.sym} 3220 -300 0 1 {name=l321 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -300 0 0 {name=M14 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -330 0 1 {name=l322 lab=VREF}
+C {devices/lab_pin.sym} 3380 -300 0 0 {name=l323 lab=SINK}
+C {devices/lab_pin.sym} 3420 -270 0 1 {name=l324 lab=VSS}
+C {devices/lab_pin.sym} 3420 -300 0 1 {name=l325 lab=VSS}

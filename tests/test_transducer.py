@@ -17,7 +17,7 @@ STEP_K = 5.0
 
 def sweep(run, name, device, temperature_sweep):
     """Id(VGS) curves of one device for each offset, at three source-bulk voltages."""
-    lines = [device, f"vd d 0 {0.55 * run.vdd:.4f}", "vs s 0 0.45", "vg g 0 1", ".control"]
+    lines = [device, f"vd d 0 {run.drain_level():.4f}", "vs s 0 0.45", "vg g 0 1", ".control"]
     for index, vsb in enumerate(SOURCE_BULK):
         lines += [f"alter vs dc = {vsb}", f"dc vg {vsb + 0.2:.3f} {vsb + 1.0:.3f} 0.001 {temperature_sweep}",
                   f"wrdata {name}{index}.txt i(vd)"]
@@ -32,7 +32,7 @@ def sweep(run, name, device, temperature_sweep):
 
 @pytest.mark.parametrize("corner", ["tt_27C_1v80", "ss_0C_1v71", "ff_85C_1v89"])
 def test_wrapper_tracks_kit_device(corner, tmp_path):
-    run = orthem.local_run(corner, tmp_path, ["ot_transducer"])
+    run = orthem.local_run(corner, tmp_path, ["ot_transducer", "ot_load"])
     fit_file, fit = run.fit_transducer()
     kit = sweep(run, "kit", "x1 d g s 0 ot_transducer",
                 f"temp {run.temp - 40:g} {run.temp + 40:g} {STEP_K:g}")

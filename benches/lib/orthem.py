@@ -67,9 +67,24 @@ class Run:
                              f"{found.group(0).strip() if found else 'no error line'}; see {log}")
         return text
 
+    def drain_level(self):
+        """Where the sensor holds both transducer drains at code 0: DR of an ot_load copy whose
+        diode carries half the tail current. The TIA holds DN at VREF, a replica of that diode."""
+        lines = ["xdrain vdd_drain drain drain ot_load", f"vdd_drain vdd_drain 0 {self.vdd:.4f}",
+                 f"idrain drain 0 {TAIL_CURRENT:g}", ".control", "op", "echo \"drain_level $&v(drain)\"", ".endc"]
+        log = self.ngspice("drain_level", "\n".join(lines))
+        found = re.findall(r"^drain_level (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the drain level was printed {len(found)} times, not once")
+        level = float(found[0])
+        if not 0.3 * self.vdd < level < self.vdd:
+            raise BenchError(f"the load copy holds its drain at {level:.3f} V of a {self.vdd:.2f} V supply")
+        return level
+
     def fit_transducer(self):
-        """Fit the gate-referred temperature shift at this corner; write and return its .param file."""
-        drain = 0.55 * self.vdd
+        """Fit the gate-referred temperature shift at this corner, with the drain where the sensor
+        holds it; write and return its .param file."""
+        drain = self.drain_level()
         steps = int(round(2 * FIT_OFFSETS_K / 10))
         lines = [
             "xfit d g s 0 ot_transducer",
@@ -242,6 +257,32 @@ def local_run(corner_name, folder, cells):
     header.write_text(kit_header(corner))
     netlist = cell_netlist(cells, folder / "cells.spice")
     return Run(folder, header, netlist, corner["vdd"], corner["temp"], corner_name)
+
+
+def load_devices(netlist):
+    """One diode finger and one output finger of ot_load in a netlist, schematic or extracted,
+    found by their nets, each as (instance name, model name without the kit prefix)."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+ot_load\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"no ot_load subcircuit in {netlist}")
+    supply, diode, output = (name.upper() for name in body.groups()[:3])
+    found = {}
+    for line in re.sub(r"\n\+", " ", body.group(4)).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "pfet" not in words[5]:
+            continue
+        drain, gate, source = (word.upper() for word in words[1:4])
+        if gate != diode:
+            continue
+        ends = {drain, source}
+        if ends == {diode, supply}:
+            found.setdefault("diode", (words[0].lower(), words[5].replace("sky130_fd_pr__", "")))
+        elif ends == {output, supply}:
+            found.setdefault("output", (words[0].lower(), words[5].replace("sky130_fd_pr__", "")))
+    if sorted(found) != ["diode", "output"]:
+        raise BenchError(f"ot_load in {netlist} shows {sorted(found)} of its diode and output fingers")
+    return found
 
 
 # the sensor as every command bench sees it

@@ -214,3 +214,24 @@ their source and drain strips 0.08 um from the gate bars, which Magic and KLayou
 (met1 spacing), so the fault would have been caught by DRC rather than by the ratio row. The
 fault now shortens the output fingers to L = 4.8 um, which keeps the layout DRC-clean and LVS
 matched and gives a ratio error of 4.9 % at ss_0C_1v71.
+
+## The VREF replica's sink carried a fifth too much
+The first replica of the load diode took its current from one nfet_01v8 of W = 8.25 um beside
+the ladder's W = 2 um mirror, meant to carry 4.125 times the window current (2.5 uA). It carried
+3.0 uA, because the narrow and the wide device sit in different width bins of the kit's model,
+and VREF sat 29 mV below DR at tt_27C_1v80. The sink is now built of copies of the mirror's own
+W = 2 um device, and VREF came within 4 mV of DR at typical.
+
+## The VREF pin's load pulled VREF off DR at ff
+That replica was two of the load diode's four fingers at a quarter of the tail current, with a
+source resistance of 55 kOhm at ff_85C_1v89. The pin's stated 10 MOhm load drew 0.13 uA from
+it, and VREF sat 9.1 mV below DR (vref bench). The replica is now the whole diode, four fingers
+of 5 um, at half the tail current from eight copies of the mirror device: 28 kOhm, and VREF
+sits 5.2 mV below DR at ff_85C_1v89 and 3.4 mV above it at ss_0C_1v71.
+
+## The tail cascode lost its margin at code -63
+With DN and DR both at VDD less the load's VSG, the new stack margin row looked at the tail at
+codes +63 and -63 for the first time. At ss_0C_1v71 and code -63 the tail cascode kept 0.0998 V
+over VDSAT, below the 0.1 V of D5, because VS falls about 10 mV as the N side takes the trim
+current. VG now comes from 23 of 40 ladder units instead of 22, which lifts VS by about 43 mV
+at 1.71 V. The transducers keep about 0.5 V of drain-source voltage at ss_0C_1v71.
