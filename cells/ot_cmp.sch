@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l14 lab=MIRROR}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l15 lab=MIRROR}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=STAGE}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l19 lab=OUT}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 lab=VDD}
-T {small inverter, L = 1 limits crossover current} 660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverter with its threshold high: STAGE falls only to the tail node, about 0.78 V at ff_85C_1v89 with the inputs at VREF, and the long nfet limits crossover current} 660 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=STAGE}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l23 lab=VSS}

@@ -235,3 +235,12 @@ codes +63 and -63 for the first time. At ss_0C_1v71 and code -63 the tail cascod
 over VDSAT, below the 0.1 V of D5, because VS falls about 10 mV as the N side takes the trim
 current. VG now comes from 23 of 40 ladder units instead of 22, which lifts VS by about 43 mV
 at 1.71 V. The transducers keep about 0.5 V of drain-source voltage at ss_0C_1v71.
+
+## The window comparators stopped switching at ff_85C_1v89
+With VREF at VDD less the load's VSG, the comparators' inputs sit at 1.34 V at ff_85C_1v89
+instead of 1.04 V. The OTA's output then falls only to its tail node, about 0.78 V, which was
+above the threshold of the small symmetric inverter, so ABOVE rose to 0.09 V and the trim bench
+found no high edge. The inverter now has a strong pfet (W = 1 um, L = 0.5 um) and a long nfet
+(W = 0.42 um, L = 2 um), which lifts its threshold. On the comparator alone it trips within
+1.5 mV of its other input at tt_27C_1v80, ss_0C_1v71, ff_85C_1v89 and ss_0C_1v89, and 6.4 mV
+early at ff_85C_1v71.
