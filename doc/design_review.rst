@@ -251,3 +251,43 @@ Faults in the plan for the drawn blocks, the model and the logic
        fails would get a small configuration of its own; supply shift from DC points.
      - No crossing missed a row (``make crossings``, ``doc/runs/``), so none was added to
        ``signoff/``. CI time: see the README.
+   * - D15
+     - The trimmed reading moved 0.33 K for 90 mV of VDD at tt_27C_1v80 and 0.66 K across 1.71
+       to 1.89 V at ss_0C_1v71 and ff_85C_1v89, and code 0 read 1.12, −0.13 and 2.94 K. DR
+       follows VDD through the load diode while the TIA held DN at 0.55 VDD, so the R
+       transducer's VDS and the load output's VSD moved with 0.45 ΔVDD and the N side's did
+       not. Cascodes with a gate from ot_bias cannot place the drains at both ss and ff.
+     - high
+     - DN = DR (way a). VREF is the drain of a replica of the load diode in ot_ladder (M6, the
+       diode's own size, lvt, 4 × 5 um by 5 um) at half the tail current from eight copies of
+       the window sink, so the TIA holds DN at VDD − VSG, where DR sits at code 0. No device
+       enters the signal path and no port changes. VG moves up one ladder unit to 23/40 VDD,
+       which gives the tail cascode 0.1 V at code −63 at ss_0C_1v71, and the comparators'
+       inverter gets a high threshold for inputs at up to 1.37 V.
+
+       By hand, a transducer's VDS is 0.45 VDD − VSG(load) + VGS(transducer) in (a), about
+       0.5 V at ss and 0.75 V at ff. In (b), two nfet_01v8 cascodes (W = 600 um, L = 0.6 um)
+       with VC at VG + 0.1 VDD, it is 0.1 VDD less the cascode's extra body effect, 0.14 to
+       0.17 V, against 6 kT/q of 0.141 V at 0 C and 0.185 V at 85 C, and the load's VSD still
+       moves with 0.45 ΔVDD.
+
+       One whole-sensor DC run of each at each code's null (own deck outside signoff, every
+       block schematic, ot_load too), supply shift at code 0 / +63 / −63 in K, (a) first:
+       ss_0C_1v71 0.011 / 0.129 / 0.049 against 0.071 / 0.168 / 0.014; ff_85C_1v89
+       0.011 / 0.187 / 0.088 against 0.070 / 0.097 / 0.019; ff, 85 C, 1.71 V
+       0.011 / 0.182 / 0.086 against 0.070 / 0.094 / 0.022. Least transducer VDS, (a):
+       0.49 V (ss, code 0); (b): 0.145, 0.160 and 0.144 V at code 0 and 0.119, 0.126 and
+       0.110 V on the N side at +63, below 6 kT/q at every one of the three corners. In (a)
+       DN − DR is +2.7, −4.7 and −3.3 mV at code 0 and about +45 mV at ±63, where the diode
+       carries half as much again. We chose (a): a seventh of the shift at code 0, and
+       transducer drains that (b) cannot give. The shift at ±63 comes from ot_bias: VBN moves
+       0.6 mV across the supply at ff_85C_1v89 and every trim unit 0.46 % with it, while the
+       trim array's output conductance adds 0.001 %; (b) is lower at +63 only because its
+       load's own shift there has the opposite sign.
+     - sens, every block schematic but ot_load and ot_trim (tt / ss / ff): supply_shift_k
+       0.005 / 0.011 / 0.010 K (row ≤ 0.1 K, met); code0_offset_k 0.007 / −0.026 / 0.047 K;
+       stack_margin 0.118 / 0.127 / 0.109 V (row ≥ 0.1 V, the tail mirror at code −63, met).
+       stab: 76.0 / 86.1 / 66.4 degrees. vref: VREF − DR −0.6 / +3.4 / −5.2 mV, source
+       24.8 / 22.8 / 28.3 kOhm (rows vref_level and vref_source, redefined, met). trim: null
+       range 30.3 / 27.4 / 36.5 K, least overlap 18.8 / 19.5 / 17.0 mV. The shift at ±63 is
+       printed by no bench yet.
