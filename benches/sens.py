@@ -55,7 +55,8 @@ def main():
         lines += [f"dc vtemp_n {-NULL_SPAN_K} {NULL_SPAN_K} {NULL_STEP_K}",
                   f"wrdata headroom{code + 63}.txt v(vout)-v(vref) v(tdr)-v(tsr) v(tdn)-v(tsn) " + " ".join(parameters),
                   "destroy all"]
-    lines += [".endc"]
+    # later analyses save every node again
+    lines += ["save all", ".endc"]
     log = run.ngspice("sens", "\n".join(lines))
 
     data = np.loadtxt(run.folder / "sweep.txt")
