@@ -289,5 +289,8 @@ Faults in the plan for the drawn blocks, the model and the logic
        stack_margin 0.118 / 0.127 / 0.109 V (row ≥ 0.1 V, the tail mirror at code −63, met).
        stab: 76.0 / 86.1 / 66.4 degrees. vref: VREF − DR −0.6 / +3.4 / −5.2 mV, source
        24.8 / 22.8 / 28.3 kOhm (rows vref_level and vref_source, redefined, met). trim: null
-       range 30.3 / 27.4 / 36.5 K, least overlap 18.8 / 19.5 / 17.0 mV. The shift at ±63 is
-       printed by no bench yet.
+       range 30.3 / 27.4 / 36.5 K, least overlap 18.8 / 19.5 / 17.0 mV. main, toff −17.5 and
+       +12.5 K: null_error 0.133 and 0.140 K (tt), 0.049 and 0.021 K (ss), 0.041 and 0.034 K
+       (ff); power 167 uW at tt. model: agreement 0.007 / 0.001 / 0.014 %, trim weight
+       0.049 / 0.046 / 0.037 %, reading 0.19 / 0.24 / 0.12 K. The shift at ±63 is printed by
+       no bench yet.
