@@ -292,5 +292,7 @@ Faults in the plan for the drawn blocks, the model and the logic
        range 30.3 / 27.4 / 36.5 K, least overlap 18.8 / 19.5 / 17.0 mV. main, toff −17.5 and
        +12.5 K: null_error 0.133 and 0.140 K (tt), 0.049 and 0.021 K (ss), 0.041 and 0.034 K
        (ff); power 167 uW at tt. model: agreement 0.007 / 0.001 / 0.014 %, trim weight
-       0.049 / 0.046 / 0.037 %, reading 0.19 / 0.24 / 0.12 K. The shift at ±63 is printed by
-       no bench yet.
+       0.049 / 0.046 / 0.037 %, reading 0.19 / 0.24 / 0.12 K. At the crossing ff, 85 C,
+       1.71 V (``benches/crossings.toml``): supply_shift 0.010 K, stack_margin 0.108 V, main
+       0.115 K at −17.5 K, and trim least overlap 10.3 mV, down from 20.9 mV, because the high
+       comparator trips 6.6 mV early there. The shift at ±63 is printed by no bench yet.
