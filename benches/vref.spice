@@ -9,7 +9,7 @@ ciref iref_pin 0 2p
 
 * bias cell and ladder as in the core
 * the TIA's bias branches sink from the supply on branches of their own
-xbias vdd 0 iref_pin itail vdd 0 ib_cmph ib_cmpl ib_w vbn vcn ot_bias
+xbias vdd 0 iref_pin itail vdd 0 ib_cmph ib_cmpl ib_w vbn vcn bias_ok ot_bias
 xladder vdd 0 ib_w vg vref vh vl ot_ladder
 
 * an ot_load copy, both halves drawn by the tail current: DR where the sensor holds it at code 0
