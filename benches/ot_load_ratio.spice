@@ -1,4 +1,4 @@
-* Orthem ot_load ratio: output to diode current with DN at DR and 30 mV either side of it
+* Orthem ot_load ratio: output to diode current with DN at DR and 50 mV either side of it
 
 * supply through its source impedance
 vsupply vdd_source 0 {vdd}
@@ -17,11 +17,11 @@ vstep dn_hold dn_follow 0
 ehold dn_follow 0 dr 0 1
 
 .control
-* DN at DR, then 30 mV above and below it, at the sensor's diode currents (plots dc1, dc2, dc3)
+* DN at DR, then 50 mV above and below it, at the sensor's diode currents (plots dc1, dc2, dc3)
 dc isink 2.5u 7.5u 2.5u
-alter vstep dc = 0.03
+alter vstep dc = 0.05
 dc isink 2.5u 7.5u 2.5u
-alter vstep dc = -0.03
+alter vstep dc = -0.05
 dc isink 2.5u 7.5u 2.5u
 
 let ratio_equal = dc1.i(vdn)/dc1.i(vdr)
