@@ -77,11 +77,7 @@ module ot_search_tb;
     task automatic run_search(input int target);
         offset = target;
         pulse_start();
-        repeat (4 * 80) begin
-            @(posedge clk);
-            if (done || sat) break;
-        end
-        repeat (2) @(posedge clk);
+        wait_search();
     endtask
 
     // both sides never enabled, not even from one clock to the next, code never unknown
