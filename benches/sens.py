@@ -32,6 +32,10 @@ SUPPLY_STEP_K = 0.5
 # the main bench's offsets, read at the codes that the search reaches for them
 TRIMMED_OFFSETS_K = {"toff_m17p5": -17.5, "toff_p12p5": 12.5}
 TRIMMED_STEP_K = 0.25
+# the supply shift at the trimmed codes and at both end codes, each a short sweep around its null
+SHIFT_POINTS = ("m17p5", "p12p5", "codep63", "codem63")
+SHIFT_SPAN_K = 1.0
+SHIFT_STEP_K = 0.5
 
 
 def main():
@@ -78,9 +82,10 @@ def main():
     for name, shift in shifts.items():
         figures[f"supply_shift_{name}_k"] = shift
     figures["supply_shift_k"] = worst
+    end_nulls = {}
     for code in CODES:
         data = np.loadtxt(run.folder / f"headroom{code + 63}.txt")
-        drain_r, drain_n = orthem.at_null(data[:, 0], data[:, 1], data[:, 3], data[:, 5])
+        drain_r, drain_n, end_nulls[code] = orthem.at_null(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 0])
         tag = {0: "0", 63: "p63", -63: "m63"}[code]
         figures[f"dr_headroom_margin_code{tag}_v"] = drain_r - HEADROOM_V
         figures[f"dn_headroom_margin_code{tag}_v"] = drain_n - HEADROOM_V
@@ -97,7 +102,12 @@ def main():
     figures["dn_headroom_margin_v"] = min(v for k, v in figures.items() if k.startswith("dn_headroom_margin_code"))
     figures["sink_margin_v"] = min(sinks.values())
     figures["stack_margin_v"] = min(v for k, v in figures.items() if k.startswith("stack_margin_"))
-    figures.update(trimmed_linearity(run, fit_file))
+    trimmed, trimmed_nulls = trimmed_linearity(run, fit_file)
+    figures.update(trimmed)
+    points = {"m17p5": (trimmed["search_code_toff_m17p5"], trimmed_nulls["toff_m17p5"]),
+              "p12p5": (trimmed["search_code_toff_p12p5"], trimmed_nulls["toff_p12p5"]),
+              "codep63": (63, end_nulls[63]), "codem63": (-63, end_nulls[-63])}
+    figures.update(trimmed_supply_shift(run, fit_file, points))
     orthem.report(**figures)
 
 
@@ -114,7 +124,9 @@ def trimmed_linearity(run, fit_file):
     lines += [".endc"]
     run.ngspice("sens_trimmed", "\n".join(lines))
     sweeps = {label: np.loadtxt(run.folder / f"trimmed_{label}.txt", ndmin=2) for label in TRIMMED_OFFSETS_K}
-    return trimmed_figures(codes, sweeps, step)
+    figures = trimmed_figures(codes, sweeps, step)
+    nulls = {label: orthem.at_null(data[:, 0], data[:, 1] - data[:, 3], data[:, 0])[0] for label, data in sweeps.items()}
+    return figures, nulls
 
 
 def trimmed_figures(codes, sweeps, step):
@@ -135,6 +147,64 @@ def trimmed_figures(codes, sweeps, step):
         figures[f"nonlinearity_trimmed_{label}_pct"] = 100 * deviation
     figures["sensitivity_trimmed_mv_per_k"] = min(figures[f"sensitivity_trimmed_{label}_mv_per_k"] for label in TRIMMED_OFFSETS_K)
     figures["nonlinearity_trimmed_pct"] = max(figures[f"nonlinearity_trimmed_{label}_pct"] for label in TRIMMED_OFFSETS_K)
+    return figures
+
+
+def trimmed_supply_shift(run, fit_file, points):
+    """The supply shift at each of points (label: code and its null at this corner's supply),
+    from sweeps of SHIFT_SPAN_K either side of the null at this supply and at both ends."""
+    supplies = {"nominal": run.vdd, **SUPPLY_ENDS}
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control"]
+    for label, (code, null) in points.items():
+        start, stop = shift_sweep_ends(null)
+        for name, level in supplies.items():
+            # the trim pins are logic, so they follow the supply
+            lines += [f"alter vsupply dc = {level:.4f}", *orthem.set_code_commands(code, level),
+                      f"dc vtemp_n {start:.4f} {stop:.4f} {SHIFT_STEP_K}",
+                      f"wrdata shift_{label}_{name}.txt v(vout) v(vref)", "destroy all"]
+    lines += [".endc"]
+    run.ngspice("sens_supply_shift", "\n".join(lines))
+    sweeps = {label: {name: np.loadtxt(run.folder / f"shift_{label}_{name}.txt", ndmin=2) for name in supplies}
+              for label in points}
+    return supply_shift_figures(points, sweeps)
+
+
+def shift_sweep_ends(null):
+    """First and last offset of a supply-shift sweep around a null, on a 1 mK grid."""
+    return round(null - SHIFT_SPAN_K, 3), round(null + SHIFT_SPAN_K, 3)
+
+
+def supply_shift_figures(points, sweeps):
+    """Each point's signed shift at either supply end and its larger magnitude, the worse of the
+    two trimmed points (supply_shift_trimmed_k) and the worst of all (supply_shift_ends_k).
+    sweeps maps a label to the wrdata sweeps (offset, VOUT, offset, VREF) at nominal, low and
+    high supply; the sensitivity is the nominal sweep's own slope at the null."""
+    if sorted(points) != sorted(SHIFT_POINTS) or sorted(sweeps) != sorted(SHIFT_POINTS):
+        raise orthem.BenchError(f"supply shift wanted at {sorted(SHIFT_POINTS)}, got points {sorted(points)} "
+                                f"and sweeps {sorted(sweeps)}")
+    count = int(round(2 * SHIFT_SPAN_K / SHIFT_STEP_K)) + 1
+    figures = {}
+    for label in SHIFT_POINTS:
+        start, stop = shift_sweep_ends(points[label][1])
+        if sorted(sweeps[label]) != sorted(["nominal", *SUPPLY_ENDS]):
+            raise orthem.BenchError(f"supply shift at {label}: sweeps at {sorted(sweeps[label])}")
+        reading = {}
+        for name, data in sweeps[label].items():
+            data = np.asarray(data, float)
+            if (data.shape != (count, 4) or not np.all(np.isfinite(data)) or abs(data[0, 0] - start) > 1e-6
+                    or abs(data[-1, 0] - stop) > 1e-6):
+                raise orthem.BenchError(f"supply shift at {label}, {name} supply: the sweep holds {data.shape} values, "
+                                        f"not {count} points from {start} to {stop} K")
+            reading[name] = (data[:, 0], data[:, 1] - data[:, 3])
+        offset, error = reading.pop("nominal")
+        slope, _ = orthem.line_fit(offset, error)
+        null, shifts, worst = orthem.supply_shift(offset, error, slope, reading)
+        figures[f"supply_shift_trimmed_{label}_null_k"] = null
+        for name, shift in shifts.items():
+            figures[f"supply_shift_trimmed_{label}_{name}_k"] = shift
+        figures[f"supply_shift_trimmed_{label}_k"] = worst
+    figures["supply_shift_trimmed_k"] = max(figures["supply_shift_trimmed_m17p5_k"], figures["supply_shift_trimmed_p12p5_k"])
+    figures["supply_shift_ends_k"] = max(figures[f"supply_shift_trimmed_{label}_k"] for label in SHIFT_POINTS)
     return figures
 
 

@@ -195,3 +195,81 @@ def test_trimmed_figures_refuse_a_bad_sweep(damage):
     sweeps = {"toff_m17p5": trimmed_sweep(-17.5, 0.06), "toff_p12p5": sweep}
     with pytest.raises(orthem.BenchError):
         sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
+
+
+# supply shift at the trimmed and end codes
+
+SHIFT_NULLS = {"m17p5": -17.62, "p12p5": 12.41, "codep63": 31.08, "codem63": -30.77}
+
+
+def shift_sweep(null, slope, moved=0.0):
+    """A wrdata sweep around a null whose error at the null is `moved` volts."""
+    start, stop = sens_bench.shift_sweep_ends(null)
+    x = np.linspace(start, stop, int(round(2 * sens_bench.SHIFT_SPAN_K / sens_bench.SHIFT_STEP_K)) + 1)
+    return np.column_stack([x, 1.3 + slope * (x - null) + moved, x, np.full_like(x, 1.3)])
+
+
+def shift_case(moves, slope=0.06):
+    """points and sweeps where each label's low and high supply move the error by moves[label]."""
+    points = {label: (0, null + 0.2) for label, null in SHIFT_NULLS.items()}
+    sweeps = {}
+    for label, null in SHIFT_NULLS.items():
+        low, high = moves.get(label, (0.0, 0.0))
+        sweeps[label] = {"nominal": shift_sweep(null + 0.2, slope, moved=slope * 0.2),
+                         "low": shift_sweep(null + 0.2, slope, moved=slope * 0.2 + low),
+                         "high": shift_sweep(null + 0.2, slope, moved=slope * 0.2 + high)}
+    return points, sweeps
+
+
+def test_supply_shift_figures_known_answer():
+    # 6 mV at 60 mV/K is 0.1 K; the low supply reads low, so its shift is negative
+    points, sweeps = shift_case({"m17p5": (-0.006, 0.0018), "codem63": (0.0, 0.0102)})
+    figures = sens_bench.supply_shift_figures(points, sweeps)
+    assert figures["supply_shift_trimmed_m17p5_low_k"] == pytest.approx(-0.1, rel=1e-6)
+    assert figures["supply_shift_trimmed_m17p5_high_k"] == pytest.approx(0.03, rel=1e-6)
+    assert figures["supply_shift_trimmed_m17p5_k"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["supply_shift_trimmed_m17p5_null_k"] == pytest.approx(-17.62, abs=1e-9)
+    assert figures["supply_shift_trimmed_p12p5_k"] == pytest.approx(0, abs=1e-9)
+    assert figures["supply_shift_trimmed_k"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["supply_shift_trimmed_codem63_k"] == pytest.approx(0.17, rel=1e-6)
+    assert figures["supply_shift_ends_k"] == pytest.approx(0.17, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.0048), (0.0048, 0.003)])
+def test_supply_shift_figures_take_the_worse_in_either_order(first, second):
+    points, sweeps = shift_case({"m17p5": (first, -first / 2), "p12p5": (-second / 3, second),
+                                 "codep63": (0.001, 0.0), "codem63": (0.0, -0.0012)})
+    figures = sens_bench.supply_shift_figures(points, sweeps)
+    assert figures["supply_shift_trimmed_k"] == pytest.approx(max(first, second) / 0.06, rel=1e-6)
+    assert figures["supply_shift_ends_k"] == pytest.approx(max(first, second) / 0.06, rel=1e-6)
+    assert figures["supply_shift_trimmed_codem63_k"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_supply_shift_figures_take_an_end_code_as_worst_of_all():
+    points, sweeps = shift_case({"m17p5": (0.003, 0.0), "codep63": (0.0, 0.0072)})
+    figures = sens_bench.supply_shift_figures(points, sweeps)
+    assert figures["supply_shift_trimmed_k"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["supply_shift_ends_k"] == pytest.approx(0.12, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing_point", "missing_supply", "short", "shifted", "nan", "no_crossing",
+                                    "falling"])
+def test_supply_shift_figures_refuse_a_bad_input(damage):
+    points, sweeps = shift_case({})
+    if damage == "missing_point":
+        del sweeps["codep63"]
+    elif damage == "missing_supply":
+        del sweeps["p12p5"]["high"]
+    elif damage == "short":
+        sweeps["p12p5"]["low"] = sweeps["p12p5"]["low"][:-1]
+    elif damage == "shifted":
+        sweeps["p12p5"]["high"] = shift_sweep(SHIFT_NULLS["p12p5"] + 0.7, 0.06)
+    elif damage == "nan":
+        sweeps["codem63"]["nominal"][2, 1] = np.nan
+    elif damage == "no_crossing":
+        sweeps["m17p5"]["nominal"][:, 1] += 0.5
+    else:
+        null = points["codep63"][1]
+        sweeps["codep63"]["nominal"] = shift_sweep(null, -0.06)
+    with pytest.raises(orthem.BenchError):
+        sens_bench.supply_shift_figures(points, sweeps)
