@@ -11,11 +11,15 @@ import orthem  # noqa: E402
 SPAN_K = 5.0
 STEP_K = 0.1
 CODES = (0, 63, -63)
-# tail and bias sinks, and the TIA's output sink: VDS over VDSAT (D5)
+# tail and bias sinks, the TIA's output sink and the trim reference's feed: VDS over VDSAT (D5)
 SINKS = {
-    "itail_mirror": "xbias.xm4", "itail_cascode": "xbias.xm3", "tia_tail": "xbias.xm5",
-    "cmph_tail": "xbias.xm6", "cmpl_tail": "xbias.xm7", "window_mirror": "xbias.xm9",
-    "window_cascode": "xbias.xm8", "tia_output_sink": "xtia.xm7", "vref_sink": "xladder.xm7",
+    "itail_mirror": ("xbias.xm4", "nfet_01v8"), "itail_cascode": ("xbias.xm3", "nfet_01v8"),
+    "tia_tail": ("xbias.xm5", "nfet_01v8"), "cmph_tail": ("xbias.xm6", "nfet_01v8"),
+    "cmpl_tail": ("xbias.xm7", "nfet_01v8"), "window_mirror": ("xbias.xm9", "nfet_01v8"),
+    "window_cascode": ("xbias.xm8", "nfet_01v8"), "tia_output_sink": ("xtia.xm7", "nfet_01v8"),
+    "vref_sink": ("xladder.xm7", "nfet_01v8"),
+    "trim_feed_mirror": ("xbias.xm25", "nfet_01v8"), "trim_feed_cascode": ("xbias.xm26", "nfet_01v8_lvt"),
+    "trim_source": ("xbias.xm13", "pfet_01v8_lvt"), "trim_source_cascode": ("xbias.xm29", "pfet_01v8_lvt"),
 }
 # the stack from VDD to VSS and the VREF replica beside it: VDS over VDSAT at each code's null
 # (D15); the load is found by its nets, because its extraction names its fingers afresh
@@ -49,9 +53,9 @@ def main():
         lines += [f"alter vsupply dc = {level}", f"dc vtemp_n {-SPAN_K} {SPAN_K} {SUPPLY_STEP_K}",
                   f"wrdata supply_{name}.txt v(vout) v(vref)"]
     lines += [f"alter vsupply dc = {run.vdd:.4f}", "op"]
-    for name, device in SINKS.items():
-        model = f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8"
-        lines += [f"let margin = {model}[vds] - {model}[vdsat]", f"echo \"sink {name}: $&margin\""]
+    for name, (device, model) in SINKS.items():
+        vector = f"@m.xcore.{device}.msky130_fd_pr__{model}"
+        lines += [f"let margin = abs({vector}[vds]) - abs({vector}[vdsat])", f"echo \"sink {name}: $&margin\""]
     stack = dict(STACK)
     for role, (name, model) in orthem.load_devices(run.netlist).items():
         stack[f"load_{role}"] = (f"xcore.xload.{name}", model)
