@@ -292,3 +292,25 @@ found no high edge. The inverter now has a strong pfet (W = 1 um, L = 0.5 um) an
 (W = 0.42 um, L = 2 um), which lifts its threshold. On the comparator alone it trips within
 1.5 mV of its other input at tt_27C_1v80, ss_0C_1v71, ff_85C_1v89 and ss_0C_1v89, and 6.4 mV
 early at ff_85C_1v71.
+
+## The trim reference's current followed VDD
+With both drains held at one level, the trimmed reading at code 0 moved only 0.005 to 0.011 K
+across 1.71 to 1.89 V, but the sens bench's new figure at the codes a search leaves showed more:
+at ff_85C_1v89 0.189 K at code +63 and 0.091 K at code -63 (schematic, before the change). The
+trim reference took its 1.82 uA from M13, a copy of the diode M10 whose drain sat at VBN, so its
+VSD followed VDD while the diode's did not. On the cell's own DC deck that current rose 0.59 %
+(ss_0C_1v71) and 0.45 % (ff_85C_1v89) from 1.71 to 1.89 V, and every trim unit with it. M13 now
+copies a diode of its own (M27), fed by a cascoded copy of M11, and both sit behind cascodes
+(M28, M29) whose gate lies I·R plus one VSG below VDD, so both VSDs are I·R (about 0.36 V). The
+rise is now 0.05 % at ss and 0.06 % at ff. The trim unit is 0.5 % (ss) to 1.8 % (ff) smaller than
+before, closer to IREF/77, because M13 no longer gains from the longer VSD.
+
+The shift at the trimmed codes did not fall as far, because the sensitivity itself rises with
+VDD (0.47 % at ss_0C_1v71 and 0.25 % at ff_85C_1v89 between the two supply ends at code 0), which
+moves the reading in proportion to the null's distance from 0 K. After the change the sens bench
+gives at ss_0C_1v71 0.073 K at code -41 (-17.5 K), 0.016 K at code +29 (+12.5 K), 0.050 K at
+code +63 and 0.103 K at code -63. At tt_27C_1v80 the trimmed points give 0.031 K and the end
+codes 0.047 K at most (0.073 K before), and at ff_85C_1v89 0.036 K and 0.059 K (0.189 K before).
+
+The feed's mirror M25 first sat behind a copy of M19's cascode and kept only 0.097 V over VDSAT
+at ss_0C_1v71, as M11 does. Its cascode M26 now has twice the width, which gives 0.117 V.
