@@ -159,7 +159,8 @@ Cases from the second reading
        below 0.0005 K (diagnosis decks). Cascodes on the transducer drains or VREF from a
        replica of the load diode would serve, and each changes the plan.
      - sens prints supply_shift_k from DC points: 0.33 K (tt, each way), 0.66 K (ss and ff,
-       across the range). Open, in ``signoff/pending``.
+       across the range) before the fix. Fixed by D15 below, with VREF from a replica of the
+       load diode.
    * - R7
      - Every DC point of the whole sensor needs gmin stepping, which makes DC sweeps slow and
        extracted netlists slower.
@@ -182,7 +183,7 @@ Cases from the second reading
        cell's ports.
      - ``make main-noiref`` (tt, outside CI): DONE rose 22 us after START at code -4 with SAT
        low; every pin read a clean level by the end, comparator L passed through mid-rail
-       for 11 us; supply current 4.9 uA. Open, in ``signoff/pending``.
+       for 11 us; supply current 4.9 uA, before the fix. Fixed by D17 below (BIAS_OK).
    * - R10
      - The 20-sample mismatch run of the trim at ss_0C_1v71 (D6), where the window over the
        step is least, had not been made.
@@ -251,6 +252,25 @@ Faults in the plan for the drawn blocks, the model and the logic
        fails would get a small configuration of its own; supply shift from DC points.
      - No crossing missed a row (``make crossings``, ``doc/runs/``), so none was added to
        ``signoff/``. CI time: see the README.
+
+Faults in the plan for the supply and the reference
+---------------------------------------------------
+
+A third reading, held on the plan for step 4 after the specification was built, found the two
+faults D15 and D17 and the cases R11 to R17. Each is built into the circuit, the benches or the
+logic as the table says. Unless a row says otherwise, a status figure comes from the whole run
+(``signoff run signoff/orthem.toml``, ot_load and ot_trim extracted, every other block
+schematic), given as tt / ss / ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
    * - D15
      - The trimmed reading moved 0.33 K for 90 mV of VDD at tt_27C_1v80 and 0.66 K across 1.71
        to 1.89 V at ss_0C_1v71 and ff_85C_1v89, and code 0 read 1.12, −0.13 and 2.94 K. DR
@@ -263,7 +283,9 @@ Faults in the plan for the drawn blocks, the model and the logic
        the window sink, so the TIA holds DN at VDD − VSG, where DR sits at code 0. No device
        enters the signal path and no port changes. VG moves up one ladder unit to 23/40 VDD,
        which gives the tail cascode 0.1 V at code −63 at ss_0C_1v71, and the comparators'
-       inverter gets a high threshold for inputs at up to 1.37 V.
+       inverter gets a high threshold for inputs at up to 1.37 V. The trim reference in
+       ot_bias gets a cascoded PMOS feed of its own, because its current followed VDD (0.45 to
+       0.59 % across the range) and moved the reading at the trimmed codes.
 
        By hand, a transducer's VDS is 0.45 VDD − VSG(load) + VGS(transducer) in (a), about
        0.5 V at ss and 0.75 V at ff. In (b), two nfet_01v8 cascodes (W = 600 um, L = 0.6 um)
@@ -284,15 +306,89 @@ Faults in the plan for the drawn blocks, the model and the logic
        0.6 mV across the supply at ff_85C_1v89 and every trim unit 0.46 % with it, while the
        trim array's output conductance adds 0.001 %; (b) is lower at +63 only because its
        load's own shift there has the opposite sign.
-     - sens, every block schematic but ot_load and ot_trim (tt / ss / ff): supply_shift_k
-       0.005 / 0.011 / 0.010 K (row ≤ 0.1 K, met); code0_offset_k 0.007 / −0.026 / 0.047 K;
-       stack_margin 0.118 / 0.127 / 0.109 V (row ≥ 0.1 V, the tail mirror at code −63, met).
-       stab: 76.0 / 86.1 / 66.4 degrees. vref: VREF − DR −0.6 / +3.4 / −5.2 mV, source
-       24.8 / 22.8 / 28.3 kOhm (rows vref_level and vref_source, redefined, met). trim: null
-       range 30.3 / 27.4 / 36.5 K, least overlap 18.8 / 19.5 / 17.0 mV. main, toff −17.5 and
-       +12.5 K: null_error 0.133 and 0.140 K (tt), 0.049 and 0.021 K (ss), 0.041 and 0.034 K
-       (ff); power 167 uW at tt. model: agreement 0.007 / 0.001 / 0.014 %, trim weight
-       0.049 / 0.046 / 0.037 %, reading 0.19 / 0.24 / 0.12 K. At the crossing ff, 85 C,
-       1.71 V (``benches/crossings.toml``): supply_shift 0.010 K, stack_margin 0.108 V, main
-       0.115 K at −17.5 K, and trim least overlap 10.3 mV, down from 20.9 mV, because the high
-       comparator trips 6.6 mV early there. The shift at ±63 is printed by no bench yet.
+     - sens: supply_shift 0.005 / 0.011 / 0.010 K at code 0 (own row, at most 0.1 K, met);
+       supply_shift_trimmed, at the codes the search reaches for −17.5 and +12.5 K,
+       0.032 / 0.075 / 0.037 K (own row, at most 0.1 K, met); at codes ±63 the worst is
+       0.049 / 0.106 / 0.062 K (printed, no row). code0_offset 0.007 / −0.026 / 0.047 K.
+       stack_margin 0.118 / 0.127 / 0.109 V and sink_margin 0.118 / 0.117 / 0.109 V (at least
+       0.1 V, met). stab 76.1 / 86.1 / 66.4 degrees. Before the choice, one whole-sensor DC
+       run of each way (own deck, every block schematic) gave the shift at code 0 / +63 / −63:
+       (a) 0.011 / 0.129 / 0.049 K against (b) 0.071 / 0.168 / 0.014 K at ss_0C_1v71, and
+       (a) 0.011 / 0.187 / 0.088 K against (b) 0.070 / 0.097 / 0.019 K at ff_85C_1v89; (b)
+       left the transducers 0.11 to 0.16 V of VDS, below 6 kT/q. ``make crossings``: every
+       row held at the four crossings (``doc/runs/``). Met.
+   * - D17
+     - BIAS_OK as first written dropped a START raised with IREF, forbade the DONE that LOAD
+       sets, and could clear a finished null on a bias dip.
+     - high
+     - ot_bias compares a third of IREF with a trip current from a PMOS diode and 400 um of
+       res_high_po, which does not depend on IREF and needs no start-up; an inverter gives
+       BIAS_OK, a clean low at zero IREF. BIAS_OK gates only the step tick and the DONE pin; a
+       START or LOAD waits for its rise; the search state is never cleared by it. IREF is
+       stated as 5 uA ± 10 %.
+     - noref (whole sensor, logic in d_cosim, IREF absent, 60 us from START, tt): DONE never
+       rose and BIAS_OK stayed below 6 nV (row no_reference_done, met). bias_trip (ot_bias
+       alone, model bench): 1.94 / 1.48 / 2.57 uA, within 1 to 4.5 uA (met). selfcheck runs
+       IREF late with START, LOAD before bias and a bias dip after DONE: 0 failures.
+       ``make main-iref-late``: IREF raised with START at tt, the search waited for BIAS_OK
+       and ended at code −37, DONE 161 us after START, 0.26 K. Faults ``bias_ok_ignored``
+       (caught by no_reference_done) and ``done_pin_ungated`` (caught by selfcheck). Met.
+   * - R11
+     - The VREF bench drove the window string with 4 uA, 6.6 times the 0.61 uA that ot_bias
+       gives, so its row described another circuit.
+     - medium
+     - ``vref`` feeds the ladder from ot_bias at IREF = 5 uA through a source impedance and
+       loads VH and VL with the comparators. With VREF now a replica of the load diode the row
+       vref_level is redefined as VREF less DR of an ot_load copy at the tail current (within
+       ±10 mV), beside a new row on its source resistance (at most 50 kOhm).
+     - vref: VREF − DR −0.6 / +3.4 / −5.2 mV, source 24.8 / 22.8 / 28.3 kOhm, VREF 1.104 /
+       0.905 / 1.344 V. Met.
+   * - R12
+     - noise ran at code 0 only, where every leg is off; at code −39 the same deck gave 6.28 mK
+       against 5.10.
+     - low
+     - ``noise`` finds the codes that the search reaches for −17.5 and +12.5 K by a DC walk of
+       the comparators' own outputs, and runs .noise there, at code 0 and at ±63 (each at its
+       null), printing the worst as noise_mk with its code.
+     - noise at tt: 5.11 mK at code 0, 6.20 at −39 (−17.5 K), 6.08 at +24, 8.36 at −63 and
+       10.04 mK at +63, the worst (locked row at most 20 mK, met).
+   * - R13
+     - ot_load's row held DN at DR, a condition the sensor never had, and drew no mismatch.
+     - medium
+     - The ratio is taken at DN = DR and 50 mV either side (the sensor puts DN about 45 mV off
+       DR at codes ±63), and a 20-sample row at typical holds the mismatch to 5 %, the 2 K of
+       trim range given to it. The stale I_u figure in the row's reason is replaced by 65.7 nA.
+     - ``signoff run signoff/ot_load.toml``: ratio error 0.152 / 0.143 / 0.294 % (at most 0.5 %)
+       and 3.13 % worst of 20 samples (at most 5 %). Met.
+   * - R14
+     - The user reads after a search, where main's +1 K step gave 59.8 mV/K at +12.5 K against
+       63.4 at code 0, and no row looked there.
+     - medium
+     - ``sens`` sweeps ±5 K around −17.5 and +12.5 K at the codes that the search reaches, in
+       0.25 K steps, and own rows carry the specification's 40 mV/K and 1 % to them.
+     - sensitivity_trimmed 59.6 / 70.1 / 46.5 mV/K (at least 40) and linearity_trimmed 0.55 /
+       0.63 / 0.44 % (at most 1). 0.25 K steps against 0.1 K: within 0.01 % of span
+       (``doc/runs/sens-trimmed-step.txt``). Met.
+   * - R15
+     - A code stored at one die temperature and loaded at another misses, since one unit is
+       worth 2 I_u/(I_T α) and α falls about as 1/T.
+     - medium
+     - None in the circuit yet. The datasheet states the error and that a fresh search at the
+       operating temperature reaches the null; a trim unit that tracks α is the later fix.
+     - ``make stored-code-temperature`` (outside CI): codes −32 and +31 found at 27 C miss by
+       1.34 and 1.53 K at 0 C and 2.64 and 2.42 K at 85 C. Open, in ``signoff/pending``.
+   * - R16
+     - The reset test ran on the RTL, where Icarus reads an x in ``if`` as false, so it passed
+       whatever the design did with an unknown input.
+     - medium
+     - The ``flow`` bench runs the same reset testbench on its own routed netlist with the
+       kit's cell models (own row reset_gates, at most 0).
+     - flow: 0 unknown outputs on the routed gates (row reset_gates), 0 route violations,
+       worst slack 0.112 ns. Met.
+   * - R17
+     - Break-before-make was checked only in ``tests/rtl``; with it removed, selfcheck still
+       passed 50 of 50.
+     - medium
+     - selfcheck checks the registered enables edge by edge through every sequence it runs,
+       and the missing break-before-make is planted as a fault.
+     - selfcheck 0 failures; the fault ``no_break_before_make`` is caught by selfcheck. Met.

@@ -19,34 +19,44 @@ The macro runs from 1.71 to 1.89 V and from 0 to 85 C.
 ```
  VDD ─┬───────────────────────────────────┬───────────────────────────────┐
       │ ot_load (PMOS mirror, lvt)        │                               │ ot_ladder
-      │   DR │                   │ DN     │                               │  VG, VREF = 0.55 VDD
+      │   DR │                   │ DN     │                               │  VG = 23/40 VDD
+      │                          (DN = DR)│                               │  VREF = replica of DR
       │ ot_trim R ┤             ├ ot_trim N                               │  VH, VL = VREF ± I_W·R_W
       │ (EN_R[5:0])             (EN_N[5:0])                               │
  ─ ─ ─│─ ─ 500 um wires ─ ─ ─ ─ ─│─ ─ ─ (the chip places the transducers) ─ ─ ─ ─
       │ ot_transducer R     ot_transducer N (beside the PA)
       │      └────── TAIL ──────┘  gates on VG
- IREF ─► ot_bias ─► ITAIL, TIA, comparator and window currents, trim gate biases
+ IREF ─► ot_bias ─► ITAIL, TIA, comparator and window currents, trim gate biases, BIAS_OK
                     DN ─► ot_tia (two-stage Miller, Rf ‖ Cf) ─► VOUT (pin, 10 pF)
                     VOUT ─► ot_cmp H ─► ABOVE      VOUT ─► ot_cmp L ─► BELOW
- CLK RST_N START ─► ot_search ─► EN_N[5:0] EN_R[5:0] CODE[6:0] DONE SAT
+ CLK RST_N START LOAD BIAS_OK ─► ot_search ─► EN_N[5:0] EN_R[5:0] CODE[6:0] DONE SAT
 ```
 
 VOUT − VREF = Rf·(I_N − I_R) + Rf·I_u·(units on side N − units on side R), with
 I_N − I_R = I_T·tanh(α·ΔT/2). A positive code enables side R and cancels a positive offset
 temperature. One trim unit is worth 2·I_u/(I_T·α), about 0.47 K at typical.
 
+The TIA holds DN at VREF, and ot_ladder takes VREF from a replica of the load diode at the
+load's current, so both transducer drains and both load halves sit at one voltage and move
+together with VDD. The trimmed reading therefore holds when the supply moves, and code 0 reads
+within 0.05 K of the null (`doc/design_review.rst`, D15). ot_bias compares a copy of IREF with a
+trip current of its own and gives BIAS_OK. While BIAS_OK is low the search takes no step, a START
+or LOAD waits for it, and DONE reads low, so a tester without IREF never sees a finished null
+(D17).
+
 ## Pins
 
 | pin | direction | what it is |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| IREF | input | 5 uA reference current into the macro |
+| IREF | input | 5 uA ± 10 % reference current into the macro |
 | VOUT | output | sensor output, drives up to 10 pF |
-| VREF | output | reference of VOUT; the reading is VOUT − VREF; load at least 10 MOhm and at most 10 pF |
+| VREF | output | reference of VOUT, a replica of the load diode (VDD − VSG, 0.9 to 1.35 V); the reading is VOUT − VREF; load at least 10 MOhm and at most 10 pF |
 | CLK, RST_N, START | input | 1 MHz clock, reset (low), start of a search |
 | LOAD, CODE_IN[6:0] | input | load of a stored trim code (sign and magnitude) in place of a search |
 | CODE[6:0] | output | trim code, CODE[6] is the sign |
-| DONE, SAT | output | search ended in the window; code at ±63 with the window still outside |
+| DONE, SAT | output | search ended in the window (low while BIAS_OK is low); code at ±63 with the window still outside |
+| BIAS_OK | output | IREF is present: high when a copy of IREF exceeds a trip current of its own |
 
 ## Results
 
@@ -64,31 +74,40 @@ is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py
 
 | figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|---|
-| sensitivity at mid code (mV/K) | ≥ 40 | 63.4 | 75.0 | 49.0 | `sens` |
-| nonlinearity over ±5 K (% of span) | ≤ 1 | 0.26 | 0.32 | 0.19 | `sens` |
-| shift of the trimmed reading across the supply range (K) | (no limit, open) | 0.33 | 0.66 | 0.65 | `sens` |
-| null range (K) | ≥ 20 | 29.3 | 27.5 | 33.7 | `trim` |
-| least overlap of adjacent codes (mV) | > 0 | 20.5 | 20.1 | 20.9 | `trim` |
-| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.273 / 0.043 | 0.048 / 0.133 | 0.064 / 0.437 | `main` |
-| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.401 | | | `main` |
-| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −39, 39, 166 us | −41, 41, 178 us | −36, 36, 154 us | `main` |
+| sensitivity at mid code (mV/K) | ≥ 40 | 63.3 | 75.0 | 48.8 | `sens` |
+| nonlinearity over ±5 K (% of span) | ≤ 1 | 0.29 | 0.31 | 0.25 | `sens` |
+| sensitivity after trim, ±5 K around −17.5 and +12.5 K, worse (mV/K) | ≥ 40 (own row) | 59.6 | 70.1 | 46.5 | `sens` |
+| nonlinearity after trim, the same, worse (% of span) | ≤ 1 (own row) | 0.55 | 0.63 | 0.44 | `sens` |
+| code-0 offset (K) | | 0.007 | −0.026 | 0.047 | `sens` |
+| shift of the reading across 1.71 to 1.89 V at code 0's null (K) | ≤ 0.1 (own row) | 0.005 | 0.011 | 0.010 | `sens` |
+| the same at the codes reached for −17.5 and +12.5 K, worse (K) | ≤ 0.1 (own row) | 0.032 | 0.075 | 0.037 | `sens` |
+| the same at codes ±63, worse (K) | (printed) | 0.049 | 0.106 | 0.062 | `sens` |
+| null range (K) | ≥ 20 | 30.1 | 27.4 | 36.0 | `trim` |
+| least overlap of adjacent codes (mV) | > 0 | 19.0 | 19.5 | 17.4 | `trim` |
+| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.259 / 0.233 | 0.059 / 0.028 | 0.277 / 0.140 | `main` |
+| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.353 | | | `main` |
+| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −37, 37, 158 us | −41, 41, 174 us | −31, 31, 134 us | `main` |
 | code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
-| noise 10 Hz to 10 kHz, estimate from .noise (mK rms) | ≤ 20 | 5.1 | | | `noise` |
-| least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 75.4 | 86.0 | 66.6 | `stab` |
-| supply power, idle after the search (uW) | ≤ 360 | 161 | 152 | 171 | `main` |
-| least sink margin VDS − VDSAT (V) | ≥ 0.1 (own row) | 0.118 | 0.110 | 0.109 | `sens` |
-| VREF open level (× VDD); source resistance (kOhm) | 0.54 to 0.56 (own row) | 0.550; 202 | 0.550; 217 | 0.549; 185 | `vref` |
-| model sensitivity against the transistors (%) | ≤ 5 | 0.084 | 0.039 | 0.197 | `model` |
-| model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.080 | 0.042 | 0.112 | `model` |
-| reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.19 | 0.23 | 0.23 | `model` |
-| self-checking bench, checks failed (of 50) | 0 | 0 | | | `selfcheck` |
-| outputs unknown after reset | 0 | 0 | | | `reset` |
-| routing violations; worst slack, slow and fast (ns) | 0; ≥ 0 | 0; 0.108 | | | `flow` |
+| noise 10 Hz to 10 kHz, estimate from .noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 10.0 (code +63) | | | `noise` |
+| least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 76.1 | 86.1 | 66.4 | `stab` |
+| supply power, idle after the search (uW) | ≤ 360 | 180 | 168 | 193 | `main` |
+| least sink margin VDS − VDSAT (V) | ≥ 0.1 (own row) | 0.118 | 0.117 | 0.109 | `sens` |
+| least VDS − VDSAT of the front-end stack, codes 0 and ±63 (V) | ≥ 0.1 (own row) | 0.118 | 0.127 | 0.109 | `sens` |
+| VREF less DR of an ot_load copy (mV); VREF source resistance (kOhm) | ±10; ≤ 50 (own rows) | −0.6; 24.8 | 3.4; 22.8 | −5.2; 28.3 | `vref` |
+| IREF at which BIAS_OK rises (uA) | 1 to 4.5 (own row) | 1.94 | 1.48 | 2.57 | `model` |
+| DONE without IREF, 60 us after START | 0 (own row) | 0 | | | `noref` |
+| model sensitivity against the transistors (%) | ≤ 5 | 0.007 | 0.001 | 0.014 | `model` |
+| model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.048 | 0.046 | 0.036 | `model` |
+| reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.19 | 0.24 | 0.12 | `model` |
+| self-checking bench, checks failed (of 57) | 0 | 0 | | | `selfcheck` |
+| outputs unknown after reset, RTL; routed gates | 0; 0 (own row) | 0; 0 | | | `reset`; `flow` |
+| routing violations; worst slack, slow and fast (ns) | 0; ≥ 0 | 0; 0.112 | | | `flow` |
 
 The ss and ff power figures are printed by the `main` runs of the search_corners row; the
-specification's power row holds at typical. The sensor has a systematic offset of about 1.1 K
-at code 0 at typical, which the trim absorbs. It and the supply shift have one cause, the
-different drain voltages of the two sides (`doc/failures.md`), and the supply shift is open.
+specification's power row holds at typical. The noise estimate is worst at the end codes, where
+the trim legs carry most current; at code 0 it is 5.1 mK. The supply shift at the searched codes
+is larger than at code 0 because the sensitivity itself rises by 0.25 to 0.5 % across the supply
+range, which moves the reading in proportion to the null's distance from 0 K (`doc/failures.md`).
 
 The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
 and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
@@ -96,8 +115,8 @@ their rows):
 
 | block | size (um) | own row | limit | tt | ss | ff | 20 samples at tt, worst |
 |---|---|---|---|---|---|---|---|
-| ot_load | 61.9 × 8.2 | output-to-diode ratio error at equal drains (%) | ≤ 0.5 | < 1e-8 | < 1e-8 | < 1e-8 | |
-| ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units) | ≤ 0.5 | 0.0006 | 0.0007 | 0.0003 | 0.121 |
+| ot_load | 61.9 × 8.2 | output-to-diode ratio error, DN at DR and DR ± 50 mV (%) | ≤ 0.5; ≤ 5 over 20 samples | 0.152 | 0.143 | 0.294 | 3.13 |
+| ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units), OUT at VREF | ≤ 0.5 | < 0.001 | < 0.001 | < 0.001 | 0.224 |
 
 `tests/test_layout_centroids.py` reads both GDS files with KLayout's Python module and holds
 each trim leg's and each load half's centroid to its array's centre within 0.1 um: every one
@@ -108,10 +127,14 @@ from the last whole run, `layout/plot.py` from the GDS).
 Runs outside CI are recorded in `doc/runs/` by make targets: the long searches of D2 and D7
 (`main-ss`, `main-many`, `main-sat`, `main-d7`), the crossings of the ranges (`crossings`: sens,
 stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res and cap
-high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`) and
-main without a reference current (`main-noiref`, whose failure is open), and two records of the
-real-number model at typical (`model-transfer`, `model-reading`). Every row holds at every
-crossing. `doc/design_review.rst` lists the review cases with their runs.
+high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`), the
+sensor without a reference current (`main-noiref`) and with IREF raised together with START
+(`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,
+which misses by 1.3 to 2.6 K and is open), and two records of the real-number model at typical
+(`model-transfer`, `model-reading`). The crossings, the no-reference, late-reference and
+stored-code records were made on this tree; the trim mismatch run at ss, the records of D2 and
+D7 and the model records were made before the front end of D15 and BIAS_OK and were not run
+again. `doc/design_review.rst` lists the review cases with their runs.
 
 ## Model and logic views
 
@@ -123,11 +146,13 @@ self-checking bench around that model (`selfcheck`), a reset test (`reset`) and 
 OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, run by the `flow` bench or `make flow`, with its
 output in `build/flow`). The datasheet describes their use.
 
-Five planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks can
-fail: a Miller capacitor cut to a tenth (phase_margin), a leg-4 and a leg-5 trim unit swapped in
-the drawing (the layout centroid test), the load's output half drawn and entered with a shorter
-channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter path
-(model_agreement) and DONE set without ending the search (selfcheck).
+Eight planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
+can fail: a Miller capacitor cut to a tenth (phase_margin), a leg-4 and a leg-5 trim unit swapped
+in the drawing (the layout centroid test), the load's output half drawn and entered with a
+shorter channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter
+path (model_agreement), DONE set without ending the search (selfcheck), the synchronized BIAS_OK
+tied high (no_reference_done), the DONE pin without its BIAS_OK gate (selfcheck) and the trim
+switches without break-before-make (selfcheck).
 
 ## Set-up and use
 
@@ -150,9 +175,11 @@ make test      # the project's own tests
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
 `ot_load.toml`, `ot_trim.toml`), prints the open list and runs `make test`. On
-this tree it took 1390 s (23 minutes) in a fresh clone on 8 cores with an empty HOME, of which
-the sensor's rows took 1274 s, its three planted faults 57 s and the two drawn blocks under a
-minute; every configuration ended SIGNOFF PASS and the 207 tests passed. The crossings, the
+this tree it took 1929 s (32 minutes) in a fresh clone on 8 cores with an empty HOME, of which
+the sensor's rows took 1510 s, its six planted faults 265 s and the two drawn blocks about two
+minutes; every configuration ended SIGNOFF PASS and the 286 tests passed. That run shared the
+machine with the crossings and the no-reference and stored-code records, started at lower
+priority beside it, so its time is somewhat longer than CI alone. The crossings, the
 mismatch run at ss and the model's long records stay outside CI as make targets.
 
 ## Layout of the repository

@@ -26,16 +26,17 @@ mirror and the source wires described under "Real-number model". One trim unit i
 ```
  VDD ─┬───────────────────────────────────┬───────────────────────────────┐
       │ ot_load (PMOS mirror, drawn)      │                               │ ot_ladder
-      │   DR │                   │ DN     │                               │  VG, VREF = 0.55 VDD
+      │   DR │                   │ DN     │                               │  VG = 23/40 VDD
+      │                          (DN = DR)│                               │  VREF = replica of DR
       │ ot_trim R ┤             ├ ot_trim N   (both drawn)                │  VH, VL = VREF ± VW
       │ (EN_R[5:0])             (EN_N[5:0])                               │
  ─ ─ ─│─ ─ 500 um wires ─ ─ ─ ─ ─│─ ─ ─ (the chip places the transducers) ─ ─ ─ ─
       │ ot_transducer R     ot_transducer N (beside the PA)
       │      └────── TAIL ──────┘  gates on VG
- IREF ─► ot_bias ─► tail, amplifier, comparator and window currents, trim gate biases
+ IREF ─► ot_bias ─► tail, amplifier, comparator and window currents, trim gate biases, BIAS_OK
                     DN ─► ot_tia (two-stage Miller, Rf ‖ Cf) ─► VOUT
                     VOUT ─► ot_cmp H ─► ABOVE      VOUT ─► ot_cmp L ─► BELOW
- CLK RST_N START LOAD CODE_IN ─► ot_search ─► EN_N, EN_R, CODE[6:0], DONE, SAT
+ CLK RST_N START LOAD CODE_IN BIAS_OK ─► ot_search ─► EN_N, EN_R, CODE[6:0], DONE, SAT
 ```
 
 ## Pins
@@ -43,17 +44,18 @@ mirror and the source wires described under "Real-number model". One trim unit i
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| IREF | input | 5 uA reference current into the macro, from a source of at least 100 MOhm |
+| IREF | input | 5 uA ± 10 % reference current into the macro, from a source of at least 100 MOhm |
 | VOUT | output | sensor output, up to 10 pF of load |
-| VREF | output | reference of VOUT, 0.55·VDD; load at least 10 MOhm and at most 10 pF |
+| VREF | output | reference of VOUT, a replica of the load diode at VDD − VSG; load at least 10 MOhm and at most 10 pF |
 | CLK | input | 1 MHz from the tester |
 | RST_N | input | asynchronous reset, active low |
 | START | input | starts a search from code 0 on its rising edge |
 | LOAD | input | loads CODE_IN as the trim code on its rising edge |
 | CODE_IN[6:0] | input | stored trim code, sign and magnitude (CODE_IN[6] is the sign) |
 | CODE[6:0] | output | trim code, sign and magnitude |
-| DONE | output | the search ended in the window, or a code was loaded |
+| DONE | output | the search ended in the window, or a code was loaded; low while BIAS_OK is low |
 | SAT | output | the code sits at ±63 and the window still reports the same side |
+| BIAS_OK | output | high when a copy of IREF exceeds ot_bias's own trip current |
 
 The analog part (`spice/orthem.spice`, with both transducers) also brings out ABOVE, BELOW,
 EN_N[5:0] and EN_R[5:0], which connect it to the search logic ot_search (`rtl/ot_search.sv`).
@@ -64,7 +66,7 @@ EN_N[5:0] and EN_R[5:0], which connect it to the search logic ot_search (`rtl/ot
 |---|---|---|---|---|
 | supply VDD | 1.71 | 1.80 | 1.89 | V |
 | temperature | 0 | 27 | 85 | C |
-| IREF | | 5 | | uA |
+| IREF | 4.5 | 5 | 5.5 | uA |
 | CLK | | 1 | | MHz |
 | VOUT load | | | 10 | pF |
 | VREF load resistance | 10 | | | MOhm |
@@ -84,38 +86,52 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 
 | parameter | condition | min | typ | max | unit | bench |
 |---|---|---|---|---|---|---|
-| sensitivity | code 0, ±5 K | 49.0 | 63.4 | 75.0 | mV/K | `sens` |
-| nonlinearity | code 0, ±5 K, best-fit line | 0.19 | 0.26 | 0.32 | % of span | `sens` |
-| systematic offset | code 0 | −0.13 | 1.12 | 2.94 | K | `sens` |
-| null range | no gap between codes | 27.5 | 29.3 | 33.7 | K | `trim` |
-| least overlap of adjacent codes' windows | | 20.1 | 20.5 | 20.9 | mV | `trim` |
-| residual after the search | toff −17.5 and +12.5 K | 0.043 | 0.273 | 0.437 | K | `main` |
-| residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.401 | K | `main` |
-| search time, START to DONE | toff −17.5 K | 154 | 166 | 178 | us | `main` |
-| shift of the trimmed reading | VDD from 1.71 to 1.89 V | | 0.33 | 0.66 | K | `sens` |
-| input-referred noise, 10 Hz to 10 kHz | estimate from .noise | | 5.1 | | mK rms | `noise` |
-| phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.6 | 75.4 | 86.0 | degrees | `stab` |
-| supply power | idle after the search | 152 | 161 | 171 | uW | `main` |
-| VREF | open | 0.549 | 0.550 | 0.550 | × VDD | `vref` (ot_ladder, schematic) |
-| VREF source resistance | | 185 | 202 | 217 | kOhm | `vref` (ot_ladder, schematic) |
-| window half-width VW | | 23.5 | 25.4 | 27.1 | mV | `model` (ot_ladder) |
-| trim unit I_u | ot_trim extracted | 64.7 | 65.7 | 66.8 | nA | `model` (ot_trim) |
+| sensitivity | code 0, ±5 K | 48.8 | 63.3 | 75.0 | mV/K | `sens` |
+| nonlinearity | code 0, ±5 K, best-fit line | 0.25 | 0.29 | 0.31 | % of span | `sens` |
+| sensitivity after trim | ±5 K around −17.5 and +12.5 K at the searched codes, worse | 46.5 | 59.6 | 70.1 | mV/K | `sens` |
+| nonlinearity after trim | as above, worse | 0.44 | 0.55 | 0.63 | % of span | `sens` |
+| systematic offset | code 0 | −0.026 | 0.007 | 0.047 | K | `sens` |
+| shift of the trimmed reading | VDD from 1.71 to 1.89 V, searched codes | 0.032 | 0.032 | 0.075 | K | `sens` |
+| null range | no gap between codes | 27.4 | 30.1 | 36.0 | K | `trim` |
+| least overlap of adjacent codes' windows | | 17.4 | 19.0 | 19.5 | mV | `trim` |
+| residual after the search | toff −17.5 and +12.5 K | 0.028 | 0.26 / 0.23 | 0.277 | K | `main` |
+| residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.353 | K | `main` |
+| search time, START to DONE | toff −17.5 K | 134 | 158 | 174 | us | `main` |
+| input-referred noise, 10 Hz to 10 kHz | estimate from .noise, worst of codes 0, −39, +24, ±63 | | 10.0 | | mK rms | `noise` |
+| phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.4 | 76.1 | 86.1 | degrees | `stab` |
+| supply power | idle after the search | 167 | 180 | 193 | uW | `main` |
+| VREF | open, 10 MOhm and 10 pF load | 0.905 | 1.104 | 1.344 | V | `vref` (schematic) |
+| VREF less DR of an ot_load copy | | −5.2 | −0.6 | 3.4 | mV | `vref` (schematic) |
+| VREF source resistance | | 22.8 | 24.8 | 28.3 | kOhm | `vref` (schematic) |
+| BIAS_OK trip, IREF | | 1.48 | 1.94 | 2.57 | uA | `model` (ot_bias, schematic) |
+| trim unit I_u | ot_trim extracted | 64.7 | 65.2 | 65.9 | nA | `model` (ot_trim) |
 
 The trim code steps every four CLK periods and a search ends two in-window samples after the
 null, so a search that ends at code c reaches DONE about 4·|c| + 10 us after START rises (166 us
 for code −39 at typical). By the same rule the longest search, 63 steps, takes about 262 us; no
 run of 63 steps has been made.
 
-The supply shift is open. The near side's drain DN is held by the amplifier at 0.55·VDD, while
-DR follows VDD through the load diode, so the two transducers see different drain voltages and
-the trimmed reading moves by 0.33 K at typical for a 90 mV change in VDD. The same difference
-gives the systematic offset at code 0, which the trim takes up. With IREF absent, DONE can rise
-at a code near −4 because an unbiased comparator reads in window, so the tester must apply IREF
-before START (`make main-noiref`, open).
+The amplifier holds DN at VREF, which is a replica of the load diode at the load's current, so
+both transducer drains and both load halves sit at one voltage and move together with VDD. The
+trimmed reading therefore holds when the supply moves, and code 0 reads within a few hundredths
+of a kelvin of the null. The shift at the codes that a search leaves is larger than at code 0,
+because the sensitivity itself rises by 0.25 to 0.5 % across the supply range and moves the
+reading in proportion to the null's distance from 0 K.
+
+| shift of the trimmed reading, VDD from 1.71 to 1.89 V (K) | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 |
+|---|---|---|---|
+| at code 0's null | 0.005 | 0.011 | 0.010 |
+| at the codes reached for −17.5 and +12.5 K, worse of the two | 0.032 | 0.075 | 0.037 |
+| at codes +63 and −63, each at its null, worse of the two | 0.049 | 0.106 | 0.062 |
+
+These come from `sens` in the whole sign-off run (DC points at both supply ends). The trim
+reference's current is fed from a cascoded mirror in ot_bias, so a trim unit itself moves less
+than 0.1 % across the supply range.
 
 ## Using the search
 
-After power-up, hold RST_N low for at least three CLK periods with IREF applied and release it.
+After power-up, hold RST_N low for at least three CLK periods and release it. IREF may be applied
+before or after START.
 Raise START for at least three CLK periods. START passes a two-flop synchronizer and the search
 starts from code 0 on its synchronized rising edge. Every four CLK periods the code steps up
 while ABOVE is asserted and down while BELOW is asserted. Two consecutive in-window samples set
@@ -136,6 +152,45 @@ begins a new search from code 0.
 | SAT | 0 | 0 | 0 | 1 | 0 |
 
 Both sides of the trim are never enabled at once: the code passes through 0 between signs.
+
+BIAS_OK is high when ot_bias's copy of IREF (a third of it) exceeds a trip current that the cell
+makes from a PMOS diode and a res_high_po string, independent of IREF. With IREF absent the copy
+is zero and BIAS_OK is a clean low. The logic takes BIAS_OK through the same two-flop
+synchronizer as START and LOAD, and while it is low:
+
+- the step timer holds, so the code does not move;
+- the DONE pin reads low, and returns high with the code kept when BIAS_OK returns;
+- a START or LOAD edge waits and acts at BIAS_OK's rise, CODE_IN taken from the LOAD edge.
+
+BIAS_OK never clears the search's state. A tester may therefore raise IREF together with START:
+the search starts when BIAS_OK rises and ends as usual (`make main-iref-late`: at typical the
+search ended at code −37, 161 us after START). Without IREF, DONE never rises (`noref`, row no_reference_done).
+
+| figure | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
+|---|---|---|---|---|
+| IREF at which BIAS_OK rises (uA) | 1.94 | 1.48 | 2.57 | `model` (ot_bias, schematic) |
+
+IREF is stated as 5 uA ± 10 %. The tail current and so the sensitivity follow IREF, and at the
+fast corner a reference 20 % low would take the sensitivity below 40 mV/K (about 39 mV/K by
+scaling the typical runs at 4 and 6 uA), so the tolerance is not wider. The trip lies below
+4.5 uA at every corner and at the crossings of the ranges.
+
+## A stored code at another temperature
+
+One trim unit is worth 2·I_u/(I_T·α) in kelvin, and α falls about as 1/T, so a code found at one
+die temperature does not null the same offset at another. `make stored-code-temperature` searches
+at tt_27C_1v80 with the offset held, then loads the code with LOAD at 0 C and 85 C (tt, 1.80 V)
+with the same offset:
+
+| toff | code found at 27 C | null error at 27 C | loaded at 0 C | loaded at 85 C |
+|---|---|---|---|---|
+| −15 K | −32 | 0.09 K | 1.34 K | 2.64 K |
+| +15 K | +31 | 0.27 K | 1.53 K | 2.42 K |
+
+(`doc/runs/stored-code-temperature.txt`, schematic with ot_load and ot_trim extracted.)
+
+A stored code is therefore good to about a kelvin only near the temperature at which it was
+found. For a null at the operating temperature, run a fresh search there.
 
 ## Logic implementation
 
@@ -165,8 +220,9 @@ at 20 K is off by about 0.7 K.
 |---|---|---|
 | t_n, t_r | input real | K |
 | en_n[5:0], en_r[5:0] | input logic | |
+| iref | input real | A |
 | vout, vref | output real | V |
-| above, below | output logic | |
+| above, below, bias_ok | output logic | |
 
 Every parameter is a plusarg. The model stops with `$fatal` when one is missing, garbled or out
 of range. The `model` bench measures them from block simulations at its corner and writes them to
@@ -175,35 +231,34 @@ of range. The `model` bench measures them from block simulations at its corner a
 model and the search logic runs, for example, as
 
     iverilog -g2012 -o chip.vvp model/orthem_model.sv rtl/ot_search.sv chip_tb.sv
-    vvp chip.vvp +alpha=0.028954 +alpha_curvature=-9.30e-5 +i_t=10.021e-6 ...
+    vvp chip.vvp +alpha=0.028918 +alpha_curvature=-9.29e-5 +i_t=10.022e-6 ...
 
 with every parameter of the table below. At typical, from the `model` bench of the whole sign-off
 run (ot_load and ot_trim extracted, the other blocks schematic), they are:
 
 | plusarg | typical | unit | block simulation |
 |---|---|---|---|
-| alpha | 0.028954 | 1/K | the N transducer alone at its operating point, global temperature ±1 K |
-| alpha_curvature | −9.30e-5 | 1/K² | the same device over ±5 K, and α at the gate ±5 mV |
-| i_t | 10.021e-6 | A | ot_bias tail into the pair on its wires |
-| rf | 458.84e3 | Ohm | ot_tia with its bias, DC sweep of ±0.75 uA into DN |
-| k | 0.99931 | | ot_load alone, incremental ratio |
-| degeneration | 0.9552 | | transducer gs and gds, ot_load's diode, the core's wire estimate |
-| i_os | −154.4e-9 | A | transducers and ot_load at their drain voltages |
-| i_u | 65.70e-9 | A | ot_trim (extracted) with ot_bias, (I63 − I0)/63 |
-| trim_weight_r | 0.97415 | | from k, g, gds and rd |
-| vref, vw | 0.96887, 25.43e-3 | V | ot_ladder |
+| alpha | 0.028918 | 1/K | the N transducer alone at its operating point, global temperature ±1 K |
+| alpha_curvature | −9.29e-5 | 1/K² | the same device over ±5 K, and α at the gate ±5 mV |
+| i_t | 10.022e-6 | A | ot_bias tail into the pair on its wires |
+| rf | 458.83e3 | Ohm | ot_tia with its bias, DC sweep of ±0.75 uA into DN |
+| k | 0.99711 | | ot_load alone, incremental ratio |
+| degeneration | 0.9550 | | transducer gs and gds, ot_load's diode, the core's wire estimate |
+| i_os | −0.83e-9 | A | transducers and ot_load at their drain voltages |
+| i_u | 65.23e-9 | A | ot_trim (extracted) with ot_bias, (I63 − I0)/63 |
+| trim_weight_r | 0.97159 | | from k, g, gds and rd |
+| vref, vw | 1.10383, 25.47e-3 | V | ot_ladder, fed from ot_bias |
 | vout_min, vout_max | 0.006, 1.792 | V | ot_tia, ±8 uA sweep |
-| tau | 0.334e-6 | s | ot_tia, 0.1 uA step |
+| tau | 0.332e-6 | s | ot_tia, 0.1 uA step |
+| i_trip | 1.945e-6 | A | ot_bias alone, IREF at which BIAS_OK rises |
 
 | figure | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | limit |
 |---|---|---|---|---|
-| model sensitivity (mV/K) | 63.49 | 75.06 | 49.11 | |
-| transistor sensitivity, the bench's own sweep (mV/K) | 63.44 | 75.03 | 49.01 | |
-| sensitivity error (%) | 0.084 | 0.039 | 0.197 | ≤ 5 |
-| model / transistor systematic offset (K) | 1.131 / 1.130 | −0.120 / −0.119 | 2.946 / 2.946 | |
-| model / transistor nonlinearity over ±5 K (%) | 0.28 / 0.25 | 0.31 / 0.30 | 0.24 / 0.18 | |
-| trim step ±8 codes, error against transistors (%) | 0.080 | 0.042 | 0.112 | ≤ 1 (own row) |
-| reading error over ±20 K (K) | 0.19 | 0.23 | 0.23 | ≤ 0.3 (stretch) |
+| model sensitivity (mV/K) | 63.33 | 75.00 | 48.82 | |
+| transistor sensitivity, the bench's own sweep (mV/K) | 63.33 | 75.00 | 48.81 | |
+| sensitivity error (%) | 0.007 | 0.001 | 0.014 | ≤ 5 |
+| trim step ±8 codes, error against transistors (%) | 0.048 | 0.046 | 0.036 | ≤ 1 (own row) |
+| reading error over ±20 K (K) | 0.19 | 0.24 | 0.12 | ≤ 0.3 (stretch) |
 
 These figures come from the `model` bench of the whole sign-off run at each corner, with ot_load and
 ot_trim extracted. The reading is how a tester recovers the offset temperature from CODE and
@@ -226,10 +281,11 @@ ot_ladder are schematic with estimated wire loads.
 
 | block | size (um) | own row | limit | worst over corners, extracted |
 |---|---|---|---|---|
-| ot_load | 61.9 × 8.2 | output-to-diode ratio error (%) | ≤ 0.5 | < 1e-8 |
-| ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units), 20 mismatch samples | ≤ 0.5 | 0.121 |
+| ot_load | 61.9 × 8.2 | output-to-diode ratio error, DN at DR and DR ± 50 mV (%) | ≤ 0.5 | 0.294 |
+| ot_load | | the same, 20 mismatch samples at typical (%) | ≤ 5 | 3.13 |
+| ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units), 20 mismatch samples | ≤ 0.5 | 0.224 |
 
-Both figures come from `signoff run signoff/ot_load.toml` and `signoff run signoff/ot_trim.toml`
+These figures come from `signoff run signoff/ot_load.toml` and `signoff run signoff/ot_trim.toml`
 in CI (the ot_trim figure from its 20 mismatch samples at typical).
 
 ## Curves

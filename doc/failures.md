@@ -112,7 +112,7 @@ extraction renames every device. The unit current now comes from the change of t
 through the loop-break probe between codes 0 and +8, since with DN held by the loop all of the
 legs' current returns through Rf.
 
-## The reading moves with the supply after trim (open)
+## The reading moves with the supply after trim (fixed)
 sens now prints the shift of VOUT - VREF, in kelvin, when VDD moves from its value at the corner
 to either end of 1.71 to 1.89 V at the offset that code 0 nulls: 0.33 K at typical each way and
 0.66 K over the whole range at ss_0C_1v71 and ff_85C_1v89 (schematic, with ot_load and ot_trim
@@ -121,10 +121,11 @@ it, so the two transducers and the two load halves see drain voltages that move 
 decks showed that with DN forced equal to DR the shift falls below 0.0005 K and the systematic
 offset of about 1.1 K falls to 0.01 K. About nine tenths of it is the transducers' output
 conductance at L = 0.6 um. Cascodes on both transducer drains cut it to 0.03 K in a trial deck,
-and a VREF taken from a replica of the load diode would remove it too. Either changes the plan,
-so it is listed open and waits for that review.
+and a VREF taken from a replica of the load diode would remove it too. Either changes the plan. The
+replica was chosen (design review, D15), and the notes below on the VREF replica, the tail
+cascode, the comparators and the trim reference record what it took.
 
-## A tester without IREF reads a finished null (open)
+## A tester without IREF reads a finished null (fixed)
 With IREF absent, main at typical (outside CI) showed DONE rising 22 us after START at code -4
 with SAT low, every pin resting at a clean level by the end, and 4.9 uA of supply current. An
 unbiased comparator's OTA output is held only by leakage: comparator H stays low (in window)
@@ -133,6 +134,8 @@ samples. The search logic cannot tell that from a true null. A fix must make an 
 comparator read out of window (both ABOVE and BELOW high, which holds the search) or gate DONE
 with a bias-present signal. Both change a cell's ports or the plan, so it is listed open. The
 supply current, a twentieth of its biased value, tells a tester that the part is unbiased.
+ot_bias now has an output BIAS_OK that gates the search's step and the DONE pin (design review,
+D17), and the notes below on BIAS_OK record what it took.
 
 ## Model sensitivity 1.6 % high
 The first model gave 64.5 mV/K against the transistors' 63.5 at typical, with the gain taken as
