@@ -316,11 +316,9 @@ schematic), given as tt / ss / ff.
        (a) 0.011 / 0.129 / 0.049 K against (b) 0.071 / 0.168 / 0.014 K at ss_0C_1v71, and
        (a) 0.011 / 0.187 / 0.088 K against (b) 0.070 / 0.097 / 0.019 K at ff_85C_1v89; (b)
        left the transducers 0.11 to 0.16 V of VDS, below 6 kT/q. ``make crossings`` on this
-       tree: every row held at ss with res and cap low and at ff with res and cap high, trim
-       included; at ss, 0 C, 1.89 V and at ff, 85 C, 1.71 V stab and main held, and sens, run at
-       low priority beside CI, hit signoff sim's 30-minute limit (``doc/runs/``). Before the
-       trim reference's feed was added, sens held every row at all four crossings. Met at the
-       corners; the two sens crossings are to be recorded again.
+       tree: every row held at all four crossings, trim included at the two with res and cap
+       against the transistors (``doc/runs/``); supply_shift_trimmed 0.074 K at ss, 0 C,
+       1.89 V and 0.038 K at ff, 85 C, 1.71 V. Met.
    * - D17
      - BIAS_OK as first written dropped a START raised with IREF, forbade the DONE that LOAD
        sets, and could clear a finished null on a bias dip.

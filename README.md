@@ -132,9 +132,7 @@ sensor without a reference current (`main-noiref`) and with IREF raised together
 (`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,
 which misses by 1.3 to 2.6 K and is open), and two records of the real-number model at typical
 (`model-transfer`, `model-reading`). The crossings, the no-reference, late-reference and
-stored-code records were made on this tree; at ss, 0 C, 1.89 V and at ff, 85 C, 1.71 V the sens
-run of the crossings hit signoff sim's 30-minute limit while it ran at low priority beside CI, so
-those two crossings record stab and main only, and every row they record held; the trim mismatch run at ss, the records of D2 and
+stored-code records were made on this tree, and every row held at every crossing; the trim mismatch run at ss, the records of D2 and
 D7 and the model records were made before the front end of D15 and BIAS_OK and were not run
 again. `doc/design_review.rst` lists the review cases with their runs.
 
