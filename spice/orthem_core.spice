@@ -14,6 +14,9 @@ xload VDD DR DN ot_load
 xtrim_n VSS DN VBN VCN EN_N5 EN_N4 EN_N3 EN_N2 EN_N1 EN_N0 ot_trim
 xtrim_r VSS DR VBN VCN EN_R5 EN_R4 EN_R3 EN_R2 EN_R1 EN_R0 ot_trim
 
+* the VREF replica follows the load diode's current at every code
+xvtrim VSS VREF VBN EN_N5 EN_N4 EN_N3 EN_N2 EN_N1 EN_N0 EN_R5 EN_R4 EN_R3 EN_R2 EN_R1 EN_R0 ot_vtrim
+
 * transimpedance amplifier
 xtia VDD VSS DN VREF VOUT FB IB_TIA1 IB_TIA2 ot_tia
 

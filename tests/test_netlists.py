@@ -15,6 +15,7 @@ PORTS = {
     "ot_tia": "VDD VSS INN INP OUT FB IB1 IB2",
     "ot_cmp": "VDD VSS INP INN IB OUT",
     "ot_ladder": "VDD VSS IB_W VG VREF VH VL",
+    "ot_vtrim": "VSS OUT VBN " + " ".join(f"EN_{side}[{bit}]" for side in "NR" for bit in range(5, -1, -1)),
 }
 KIT_DEVICES = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po_\w+|cap_mim_m3_[12])$")
 
