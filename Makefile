@@ -12,7 +12,7 @@ TT := tt_27C_1v80
 SS := ss_0C_1v71
 FF := ff_85C_1v89
 
-CELLS := ot_bias ot_transducer ot_load ot_trim ot_tia ot_cmp ot_ladder
+CELLS := ot_bias ot_transducer ot_load ot_trim ot_tia ot_cmp ot_ladder ot_alpha
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 COSIM := build/rtl/ot_search_cosim.vvp
 

@@ -12,7 +12,7 @@ import orthem  # noqa: E402
 import model_parameters  # noqa: E402
 import model as model_bench  # noqa: E402
 
-CELLS = ["ot_bias", "ot_transducer", "ot_load", "ot_trim", "ot_tia", "ot_cmp", "ot_ladder"]
+CELLS = ["ot_bias", "ot_transducer", "ot_load", "ot_trim", "ot_tia", "ot_cmp", "ot_ladder", "ot_alpha"]
 CODES = range(-63, 64)
 TRANSFER_SPAN_K = 20.0
 TRANSFER_STEP_K = 1.0

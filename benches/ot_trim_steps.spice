@@ -1,6 +1,7 @@
 * ot_trim steps: sink current of one trim array at every code, OUT at the TIA's virtual ground
 .include ../build/cells/ot_bias.spice
 .include ../build/cells/ot_ladder.spice
+.include ../build/cells/ot_alpha.spice
 
 * supply and reference current through source impedances
 vsupply vdd_source 0 {vdd}
@@ -9,11 +10,12 @@ iref vdd iref_pin 5u
 riref vdd iref_pin 100meg
 ciref iref_pin 0 2p
 
-* VBN and VCN from the bias cell, whose other outputs sink from the supply on branches of their own
-xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn bias_ok ot_bias
+* VBN and VCN from the bias cell and the alpha replica; the other outputs sink from the supply on branches of their own
+xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn bias_ok ib_r ib_a ib_d1 ib_d2 ib_d3 itrim ot_bias
+xalpha vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha
 
 * the ladder's VREF, loaded as the VREF pin may be
-xladder vdd 0 ib_w vg vref vh vl ot_ladder
+xladder vdd 0 ib_w vg vref vh vl ib_r ot_ladder
 rvref vref 0 10meg
 cvref vref 0 10p
 

@@ -7,10 +7,11 @@ iref vdd iref_pin 5u
 riref vdd iref_pin 100meg
 ciref iref_pin 0 2p
 
-* bias cell and ladder as in the core
+* bias cell, alpha replica and ladder as in the core
 * the TIA's bias branches sink from the supply on branches of their own
-xbias vdd 0 iref_pin itail vdd 0 ib_cmph ib_cmpl ib_w vbn vcn bias_ok ot_bias
-xladder vdd 0 ib_w vg vref vh vl ot_ladder
+xbias vdd 0 iref_pin itail vdd 0 ib_cmph ib_cmpl ib_w vbn vcn bias_ok ib_r ib_a ib_d1 ib_d2 ib_d3 itrim ot_bias
+xladder vdd 0 ib_w vg vref vh vl ib_r ot_ladder
+xalpha vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha
 
 * an ot_load copy, both halves drawn by the tail current: DR where the sensor holds it at code 0
 xload vdd itail itail ot_load

@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 900 -170 0 0 {name=l246 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l247 lab=VREF}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l248 lab=VSS}
-T {window string, two units per side} 1200 -780 0 0 0.2 0.2 {}
+T {window string, two units per side; its current, IB_W, is a third of the trim reference feed} 1200 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -700 0 0 {name=RW1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -730 0 0 {name=l249 lab=VH}
 C {devices/lab_pin.sym} 1300 -670 0 0 {name=l250 lab=VH_MIDDLE}
@@ -230,6 +230,7 @@ C {devices/opin.sym} -400 -2020 0 0 {name=p284 lab=VG}
 C {devices/opin.sym} -400 -2000 0 0 {name=p285 lab=VREF}
 C {devices/opin.sym} -400 -1980 0 0 {name=p286 lab=VH}
 C {devices/opin.sym} -400 -1960 0 0 {name=p287 lab=VL}
+C {devices/iopin.sym} -400 -1940 0 0 {name=p288 lab=IB_R}
 T {reference: replica of the ot_load diode at its own current, so VREF = DR at code 0} 1900 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -700 0 0 {name=M6 L=5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -730 0 1 {name=l290 lab=VDD}
@@ -237,44 +238,63 @@ C {devices/lab_pin.sym} 1980 -700 0 0 {name=l291 lab=VREF}
 C {devices/lab_pin.sym} 2020 -670 0 1 {name=l292 lab=VREF}
 C {devices/lab_pin.sym} 2020 -700 0 1 {name=l293 lab=VDD}
 T {same size as ot_load's diode, 4 x 5 um} 2060 -720 0 0 0.2 0.2 {}
-T {eight copies of M5: 8 I_W = I_T/2 less 3 %, about what the VREF pin's 10 MOhm draws} 1900 -380 0 0 0.2 0.2 {}
+T {eight copies of M17: 8 I_R = I_T/2 less 3 %, about what the VREF pin's 10 MOhm draws} 1900 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M7 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -330 0 1 {name=l294 lab=VREF}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l295 lab=SINK}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l295 lab=SINK_R}
 C {devices/lab_pin.sym} 2020 -270 0 1 {name=l296 lab=VSS}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l297 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=M8 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -330 0 1 {name=l298 lab=VREF}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l299 lab=SINK}
+C {devices/lab_pin.sym} 2180 -300 0 0 {name=l299 lab=SINK_R}
 C {devices/lab_pin.sym} 2220 -270 0 1 {name=l300 lab=VSS}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l301 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -330 0 1 {name=l302 lab=VREF}
-C {devices/lab_pin.sym} 2380 -300 0 0 {name=l303 lab=SINK}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l303 lab=SINK_R}
 C {devices/lab_pin.sym} 2420 -270 0 1 {name=l304 lab=VSS}
 C {devices/lab_pin.sym} 2420 -300 0 1 {name=l305 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -300 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -330 0 1 {name=l306 lab=VREF}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l307 lab=SINK}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l307 lab=SINK_R}
 C {devices/lab_pin.sym} 2620 -270 0 1 {name=l308 lab=VSS}
 C {devices/lab_pin.sym} 2620 -300 0 1 {name=l309 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=M11 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -330 0 1 {name=l310 lab=VREF}
-C {devices/lab_pin.sym} 2780 -300 0 0 {name=l311 lab=SINK}
+C {devices/lab_pin.sym} 2780 -300 0 0 {name=l311 lab=SINK_R}
 C {devices/lab_pin.sym} 2820 -270 0 1 {name=l312 lab=VSS}
 C {devices/lab_pin.sym} 2820 -300 0 1 {name=l313 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=M12 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -330 0 1 {name=l314 lab=VREF}
-C {devices/lab_pin.sym} 2980 -300 0 0 {name=l315 lab=SINK}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=l315 lab=SINK_R}
 C {devices/lab_pin.sym} 3020 -270 0 1 {name=l316 lab=VSS}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=l317 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -330 0 1 {name=l318 lab=VREF}
-C {devices/lab_pin.sym} 3180 -300 0 0 {name=l319 lab=SINK}
+C {devices/lab_pin.sym} 3180 -300 0 0 {name=l319 lab=SINK_R}
 C {devices/lab_pin.sym} 3220 -270 0 1 {name=l320 lab=VSS}
 C {devices/lab_pin.sym} 3220 -300 0 1 {name=l321 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -300 0 0 {name=M14 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -330 0 1 {name=l322 lab=VREF}
-C {devices/lab_pin.sym} 3380 -300 0 0 {name=l323 lab=SINK}
+C {devices/lab_pin.sym} 3380 -300 0 0 {name=l323 lab=SINK_R}
 C {devices/lab_pin.sym} 3420 -270 0 1 {name=l324 lab=VSS}
 C {devices/lab_pin.sym} 3420 -300 0 1 {name=l325 lab=VSS}
+T {VREF's sink bias: an IREF copy, apart from the window current that follows the trim step} 3700 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -700 0 0 {name=M15 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -730 0 1 {name=l3001 lab=VDD}
+C {devices/lab_pin.sym} 3780 -700 0 0 {name=l3002 lab=IB_R}
+C {devices/lab_pin.sym} 3820 -670 0 1 {name=l3003 lab=IB_R}
+C {devices/lab_pin.sym} 3820 -700 0 1 {name=l3004 lab=VDD}
+T {M1's size} 3880 -720 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -500 0 0 {name=M16 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -530 0 1 {name=l3005 lab=VDD}
+C {devices/lab_pin.sym} 3780 -500 0 0 {name=l3006 lab=IB_R}
+C {devices/lab_pin.sym} 3820 -470 0 1 {name=l3007 lab=SINK_R}
+C {devices/lab_pin.sym} 3820 -500 0 1 {name=l3008 lab=VDD}
+T {M3's size} 3880 -520 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -100 0 0 {name=M17 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -130 0 1 {name=l3009 lab=SINK_R}
+C {devices/lab_pin.sym} 3780 -100 0 0 {name=l3010 lab=SINK_R}
+C {devices/lab_pin.sym} 3820 -70 0 1 {name=l3011 lab=VSS}
+C {devices/lab_pin.sym} 3820 -100 0 1 {name=l3012 lab=VSS}
+T {M4's size} 3880 -120 0 0 0.16 0.16 {}

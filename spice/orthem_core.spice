@@ -6,8 +6,12 @@
 + TDN TGN TSN TDR TGR TSR BIAS_OK
 
 * bias and reference
-xbias VDD VSS IREF TAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN BIAS_OK ot_bias
-xladder VDD VSS IB_W VG VREF VH VL ot_ladder
+xbias VDD VSS IREF TAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN BIAS_OK
++ IB_R IB_A IB_D1 IB_D2 IB_D3 ITRIM ot_bias
+xladder VDD VSS IB_W VG VREF VH VL IB_R ot_ladder
+
+* trim reference and window current, from a replica of the transducer pair
+xalpha VDD VSS IB_A IB_D1 IB_D2 IB_D3 ITRIM ot_alpha
 
 * load and trim legs
 xload VDD DR DN ot_load

@@ -8,13 +8,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = {
-    "ot_bias": "VDD VSS IREF ITAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN BIAS_OK",
+    "ot_bias": "VDD VSS IREF ITAIL IB_TIA1 IB_TIA2 IB_CMPH IB_CMPL IB_W VBN VCN BIAS_OK IB_R IB_A IB_D1 IB_D2 IB_D3 ITRIM",
     "ot_transducer": "D G S B",
     "ot_load": "VDD DR DN",
     "ot_trim": "VSS OUT VBN VCN EN[5] EN[4] EN[3] EN[2] EN[1] EN[0]",
     "ot_tia": "VDD VSS INN INP OUT FB IB1 IB2",
     "ot_cmp": "VDD VSS INP INN IB OUT",
-    "ot_ladder": "VDD VSS IB_W VG VREF VH VL",
+    "ot_ladder": "VDD VSS IB_W VG VREF VH VL IB_R",
+    "ot_alpha": "VDD VSS IB_A IB_D1 IB_D2 IB_D3 ITRIM",
 }
 KIT_DEVICES = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po_\w+|cap_mim_m3_[12])$")
 

@@ -89,7 +89,7 @@ def bench_supply(run):
     """Supply and reference current through source impedances, as orthem.sensor has them."""
     return [f"vsupply vdd_source 0 {run.vdd:.4f}", "rsupply vdd_source vdd 0.5",
             f"iref vdd iref_pin {orthem.IREF}", "riref vdd iref_pin 100meg", "ciref iref_pin 0 2p",
-            "xladder vdd 0 ib_w vg vref vh vl ot_ladder",
+            "xladder vdd 0 ib_w vg vref vh vl ib_r ot_ladder",
             f"rvref vref 0 {orthem.VREF_LOAD[0]}", f"cvref vref 0 {orthem.VREF_LOAD[1]}"]
 
 
@@ -106,7 +106,8 @@ def front_end(run):
     """Bias, ladder, load and both transducers on their wires, with DN held at VREF as the TIA
     holds it: the tail current, the operating point and the current left over at DN."""
     lines = [f".include \"{CORE}\"", *bench_supply(run),
-             "xbias vdd 0 iref_pin tail vdd 0 vdd vdd ib_w vbn vcn bias_ok ot_bias",
+             "xbias vdd 0 iref_pin tail vdd 0 vdd vdd ib_w vbn vcn bias_ok ib_r ib_a ib_d1 ib_d2 ib_d3 itrim ot_bias",
+             "xalpha vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha",
              "edn dn 0 vref 0 1",
              "xload vdd dr dn_load ot_load",
              "vmirror dn_load dn 0",
@@ -196,7 +197,8 @@ def load(run, point):
 def trim(run):
     """One ot_trim array biased by ot_bias with OUT held at VREF: its sink current at codes 0 and 63."""
     lines = [*bench_supply(run),
-             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn bias_ok ot_bias",
+             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd ib_w vbn vcn bias_ok ib_r ib_a ib_d1 ib_d2 ib_d3 itrim ot_bias",
+             "xalpha vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha",
              "eout out_hold 0 vref 0 1", "vsense out_hold out_source 0", "rout out_source out 100"]
     for bit in reversed(range(orthem.CODE_BITS)):
         lines += [f"ven{bit} en{bit}_source 0 0", f"ren{bit} en{bit}_source en{bit} 1k"]
@@ -216,7 +218,8 @@ def tia(run):
     edge_end = STEP_AT_S + STEP_EDGE_S / 2
     edge_start = STEP_AT_S - STEP_EDGE_S / 2
     lines = [f".include \"{CORE}\"", *bench_supply(run),
-             "xbias vdd 0 iref_pin vdd ib_tia1 ib_tia2 ib_cmph ib_cmpl ib_w vbn vcn bias_ok ot_bias",
+             "xbias vdd 0 iref_pin vdd ib_tia1 ib_tia2 ib_cmph ib_cmpl ib_w vbn vcn bias_ok ib_r ib_a ib_d1 ib_d2 ib_d3 itrim ot_bias",
+             "xalpha vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha",
              "xtia vdd 0 dn vref vout dn ib_tia1 ib_tia2 ot_tia",
              "xwire_dn dn tdn 0 ot_wire",
              f"isignal tdn 0 dc 0 pwl(0 0 {edge_start:.6g} 0 {edge_end:.6g} {STEP_CURRENT_A:g})",
@@ -452,7 +455,7 @@ def bias_trip(run):
     low, high, step = TRIP_SWEEP_A
     lines = [f"vsupply vdd_source 0 {run.vdd:.4f}", "rsupply vdd_source vdd 0.5",
              f"iref vdd iref_pin {orthem.IREF}", "riref vdd iref_pin 100meg", "ciref iref_pin 0 2p",
-             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd vdd vbn vcn bias_ok ot_bias",
+             "xbias vdd 0 iref_pin vdd vdd 0 vdd vdd vdd vbn vcn bias_ok vdd vdd 0 vdd 0 itrim ot_bias",
              "cbias_ok bias_ok 0 5f",
              ".control", f"dc iref {low:g} {high:g} {step:g}", "wrdata model_bias_ok.txt v(bias_ok)", ".endc"]
     run.ngspice("model_bias_ok", "\n".join(lines), SIMULATION_MINUTES)
