@@ -11,15 +11,21 @@ import orthem  # noqa: E402
 SPAN_K = 5.0
 STEP_K = 0.1
 CODES = (0, 63, -63)
-# tail and bias sinks, the TIA's output sink and the trim reference's feed: VDS over VDSAT (D5)
+# tail and bias sinks, the TIA's output sink, the trim reference's feed and the alpha replica's
+# sources and sinks: VDS over VDSAT (D5)
 SINKS = {
     "itail_mirror": ("xbias.xm4", "nfet_01v8"), "itail_cascode": ("xbias.xm3", "nfet_01v8"),
     "tia_tail": ("xbias.xm5", "nfet_01v8"), "cmph_tail": ("xbias.xm6", "nfet_01v8"),
-    "cmpl_tail": ("xbias.xm7", "nfet_01v8"), "window_mirror": ("xbias.xm9", "nfet_01v8"),
-    "window_cascode": ("xbias.xm8", "nfet_01v8"), "tia_output_sink": ("xtia.xm7", "nfet_01v8"),
-    "vref_sink": ("xladder.xm7", "nfet_01v8"),
-    "trim_feed_mirror": ("xbias.xm25", "nfet_01v8"), "trim_feed_cascode": ("xbias.xm26", "nfet_01v8_lvt"),
+    "cmpl_tail": ("xbias.xm7", "nfet_01v8"), "vref_feed_mirror": ("xbias.xm9", "nfet_01v8"),
+    "vref_feed_cascode": ("xbias.xm8", "nfet_01v8"), "tia_output_sink": ("xtia.xm7", "nfet_01v8"),
+    "vref_sink": ("xladder.xm7", "nfet_01v8"), "bias_feed_mirror": ("xbias.xm11", "nfet_01v8"),
     "trim_source": ("xbias.xm13", "pfet_01v8_lvt"), "trim_source_cascode": ("xbias.xm29", "pfet_01v8_lvt"),
+    "trim_cascode_bias": ("xbias.xm32", "nfet_01v8"),
+    "window_source": ("xbias.xm33", "pfet_01v8_lvt"), "window_source_cascode": ("xbias.xm34", "pfet_01v8_lvt"),
+    "window_mirror": ("xbias.xm36", "nfet_01v8"), "window_cascode": ("xbias.xm37", "nfet_01v8"),
+    "replica_tail": ("xbias.xm38", "nfet_01v8"), "replica_mirror": ("xalpha.xmp2", "pfet_01v8_lvt"),
+    "dv0_sink": ("xbias.xm41", "nfet_01v8"), "dv0_source_low": ("xbias.xm39", "pfet_01v8_lvt"),
+    "dv0_source_high": ("xbias.xm40", "pfet_01v8_lvt"),
 }
 # the stack from VDD to VSS and the VREF replica beside it: VDS over VDSAT at each code's null
 # (D15); the load is found by its nets, because its extraction names its fingers afresh
