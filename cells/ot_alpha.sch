@@ -6,7 +6,7 @@ S {}
 E {}
 T {Orthem alpha replica: a trim current that follows I_T times alpha} -300 -900 0 0 0.2 0.2 {}
 T {LSB = kappa (I_A/I_T) dV0 / |dVGS/dT| (tanh x / x), x = dV0 (gm/Id) / 2, kappa = I_u/dI = 1/28. The replica sits at the transducers' L and current density, so gm/Id cancels at every corner and temperature.} -300 -860 0 0 0.16 0.16 {}
-T {dV0 = V(gate_a) * 2/56 of a res_high_po string, and V(gate_a) = VGS(M1) - VGS(M2) + VGS(M3): three IREF copies, no loop. The lvt follower's PTAT share sets the tempco that cancels tanh x / x and the drift of |dVGS/dT|.} -300 -830 0 0 0.16 0.16 {}
+T {dV0 = 2/56 of V(IB_D3), a res_high_po string, and V(IB_D3) = VGS(M1) - VGS(M2) + VGS(M3), three devices on IREF copies with no loop, so no start-up is needed. ITRIM = I_A tanh x feeds the 28-unit trim reference and, a third of it, the window. The lvt follower's PTAT share sets the tempco that cancels tanh x / x and the drift of |dVGS/dT|.} -300 -830 0 0 0.16 0.16 {}
 T {IREF enters dV0 only through the VGS logarithms, and no resistor value enters it.} -300 -800 0 0 0.16 0.16 {}
 C {devices/iopin.sym} -300 -700 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -680 0 0 {name=p2 lab=VSS}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1520 -330 0 1 {name=l1021 lab=VDD}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l1022 lab=IB_D1}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l1023 lab=IB_D2}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l1024 lab=VSS}
-T {wide lvt follower, weak inversion: its VGS is M1's less 0.4 V and a PTAT share} 1580 -320 0 0 0.16 0.16 {}
+T {wide lvt follower, weak inversion: its source sits 0.21 V up, the lvt VT step and a PTAT share, which keeps the sink 0.12 V over VDSAT} 1580 -320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M3 L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -330 0 1 {name=l1025 lab=IB_D3}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l1026 lab=IB_D3}
