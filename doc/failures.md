@@ -317,3 +317,38 @@ codes 0.047 K at most (0.073 K before), and at ff_85C_1v89 0.036 K and 0.059 K (
 
 The feed's mirror M25 first sat behind a copy of M19's cascode and kept only 0.097 V over VDSAT
 at ss_0C_1v71, as M11 does. Its cascode M26 now has twice the width, which gives 0.117 V.
+
+## The first dV0 source followed IREF times a resistor
+The dV0 source stacks a diode (M1), an lvt follower (M2) and a second diode (M3), and the string
+that sets dV0 hangs from M3's gate. In the first sizing M2's sink drew less than M3's feed (1 uA
+against 1.2 uA). The follower then carries nothing, M3's surplus has only the string to go to,
+and the top of the string settles at R times the difference of two IREF copies: on the cell
+with ideal currents the trim step moved 9 % with IREF ±10 % and 14 % from 0 to 85 C. The sink
+now draws 1.97 uA against 0.91 uA, so M2 keeps about 1.25 uA and the stack sets the level.
+
+## A VREF sink copy with 2 um fingers carried 16 % more
+M8 and M9 fed VREF's sinks with 0.606 uA, four 1 um fingers of the main mirror's 33. Taking
+both to two 2 um fingers, which cures the DC fallback of the cascode M8, raised M9's current to
+0.705 uA by the narrow-width effect, and VREF fell 19 mV below DR at tt_27C_1v80 (vref bench,
+schematic). Only the cascode M8 has 2 um fingers now, and M9 keeps M2's 1 um fingers: -0.6 mV
+at tt, 3.3 mV at ss_0C_1v71 and -5.1 mV at ff_85C_1v89.
+
+## The trim step still follows IREF by about 2 % in 10 %
+With IREF 4.5 or 5.5 uA the trim step moves 2.2 % at the sensor (stored bench, 0.34 K at the
+code found for -15 K, every corner), against a plan of 1 %. Two parts add up. The transducers'
+alpha itself falls about 1 % for 10 % more IREF, because |dVGS/dT| shrinks as the current
+density rises, and today's IREF-ratio trim unit already moves the stored reading 0.24 K for it.
+The dV0 source adds about 1 %: VGS(M1) - VGS(M2) + VGS(M3) rises with IREF by about three
+logarithm terms (M1 and M3 sit in moderate inversion, and the string's current raises M3's
+share), 8 mV on 0.82 V. A source made of weak-inversion VGS terms and a PTAT difference can only
+rise with IREF, and the sizings that cut its logarithm terms lost the follower's headroom or the
+PTAT share. The row (0.35 K) holds at tt, ss and ff by 10 to 16 mK; the aim of 0.2 K is not met.
+
+## DC points still fall back to gmin stepping in ot_bias
+With `.option gminsteps=0 srcsteps=0`, ot_bias alone with ideal sources falls back at 3 of 19
+points (op and a temperature sweep 0 to 85 C at tt), and with ot_alpha and ot_ladder attached
+at 16 of 19. The same deck with the cell before this change and M8 at two fingers also falls
+back at 3 points, so the cause predates ot_alpha. Removing the 28-unit trim reference (M15 and
+its 56 stacked segments) leaves no fallback; its middle node trim_m sits at 57 mV, with the
+lower segments deep in triode. The finger count of the cascode M15 moves the count (nf = 14 or
+56 gives 1) but does not clear it. The unit must stay ot_trim's drawn unit, so this is open.
