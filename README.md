@@ -26,7 +26,8 @@ The macro runs from 1.71 to 1.89 V and from 0 to 85 C.
  ─ ─ ─│─ ─ 500 um wires ─ ─ ─ ─ ─│─ ─ ─ (the chip places the transducers) ─ ─ ─ ─
       │ ot_transducer R     ot_transducer N (beside the PA)
       │      └────── TAIL ──────┘  gates on VG
- IREF ─► ot_bias ─► ITAIL, TIA, comparator and window currents, trim gate biases, BIAS_OK
+ IREF ─► ot_bias ─► ITAIL, TIA, comparator and VREF sink currents, trim gate biases, BIAS_OK
+          ot_alpha (replica pair, dV0 source) ─► ITRIM ─► trim reference and window current
                     DN ─► ot_tia (two-stage Miller, Rf ‖ Cf) ─► VOUT (pin, 10 pF)
                     VOUT ─► ot_cmp H ─► ABOVE      VOUT ─► ot_cmp L ─► BELOW
  CLK RST_N START LOAD BIAS_OK ─► ot_search ─► EN_N[5:0] EN_R[5:0] CODE[6:0] DONE SAT
@@ -34,7 +35,10 @@ The macro runs from 1.71 to 1.89 V and from 0 to 85 C.
 
 VOUT − VREF = Rf·(I_N − I_R) + Rf·I_u·(units on side N − units on side R), with
 I_N − I_R = I_T·tanh(α·ΔT/2). A positive code enables side R and cancels a positive offset
-temperature. One trim unit is worth 2·I_u/(I_T·α), about 0.47 K at typical.
+temperature. One trim unit is worth 2·I_u/(I_T·α). ot_alpha, a replica of the transducer pair
+at their L and current density with its gates a fixed dV0 apart, makes I_u follow I_T·α, so a
+unit is worth about 0.38 K at every die temperature from 0 to 85 C, and a code stored at one
+temperature holds at another (`doc/design_review.rst`, D20 to D24).
 
 The TIA holds DN at VREF, and ot_ladder takes VREF from a replica of the load diode at the
 load's current, so both transducer drains and both load halves sit at one voltage and move
@@ -146,8 +150,9 @@ self-checking bench around that model (`selfcheck`), a reset test (`reset`) and 
 OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, run by the `flow` bench or `make flow`, with its
 output in `build/flow`). The datasheet describes their use.
 
-Eight planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
-can fail: a Miller capacitor cut to a tenth (phase_margin), a leg-4 and a leg-5 trim unit swapped
+Nine planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
+can fail: a Miller capacitor cut to a tenth (phase_margin), the alpha replica drawn at the kit's
+minimum length (stored_code_shift, 0.49 K at tt_27C_1v80 against 0.35 K), a leg-4 and a leg-5 trim unit swapped
 in the drawing (the layout centroid test), the load's output half drawn and entered with a
 shorter channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter
 path (model_agreement), DONE set without ending the search (selfcheck), the synchronized BIAS_OK
