@@ -134,7 +134,8 @@ stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff 
 high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`), the
 sensor without a reference current (`main-noiref`) and with IREF raised together with START
 (`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,
-which misses by 1.3 to 2.6 K and is open), and two records of the real-number model at typical
+which missed by 1.3 to 2.6 K before ot_alpha and was not run again; the `stored` bench now
+holds this at every corner at DC), and two records of the real-number model at typical
 (`model-transfer`, `model-reading`). The crossings, the no-reference, late-reference and
 stored-code records were made on this tree, and every row held at every crossing; the trim mismatch run at ss, the records of D2 and
 D7 and the model records were made before the front end of D15 and BIAS_OK and were not run

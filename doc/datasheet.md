@@ -16,10 +16,10 @@ feedback string (Rf, about 460 kOhm) sets the transimpedance:
     VOUT − VREF = Rf·(g·I_T·tanh(a/2) + I_os + I_u·(n_N − w_R·n_R)),   a = α·ΔT + κ·ΔT²/2
 
 with ΔT = T_N − T_R, α the transducers' relative temperature coefficient (2.4 to 3.2 %/K), κ its
-curvature in the pair (about −1e-4 /K²), I_T the tail current, I_u one trim unit (about 66 nA),
+curvature in the pair (about −1e-4 /K²), I_T the tail current, I_u one trim unit (about 54 nA at 27 C, following I_T·α),
 n_N and n_R the units switched on each side, and g, I_os and w_R the small terms of the load
 mirror and the source wires described under "Real-number model". One trim unit is worth about
-0.47 K at typical.
+0.38 K at every die temperature ("A stored code at another temperature").
 
 ## Block diagram
 
@@ -177,20 +177,33 @@ scaling the typical runs at 4 and 6 uA), so the tolerance is not wider. The trip
 
 ## A stored code at another temperature
 
-One trim unit is worth 2·I_u/(I_T·α) in kelvin, and α falls about as 1/T, so a code found at one
-die temperature does not null the same offset at another. `make stored-code-temperature` searches
-at tt_27C_1v80 with the offset held, then loads the code with LOAD at 0 C and 85 C (tt, 1.80 V)
-with the same offset:
+One trim unit is worth 2·I_u/(I_T·α) in kelvin. α falls about as 1/T, so ot_alpha makes I_u
+follow it: a replica of the transducer pair, at their L and current density, has its gates dV0
+apart, and its difference current I_A·tanh(dV0·(gm/Id)/2) feeds the trim reference (28 units)
+and, a third of it, the window. Then
 
-| toff | code found at 27 C | null error at 27 C | loaded at 0 C | loaded at 85 C |
-|---|---|---|---|---|
-| −15 K | −32 | 0.09 K | 1.34 K | 2.64 K |
-| +15 K | +31 | 0.27 K | 1.53 K | 2.42 K |
+    LSB = (1/28)·(I_A/I_T)·dV0/|dVGS/dT|·(tanh x/x),   x = dV0·(gm/Id)/2
 
-(`doc/runs/stored-code-temperature.txt`, schematic with ot_load and ot_trim extracted.)
+and gm/Id cancels at every corner and temperature. dV0 is 2/56 of a res_high_po string under
+VGS(M1) − VGS(M2) + VGS(M3) of three IREF-fed devices, about 30 mV, whose small negative slope
+cancels the rise of tanh x/x and the drift of |dVGS/dT| with temperature.
 
-A stored code is therefore good to about a kelvin only near the temperature at which it was
-found. For a null at the operating temperature, run a fresh search there.
+The `stored` bench searches at 27 C with the offset held, then reads the found code at DC with
+the die at 0 and 85 C, and at 27 C with IREF at 4.5 and 5.5 uA, the temperature equivalent
+refitted at each die temperature. The reading error is (VOUT − VREF) over the local slope, and
+the row holds its move against 27 C and 5 uA (schematic, `signoff sim ... stored`):
+
+| corner | trim step at 0 / 27 / 85 C (K) | worst move, ±8 and ±15 K (K) | the same, ±20 K (K) |
+|---|---|---|---|
+| tt_27C_1v80 | 0.382 / 0.382 / 0.382 | 0.334 | 0.449 |
+| ss_0C_1v71 | 0.384 / 0.385 / 0.385 | 0.337 | 0.445 |
+| ff_85C_1v89 | 0.379 / 0.379 / 0.379 | 0.340 | 0.447 |
+
+The die temperature alone moves the reading by at most 0.09 K at ±15 K. The worst move comes
+from IREF: the trim step rises about 2.2 % for 10 % more IREF, partly because α itself falls
+with the current density. Before ot_alpha the same bench gave 2.73 K at tt (trim step 0.43,
+0.47 and 0.56 K at 0, 27 and 85 C). `make stored-code-temperature`, the transient record with
+LOAD (`doc/runs/stored-code-temperature.txt`), dates from before ot_alpha and was not run again.
 
 ## Logic implementation
 
