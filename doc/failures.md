@@ -352,3 +352,8 @@ back at 3 points, so the cause predates ot_alpha. Removing the 28-unit trim refe
 its 56 stacked segments) leaves no fallback; its middle node trim_m sits at 57 mV, with the
 lower segments deep in triode. The finger count of the cascode M15 moves the count (nf = 14 or
 56 gives 1) but does not clear it. The unit must stay ot_trim's drawn unit, so this is open.
+Most of the fallbacks of the three cells together come from ot_bias driving ot_ladder: with
+ot_alpha replaced by ideal sources the count is 18, with ot_ladder replaced 6, with both 3, and
+ot_ladder alone on ideal sinks has none. Neither the finger counts of the cascodes M8 and M37
+(one, two or four fingers) nor the ladder's PMOS diodes (lvt, two fingers, twice the width)
+change it, so the cause is not found yet.
