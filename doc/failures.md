@@ -352,8 +352,11 @@ back at 3 points, so the cause predates ot_alpha. Removing the 28-unit trim refe
 its 56 stacked segments) leaves no fallback; its middle node trim_m sits at 57 mV, with the
 lower segments deep in triode. The finger count of the cascode M15 moves the count (nf = 14 or
 56 gives 1) but does not clear it. The unit must stay ot_trim's drawn unit, so this is open.
-Most of the fallbacks of the three cells together come from ot_bias driving ot_ladder: with
-ot_alpha replaced by ideal sources the count is 18, with ot_ladder replaced 6, with both 3, and
-ot_ladder alone on ideal sinks has none. Neither the finger counts of the cascodes M8 and M37
-(one, two or four fingers) nor the ladder's PMOS diodes (lvt, two fingers, twice the width)
-change it, so the cause is not found yet.
+Most of the fallbacks of the three cells together come from the two cascoded sinks that feed
+the ladder's PMOS diodes, M8 (IB_R) and M37 (IB_W), each a VCN-gated cascode on an L = 4 copy.
+With both cascodes taken out the three cells fall back at 6 points instead of 15, whatever the
+cascodes' finger count (one, two or four) and whatever the ladder's diodes (lvt, two fingers,
+twice the width). Without them, though, the copies see the diode's 0.46 to 0.77 V instead of
+0.2 V and rise 2.5 to 4.6 % (IB_R) and 2.6 to 5.2 % (IB_W), which moves VREF toward its 10 mV
+limit at ff_85C_1v89, so they stay. Of the 6 left, about 4 come from the ITRIM node (the trim
+diode M27 against the replica's MP2 and MA): cut there, 2 remain. This is open.
