@@ -113,6 +113,26 @@ the trim legs carry most current; at code 0 it is 5.1 mK. The supply shift at th
 is larger than at code 0 because the sensitivity itself rises by 0.25 to 0.5 % across the supply
 range, which moves the reading in proportion to the null's distance from 0 K (`doc/failures.md`).
 
+ot_alpha came after that whole run. The figures it touches were run again bench by bench with
+`signoff sim` at each corner (schematic, ot_load and ot_trim extracted), not as a whole run:
+
+| figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
+|---|---|---|---|---|---|
+| move of a code found at 27 C, read at 0 or 85 C or with IREF ±10 %, ±8 and ±15 K (K) | ≤ 0.35 (own row) | 0.334 | 0.337 | 0.340 | `stored` |
+| the same over ±20 K (K) | (printed) | 0.449 | 0.445 | 0.447 | `stored` |
+| trim step at 0 / 27 / 85 C, positive side (K) | (printed) | 0.382 / 0.382 / 0.382 | 0.384 / 0.385 / 0.385 | 0.379 / 0.379 / 0.379 | `stored` |
+| null range (K) | ≥ 20 | 24.2 | 24.4 | 24.1 | `trim` |
+| least overlap of adjacent codes (mV) | > 0 | 13.9 | 15.2 | 10.9 | `trim` |
+| noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.2 (code +63) | | | `noise` |
+| VREF less DR of an ot_load copy (mV) | ±10 (own row) | −0.6 | 3.3 | −5.1 | `vref` |
+
+Before ot_alpha the `stored` bench gave 2.73 K at tt_27C_1v80, with a trim step of 0.43, 0.47
+and 0.56 K at 0, 27 and 85 C. The worst move now comes from IREF at 4.5 uA, not from the die
+temperature, which alone moves the reading by at most 0.09 K (`doc/failures.md`). ot_alpha and
+its feeds add about 5.3 uA, 9.6 uW at tt_27C_1v80 (ot_bias, ot_alpha and ot_ladder at DC against
+the cells before it); `main`, `sens` at ss and ff, `model`, `stab` and `selfcheck` were not run
+again.
+
 The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
 and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
 their rows):
