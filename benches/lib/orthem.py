@@ -465,14 +465,37 @@ def walk_code(read, vdd, limit=2 ** CODE_BITS - 1):
             raise BenchError(f"the search walks past code {code - (1 if above else -1)} with the window still outside")
 
 
+TIE_K = 0.002
+
+
+def tie_break(read_at, offset, vdd):
+    """The ABOVE and BELOW levels at `offset`, or, where one lies between logic levels, at
+    `offset` + TIE_K. A DC point can land inside a comparator's own gain band (about 0.2 mV of
+    VOUT, a few mK), where noise decides on the chip; the search then reads the point 2 mK
+    higher. read_at(offset) returns the two levels."""
+    levels = read_at(offset)
+    if levels is None or len(levels) != 2:
+        raise BenchError(f"wanted the ABOVE and BELOW levels, got {levels}")
+    if any(0.3 * vdd < float(level) < 0.7 * vdd for level in levels):
+        return read_at(offset + TIE_K)
+    return levels
+
+
 def search_code(run, fit_file, offset, name=None):
     """The code that ot_search reaches for an offset temperature on the near transducer, from
     DC operating points of the whole sensor (one a step), and the codes passed on the way."""
     body = "\n".join([sensor(run, fit_file, static_code=0), f"vtemp_n temp_n 0 {offset:.6g}", "vtemp_r temp_r 0 0"])
     tag = f"{'m' if offset < 0 else 'p'}{abs(offset):g}".replace(".", "p")
     with Session(run, name or f"search_{tag}", body) as session:
-        return walk_code(lambda code: session.ask([*set_code_commands(code, run.vdd), "op"], ["v(above)", "v(below)"]),
-                         run.vdd)
+        def read(code):
+            commands = set_code_commands(code, run.vdd)
+
+            def read_at(at):
+                return session.ask([*commands, f"alter vtemp_n dc = {at:.6g}", "op"], ["v(above)", "v(below)"])
+
+            return tie_break(read_at, offset, run.vdd)
+
+        return walk_code(read, run.vdd)
 
 
 # measurements
