@@ -360,3 +360,11 @@ twice the width). Without them, though, the copies see the diode's 0.46 to 0.77 
 0.2 V and rise 2.5 to 4.6 % (IB_R) and 2.6 to 5.2 % (IB_W), which moves VREF toward its 10 mV
 limit at ff_85C_1v89, so they stay. Of the 6 left, about 4 come from the ITRIM node (the trim
 diode M27 against the replica's MP2 and MA): cut there, 2 remain. This is open.
+
+## A DC search stopped inside a comparator's gain band
+With the trim step at 0.38 K, the sens bench at ff_85C_1v89 walked to code 32 for +12.5 K and
+found ABOVE at 0.64 V: VOUT sat 1.45 mV below VH, 0.1 mV from the comparator's trip, where its
+DC gain of about 3000 leaves the output between logic levels. Such a point is a coincidence of
+the step and the offset (a band of a few mK against a 0.38 K step), and on the chip noise decides
+it. `orthem.search_code` now reads such a point again 2 mK higher, and fails as before if the
+output is still between levels.
