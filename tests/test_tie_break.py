@@ -30,15 +30,15 @@ def test_clean_levels_are_read_once():
 
 
 def test_a_level_in_the_band_is_read_again_higher():
-    # the point lands on the trip, inside the band; 2 mK higher it is a clean high
-    read_at = comparator(trip=12.5, band=0.001)
+    # the point lands on the trip, inside a 15 mK band; 20 mK higher it is a clean high
+    read_at = comparator(trip=12.5, band=0.0075)
     assert 0.3 * VDD < read_at(12.5)[0] < 0.7 * VDD
     assert orthem.tie_break(read_at, 12.5, VDD) == (VDD, 0.0)
 
 
 def test_a_below_level_in_the_band_is_read_again_as_well():
     def read_at(offset):
-        return (0.0, 0.9) if offset < 12.501 else (0.0, 0.0)
+        return (0.0, 0.9) if offset < 12.51 else (0.0, 0.0)
     assert orthem.tie_break(read_at, 12.5, VDD) == (0.0, 0.0)
 
 

@@ -465,14 +465,14 @@ def walk_code(read, vdd, limit=2 ** CODE_BITS - 1):
             raise BenchError(f"the search walks past code {code - (1 if above else -1)} with the window still outside")
 
 
-TIE_K = 0.002
+TIE_K = 0.02
 
 
 def tie_break(read_at, offset, vdd):
     """The ABOVE and BELOW levels at `offset`, or, where one lies between logic levels, at
-    `offset` + TIE_K. A DC point can land inside a comparator's own gain band (about 0.2 mV of
-    VOUT, a few mK), where noise decides on the chip; the search then reads the point 2 mK
-    higher. read_at(offset) returns the two levels."""
+    `offset` + TIE_K. A DC point can land inside a comparator's own gain band (a full swing of
+    its output takes about 0.7 mV of VOUT, 15 mK at ff_85C_1v89), where noise decides on the
+    chip; the search then reads the point 20 mK higher. read_at(offset) returns the two levels."""
     levels = read_at(offset)
     if levels is None or len(levels) != 2:
         raise BenchError(f"wanted the ABOVE and BELOW levels, got {levels}")

@@ -364,7 +364,7 @@ diode M27 against the replica's MP2 and MA): cut there, 2 remain. This is open.
 ## A DC search stopped inside a comparator's gain band
 With the trim step at 0.38 K, the sens bench at ff_85C_1v89 walked to code 32 for +12.5 K and
 found ABOVE at 0.64 V: VOUT sat 1.45 mV below VH, 0.1 mV from the comparator's trip, where its
-DC gain of about 3000 leaves the output between logic levels. Such a point is a coincidence of
-the step and the offset (a band of a few mK against a 0.38 K step), and on the chip noise decides
-it. `orthem.search_code` now reads such a point again 2 mK higher, and fails as before if the
-output is still between levels.
+DC gain leaves the output between logic levels (a full swing takes about 0.7 mV of VOUT, 15 mK).
+Such a point is a coincidence of the step and the offset, and on the chip noise decides it.
+`orthem.search_code` now reads such a point again 20 mK higher, and fails as before if the
+output is still between levels. A first try at 2 mK stopped again at ABOVE = 0.91 V.
