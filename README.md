@@ -125,15 +125,14 @@ ot_alpha came after that whole run. The figures it touches were run again bench 
 | least overlap of adjacent codes (mV) | > 0 | 13.9 | 15.2 | 10.9 | `trim` |
 | noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.2 (code +63) | | | `noise` |
 | VREF less DR of an ot_load copy (mV) | ±10 (own row) | −0.6 | 3.3 | −5.1 | `vref` |
-| least sink margin VDS − VDSAT, every feed of ot_alpha included (V) | ≥ 0.1 (own row) | 0.119 | 0.107 | | `sens` |
-| shift of the reading across 1.71 to 1.89 V at the searched codes (K) | ≤ 0.1 (own row) | 0.018 | 0.034 | | `sens` |
+| least sink margin VDS − VDSAT, every feed of ot_alpha included (V) | ≥ 0.1 (own row) | 0.119 | 0.107 | 0.108 | `sens` |
+| shift of the reading across 1.71 to 1.89 V at the searched codes (K) | ≤ 0.1 (own row) | 0.018 | 0.034 | 0.047 | `sens` |
 
 Before ot_alpha the `stored` bench gave 2.73 K at tt_27C_1v80, with a trim step of 0.43, 0.47
 and 0.56 K at 0, 27 and 85 C. The worst move now comes from IREF at 4.5 uA, not from the die
 temperature, which alone moves the reading by at most 0.09 K (`doc/failures.md`). ot_alpha and
 its feeds add about 5.3 uA, 9.6 uW at tt_27C_1v80 (ot_bias, ot_alpha and ot_ladder at DC against
-the cells before it); `main`, `model`, `stab` and `selfcheck` were not run again, and `sens` at
-ff_85C_1v89 had not finished when these figures were written.
+the cells before it); `main`, `model`, `stab` and `selfcheck` were not run again.
 
 The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
 and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
