@@ -26,7 +26,8 @@ The macro runs from 1.71 to 1.89 V and from 0 to 85 C.
  ─ ─ ─│─ ─ 500 um wires ─ ─ ─ ─ ─│─ ─ ─ (the chip places the transducers) ─ ─ ─ ─
       │ ot_transducer R     ot_transducer N (beside the PA)
       │      └────── TAIL ──────┘  gates on VG
- IREF ─► ot_bias ─► ITAIL, TIA, comparator and window currents, trim gate biases, BIAS_OK
+ IREF ─► ot_bias ─► ITAIL, TIA, comparator and VREF sink currents, trim gate biases, BIAS_OK
+          ot_alpha (replica pair, dV0 source) ─► ITRIM ─► trim reference and window current
                     DN ─► ot_tia (two-stage Miller, Rf ‖ Cf) ─► VOUT (pin, 10 pF)
                     VOUT ─► ot_cmp H ─► ABOVE      VOUT ─► ot_cmp L ─► BELOW
  CLK RST_N START LOAD BIAS_OK ─► ot_search ─► EN_N[5:0] EN_R[5:0] CODE[6:0] DONE SAT
@@ -34,7 +35,10 @@ The macro runs from 1.71 to 1.89 V and from 0 to 85 C.
 
 VOUT − VREF = Rf·(I_N − I_R) + Rf·I_u·(units on side N − units on side R), with
 I_N − I_R = I_T·tanh(α·ΔT/2). A positive code enables side R and cancels a positive offset
-temperature. One trim unit is worth 2·I_u/(I_T·α), about 0.47 K at typical.
+temperature. One trim unit is worth 2·I_u/(I_T·α). ot_alpha, a replica of the transducer pair
+at their L and current density with its gates a fixed dV0 apart, makes I_u follow I_T·α, so a
+unit is worth about 0.38 K at every die temperature from 0 to 85 C, and a code stored at one
+temperature holds at another (`doc/design_review.rst`, D20 to D24).
 
 The TIA holds DN at VREF, and ot_ladder takes VREF from a replica of the load diode at the
 load's current, so both transducer drains and both load halves sit at one voltage and move
@@ -109,6 +113,27 @@ the trim legs carry most current; at code 0 it is 5.1 mK. The supply shift at th
 is larger than at code 0 because the sensitivity itself rises by 0.25 to 0.5 % across the supply
 range, which moves the reading in proportion to the null's distance from 0 K (`doc/failures.md`).
 
+ot_alpha came after that whole run. The figures it touches were run again bench by bench with
+`signoff sim` at each corner (schematic, ot_load and ot_trim extracted), not as a whole run:
+
+| figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
+|---|---|---|---|---|---|
+| move of a code found at 27 C, read at 0 or 85 C or with IREF ±10 %, ±8 and ±15 K (K) | ≤ 0.35 (own row) | 0.334 | 0.337 | 0.340 | `stored` |
+| the same over ±20 K (K) | (printed) | 0.449 | 0.445 | 0.447 | `stored` |
+| trim step at 0 / 27 / 85 C, positive side (K) | (printed) | 0.382 / 0.382 / 0.382 | 0.384 / 0.385 / 0.385 | 0.379 / 0.379 / 0.379 | `stored` |
+| null range (K) | ≥ 20 | 24.2 | 24.4 | 24.1 | `trim` |
+| least overlap of adjacent codes (mV) | > 0 | 13.9 | 15.2 | 10.9 | `trim` |
+| noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.2 (code +63) | | | `noise` |
+| VREF less DR of an ot_load copy (mV) | ±10 (own row) | −0.6 | 3.3 | −5.1 | `vref` |
+| least sink margin VDS − VDSAT, every feed of ot_alpha included (V) | ≥ 0.1 (own row) | 0.119 | 0.107 | 0.108 | `sens` |
+| shift of the reading across 1.71 to 1.89 V at the searched codes (K) | ≤ 0.1 (own row) | 0.018 | 0.034 | 0.047 | `sens` |
+
+Before ot_alpha the `stored` bench gave 2.73 K at tt_27C_1v80, with a trim step of 0.43, 0.47
+and 0.56 K at 0, 27 and 85 C. The worst move now comes from IREF at 4.5 uA, not from the die
+temperature, which alone moves the reading by at most 0.09 K (`doc/failures.md`). ot_alpha and
+its feeds add about 5.3 uA, 9.6 uW at tt_27C_1v80 (ot_bias, ot_alpha and ot_ladder at DC against
+the cells before it); `main`, `model`, `stab` and `selfcheck` were not run again.
+
 The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
 and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
 their rows):
@@ -130,7 +155,8 @@ stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff 
 high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`), the
 sensor without a reference current (`main-noiref`) and with IREF raised together with START
 (`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,
-which misses by 1.3 to 2.6 K and is open), and two records of the real-number model at typical
+which missed by 1.3 to 2.6 K before ot_alpha and was not run again; the `stored` bench now
+holds this at every corner at DC), and two records of the real-number model at typical
 (`model-transfer`, `model-reading`). The crossings, the no-reference, late-reference and
 stored-code records were made on this tree, and every row held at every crossing; the trim mismatch run at ss, the records of D2 and
 D7 and the model records were made before the front end of D15 and BIAS_OK and were not run
@@ -146,8 +172,9 @@ self-checking bench around that model (`selfcheck`), a reset test (`reset`) and 
 OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, run by the `flow` bench or `make flow`, with its
 output in `build/flow`). The datasheet describes their use.
 
-Eight planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
-can fail: a Miller capacitor cut to a tenth (phase_margin), a leg-4 and a leg-5 trim unit swapped
+Nine planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
+can fail: a Miller capacitor cut to a tenth (phase_margin), the alpha replica drawn at the kit's
+minimum length (stored_code_shift, 0.49 K at tt_27C_1v80 against 0.35 K), a leg-4 and a leg-5 trim unit swapped
 in the drawing (the layout centroid test), the load's output half drawn and entered with a
 shorter channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter
 path (model_agreement), DONE set without ending the search (selfcheck), the synchronized BIAS_OK
