@@ -179,8 +179,8 @@ def shift_sweep_ends(null):
 
 
 def supply_shift_figures(points, sweeps):
-    """Each point's signed shift at either supply end and its larger magnitude, the worse of the
-    two trimmed points (supply_shift_trimmed_k) and the worst of all (supply_shift_ends_k).
+    """Each point's signed shift at either supply end and across the range, and the largest
+    magnitude of the three, the worse of the two trimmed points (supply_shift_trimmed_k) and the worst of all (supply_shift_ends_k).
     sweeps maps a label to the wrdata sweeps (offset, VOUT, offset, VREF) at nominal, low and
     high supply; the sensitivity is the nominal sweep's own slope at the null."""
     if sorted(points) != sorted(SHIFT_POINTS) or sorted(sweeps) != sorted(SHIFT_POINTS):

@@ -275,15 +275,33 @@ def test_supply_shift_known_answer():
     assert null == pytest.approx(1.1)
     assert shifts["low"] == pytest.approx(-0.018 / 0.065)
     assert shifts["high"] == pytest.approx(0.020 / 0.065)
-    assert worst == pytest.approx(0.020 / 0.065)
+    assert shifts["across"] == pytest.approx(0.038 / 0.065)
+    assert worst == pytest.approx(0.038 / 0.065)
+
+
+def test_supply_shift_takes_the_move_across_the_range():
+    # each end alone moves 0.06 K or less, the reading moves 0.11 K from one end to the other
+    offset, error, slope, moved = supply_sweeps(low_mv=-0.06 * 65, high_mv=0.05 * 65)
+    _, shifts, worst = orthem.supply_shift(offset, error, slope, moved)
+    assert max(abs(shifts["low"]), abs(shifts["high"])) == pytest.approx(0.06)
+    assert shifts["across"] == pytest.approx(0.11)
+    assert worst == pytest.approx(0.11)
 
 
 @pytest.mark.parametrize("low_mv, high_mv", [(-30.0, 10.0), (10.0, -30.0)])
-def test_supply_shift_takes_the_larger_magnitude_in_either_order(low_mv, high_mv):
+def test_supply_shift_across_keeps_its_sign_in_either_order(low_mv, high_mv):
+    offset, error, slope, moved = supply_sweeps(low_mv=low_mv, high_mv=high_mv)
+    _, shifts, worst = orthem.supply_shift(offset, error, slope, moved)
+    assert worst == pytest.approx(0.040 / 0.065)
+    assert shifts["across"] == pytest.approx((high_mv - low_mv) * 1e-3 / 0.065)
+
+
+@pytest.mark.parametrize("low_mv, high_mv", [(5.0, 30.0), (30.0, 5.0)])
+def test_supply_shift_takes_an_end_when_both_move_one_way(low_mv, high_mv):
     offset, error, slope, moved = supply_sweeps(low_mv=low_mv, high_mv=high_mv)
     _, shifts, worst = orthem.supply_shift(offset, error, slope, moved)
     assert worst == pytest.approx(0.030 / 0.065)
-    assert min(shifts.values()) == pytest.approx(-0.030 / 0.065)
+    assert abs(shifts["across"]) == pytest.approx(0.025 / 0.065)
 
 
 def test_supply_shift_refuses_garbled_input():
@@ -293,11 +311,16 @@ def test_supply_shift_refuses_garbled_input():
     with pytest.raises(orthem.BenchError):
         orthem.supply_shift(offset, error, 0.0, moved)
     with pytest.raises(orthem.BenchError):
-        orthem.supply_shift(offset, error, slope, {"low": (moved["low"][0][:12], moved["low"][1][:12])})
+        orthem.supply_shift(offset, error, slope, {"low": (moved["low"][0][:12], moved["low"][1][:13]),
+                                                   "high": moved["high"]})
     with pytest.raises(orthem.BenchError):
-        orthem.supply_shift(offset, error, slope, {"low": (moved["low"][0], np.full(21, np.nan))})
+        orthem.supply_shift(offset, error, slope, {"low": (moved["low"][0], np.full(21, np.nan)), "high": moved["high"]})
     with pytest.raises(orthem.BenchError):
         orthem.supply_shift(offset, error, slope, {})
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, error, slope, {"low": moved["low"]})
+    with pytest.raises(orthem.BenchError):
+        orthem.supply_shift(offset, error, slope, {"low": moved["low"], "middle": moved["high"]})
 
 
 # the main bench without a reference current

@@ -227,22 +227,33 @@ def test_supply_shift_figures_known_answer():
     figures = sens_bench.supply_shift_figures(points, sweeps)
     assert figures["supply_shift_trimmed_m17p5_low_k"] == pytest.approx(-0.1, rel=1e-6)
     assert figures["supply_shift_trimmed_m17p5_high_k"] == pytest.approx(0.03, rel=1e-6)
-    assert figures["supply_shift_trimmed_m17p5_k"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["supply_shift_trimmed_m17p5_across_k"] == pytest.approx(0.13, rel=1e-6)
+    assert figures["supply_shift_trimmed_m17p5_k"] == pytest.approx(0.13, rel=1e-6)
     assert figures["supply_shift_trimmed_m17p5_null_k"] == pytest.approx(-17.62, abs=1e-9)
     assert figures["supply_shift_trimmed_p12p5_k"] == pytest.approx(0, abs=1e-9)
-    assert figures["supply_shift_trimmed_k"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["supply_shift_trimmed_k"] == pytest.approx(0.13, rel=1e-6)
     assert figures["supply_shift_trimmed_codem63_k"] == pytest.approx(0.17, rel=1e-6)
     assert figures["supply_shift_ends_k"] == pytest.approx(0.17, rel=1e-6)
 
 
+def test_supply_shift_figures_see_a_move_across_the_range():
+    # 4 mV at either end is 0.067 K, inside 0.1 K; from one end to the other the reading moves 0.133 K
+    points, sweeps = shift_case({"p12p5": (-0.004, 0.004)})
+    figures = sens_bench.supply_shift_figures(points, sweeps)
+    assert figures["supply_shift_trimmed_p12p5_low_k"] == pytest.approx(-0.004 / 0.06, rel=1e-6)
+    assert figures["supply_shift_trimmed_p12p5_across_k"] == pytest.approx(0.008 / 0.06, rel=1e-6)
+    assert figures["supply_shift_trimmed_k"] == pytest.approx(0.008 / 0.06, rel=1e-6)
+
+
 @pytest.mark.parametrize("first, second", [(0.003, 0.0048), (0.0048, 0.003)])
 def test_supply_shift_figures_take_the_worse_in_either_order(first, second):
-    points, sweeps = shift_case({"m17p5": (first, -first / 2), "p12p5": (-second / 3, second),
+    points, sweeps = shift_case({"m17p5": (first, 0.0), "p12p5": (0.0, second),
                                  "codep63": (0.001, 0.0), "codem63": (0.0, -0.0012)})
     figures = sens_bench.supply_shift_figures(points, sweeps)
     assert figures["supply_shift_trimmed_k"] == pytest.approx(max(first, second) / 0.06, rel=1e-6)
     assert figures["supply_shift_ends_k"] == pytest.approx(max(first, second) / 0.06, rel=1e-6)
     assert figures["supply_shift_trimmed_codem63_k"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["supply_shift_trimmed_m17p5_across_k"] == pytest.approx(-first / 0.06, rel=1e-6)
 
 
 def test_supply_shift_figures_take_an_end_code_as_worst_of_all():

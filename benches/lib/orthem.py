@@ -617,23 +617,26 @@ def at_null(offset, error, *nodes):
 
 def supply_shift(offset, error, sensitivity, moved):
     """How far the reading moves, in kelvin, when the supply moves with the offset held where
-    `error` (VOUT - VREF at the corner's supply) crosses zero. moved maps a name to the
-    (offset, error) sweep at another supply. Returns the null, each signed shift and the
-    largest magnitude."""
+    `error` (VOUT - VREF at the corner's supply) crosses zero. moved maps "low" and "high" to the
+    (offset, error) sweeps at either end of the supply range. Returns the null, the signed shifts
+    (low, high, and across = high - low) and the largest magnitude of the three."""
     if not sensitivity > 0:
         raise BenchError(f"a sensitivity of {sensitivity} V/K gives no reading")
+    if sorted(moved) != ["high", "low"]:
+        raise BenchError(f"the supply shift needs sweeps at the low and high ends, got {sorted(moved)}")
     null = at_null(offset, error, offset)[0]
     shifts = {}
-    for name, (moved_offset, moved_error) in moved.items():
-        moved_offset, moved_error = np.asarray(moved_offset, float), np.asarray(moved_error, float)
+    for name in ("low", "high"):
+        moved_offset, moved_error = (np.asarray(values, float) for values in moved[name])
         if moved_offset.size < 2 or moved_offset.size != moved_error.size or not np.all(np.isfinite(moved_error)):
             raise BenchError(f"the sweep at supply {name} needs at least two finite points of equal count")
         if not moved_offset.min() <= null <= moved_offset.max():
             raise BenchError(f"the null at {null:.3f} K lies outside the sweep at supply {name}")
         order = np.argsort(moved_offset)
         shifts[name] = float(np.interp(null, moved_offset[order], moved_error[order])) / sensitivity
-    if not shifts:
-        raise BenchError("no sweep at another supply")
+
+    # the two ends can each stay small while the reading moves by their sum across the range
+    shifts["across"] = shifts["high"] - shifts["low"]
     return null, shifts, max(abs(value) for value in shifts.values())
 
 
