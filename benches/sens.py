@@ -21,12 +21,19 @@ SINKS = {
     "trim_feed_mirror": ("xbias.xm25", "nfet_01v8"), "trim_feed_cascode": ("xbias.xm26", "nfet_01v8_lvt"),
     "trim_source": ("xbias.xm13", "pfet_01v8_lvt"), "trim_source_cascode": ("xbias.xm29", "pfet_01v8_lvt"),
 }
-# the stack from VDD to VSS and the VREF replica beside it: VDS over VDSAT at each code's null
-# (D15); the load is found by its nets, because its extraction names its fingers afresh
+# the stack from VDD to VSS, the VREF replica beside it and both comparators' pairs and mirror
+# diodes, whose inputs sit at VREF: VDS over VDSAT at each code's null (D15). The comparators'
+# output-side mirror devices are left out, because at the null each stage has decided and its
+# output sits near VDD. The load is found by its nets, because its extraction names its fingers
+# afresh.
 STACK = {
     "transducer_n": ("xtransducer_n.x1.xm1", "nfet_01v8"), "transducer_r": ("xtransducer_r.x1.xm1", "nfet_01v8"),
     "tail_cascode": ("xcore.xbias.xm3", "nfet_01v8"), "tail_mirror": ("xcore.xbias.xm4", "nfet_01v8"),
     "vref_replica": ("xcore.xladder.xm6", "pfet_01v8_lvt"), "vref_sink": ("xcore.xladder.xm7", "nfet_01v8"),
+    "cmph_pair_inp": ("xcore.xcmp_h.xm1", "nfet_01v8"), "cmph_pair_inn": ("xcore.xcmp_h.xm2", "nfet_01v8"),
+    "cmph_mirror": ("xcore.xcmp_h.xm4", "pfet_01v8_lvt"),
+    "cmpl_pair_inp": ("xcore.xcmp_l.xm1", "nfet_01v8"), "cmpl_pair_inn": ("xcore.xcmp_l.xm2", "nfet_01v8"),
+    "cmpl_mirror": ("xcore.xcmp_l.xm4", "pfet_01v8_lvt"),
 }
 NULL_SPAN_K = 45.0
 NULL_STEP_K = 0.25
