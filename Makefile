@@ -18,7 +18,7 @@ COSIM := build/rtl/ot_search_cosim.vvp
 
 .PHONY: plots all venv netlists rtl layout build signoff pending test search ci clean flow \
         outside main-ss main-many main-sat main-d7 trim-tt crossings main-noiref trim-mismatch-ss \
-        model-transfer model-reading stored-code-temperature main-iref-late
+        model-transfer model-reading stored-code-temperature main-iref-late trim-ff_85C_1v71
 
 all: build
 
@@ -87,8 +87,8 @@ search: build
 ci: signoff pending test
 
 # runs outside CI; each writes its result to doc/runs/
-outside: main-ss main-many main-sat main-d7 crossings main-noiref main-iref-late trim-mismatch-ss model-transfer \
-         model-reading stored-code-temperature
+outside: main-ss main-many main-sat main-d7 crossings trim-ff_85C_1v71 main-noiref main-iref-late trim-mismatch-ss \
+         model-transfer model-reading stored-code-temperature
 
 doc/runs:
 	@mkdir -p $@
@@ -128,6 +128,10 @@ crossings-%: build doc/runs
 	  for benches in "sens stab" "main --at toff=-17.5" $(if $(filter $*,$(OPPOSED)),trim,); do \
 	    signoff sim benches/crossings.toml $$benches --corner $* --samples 0 -j 1 --out build/corners/crossings-$*-$${benches%% *} 2>&1; \
 	    echo "exit status $$?"; done; } > doc/runs/crossings-$*.txt; cat doc/runs/crossings-$*.txt
+
+# the comparators' inputs sit highest against their mirror at fast, hot and low supply
+trim-ff_85C_1v71: build doc/runs
+	$(call record,trim-ff_85C_1v71,trim at the crossing ff_85C_1v71 (the comparators' trip points with their inputs high in the supply),trim --corner ff_85C_1v71 --samples 0 -j 1 --out build/corners/trim-ff_85C_1v71,benches/crossings.toml)
 
 main-noiref: build doc/runs
 	$(call record,main-noiref,the whole sensor at $(TT) without a reference current (R9 and D17: DONE never rises and BIAS_OK stays low),noref --corner $(TT) --samples 0 -j 1 --out build/corners/main-noiref)

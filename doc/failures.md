@@ -317,3 +317,20 @@ codes 0.047 K at most (0.073 K before), and at ff_85C_1v89 0.036 K and 0.059 K (
 
 The feed's mirror M25 first sat behind a copy of M19's cascode and kept only 0.097 V over VDSAT
 at ss_0C_1v71, as M11 does. Its cascode M26 now has twice the width, which gives 0.117 V.
+
+## The high comparator's pair left saturation at ff_85C_1v71
+The comparators' inputs sit at VREF ± VW, and VREF is one lvt VSG below VDD. The OTA's mirror
+was a standard-VT pfet_01v8 whose VSG is about 1.04 V at ff_85C_1v71, so the mirror node sat
+at 0.67 V while the high comparator's tail sat at 0.62 V. Its INN device (on VH) had 0.056 V of
+VDS against a VDSAT of 0.061 V, the stage lost its gain, and the comparator tripped 6.6 mV
+early (trim bench at the crossing, schematic). That narrowed the window and took the least
+overlap of adjacent trim intervals down to 10.6 mV. The mirror is now pfet_01v8_lvt at the same
+size (VSG 0.42 V there), which gives the pair 0.6 V of VDS. The mirror node then sat far above
+the inverter's threshold and the trip moved to +4.5 to +5.8 mV the other way, so the inverter's
+pull-up is now an lvt device four times wider (W = 4 um, L = 0.5 um), which puts its threshold
+near the mirror's level. On the comparator alone (ideal VREF from an ot_load diode copy, the
+kit's tail mirror), the trip is within 0.55 mV of the window edge at tt, ss, ff, the four
+crossings of process and supply and with inputs up to 1.37 V, every pair and mirror device keeps
+at least 0.18 V over VDSAT, the tail sink keeps 0.195 V at ss_0C_1v71, a 5 mV overdrive decides
+in at most 0.23 us, and 40 mismatch samples give an offset sigma of 1.0 mV at tt_27C_1v80 and
+ff_85C_1v71.
