@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches" / "lib"))
 sys.path.insert(0, str(ROOT / "benches"))
 import orthem  # noqa: E402
 import noise as noise_bench  # noqa: E402
-import sens as sens_bench  # noqa: E402
+import trimmed as trimmed_bench  # noqa: E402
 
 VDD = 1.8
 
@@ -153,7 +153,7 @@ def test_find_null_fails_without_a_rising_crossing(error):
 # sensitivity and linearity at the trimmed codes
 
 def trimmed_sweep(offset, slope, bump=0.0, step=0.25):
-    x = np.linspace(offset - sens_bench.SPAN_K, offset + sens_bench.SPAN_K, int(round(2 * sens_bench.SPAN_K / step)) + 1)
+    x = np.linspace(offset - trimmed_bench.SPAN_K, offset + trimmed_bench.SPAN_K, int(round(2 * trimmed_bench.SPAN_K / step)) + 1)
     output = 0.97 + slope * (x - offset)
     output[len(x) // 2] += bump
     return np.column_stack([x, output, x, np.full_like(x, 0.97)])
@@ -161,7 +161,7 @@ def trimmed_sweep(offset, slope, bump=0.0, step=0.25):
 
 def test_trimmed_figures_known_answer():
     sweeps = {"toff_m17p5": trimmed_sweep(-17.5, 0.0636), "toff_p12p5": trimmed_sweep(12.5, 0.0599, bump=0.00599)}
-    figures = sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
+    figures = trimmed_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
     assert figures["sensitivity_trimmed_toff_m17p5_mv_per_k"] == pytest.approx(63.6, rel=1e-6)
     assert figures["sensitivity_trimmed_mv_per_k"] == pytest.approx(59.9, rel=1e-6)
     # the bump on a 599 mV span, less its share of the intercept
@@ -173,7 +173,7 @@ def test_trimmed_figures_known_answer():
 @pytest.mark.parametrize("low, high", [(0.055, 0.064), (0.064, 0.055)])
 def test_trimmed_figures_take_the_worse_in_either_order(low, high):
     sweeps = {"toff_m17p5": trimmed_sweep(-17.5, low, bump=0.002), "toff_p12p5": trimmed_sweep(12.5, high, bump=0.004)}
-    figures = sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
+    figures = trimmed_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
     assert figures["sensitivity_trimmed_mv_per_k"] == pytest.approx(1e3 * min(low, high), rel=1e-3)
     assert figures["nonlinearity_trimmed_pct"] == max(figures["nonlinearity_trimmed_toff_m17p5_pct"],
                                                        figures["nonlinearity_trimmed_toff_p12p5_pct"])
@@ -194,7 +194,7 @@ def test_trimmed_figures_refuse_a_bad_sweep(damage):
         sweep[3, 1] = np.nan
     sweeps = {"toff_m17p5": trimmed_sweep(-17.5, 0.06), "toff_p12p5": sweep}
     with pytest.raises(orthem.BenchError):
-        sens_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
+        trimmed_bench.trimmed_figures({"toff_m17p5": -39, "toff_p12p5": 24}, sweeps, 0.25)
 
 
 # supply shift at the trimmed and end codes
@@ -204,8 +204,8 @@ SHIFT_NULLS = {"m17p5": -17.62, "p12p5": 12.41, "codep63": 31.08, "codem63": -30
 
 def shift_sweep(null, slope, moved=0.0):
     """A wrdata sweep around a null whose error at the null is `moved` volts."""
-    start, stop = sens_bench.shift_sweep_ends(null)
-    x = np.linspace(start, stop, int(round(2 * sens_bench.SHIFT_SPAN_K / sens_bench.SHIFT_STEP_K)) + 1)
+    start, stop = trimmed_bench.shift_sweep_ends(null)
+    x = np.linspace(start, stop, int(round(2 * trimmed_bench.SHIFT_SPAN_K / trimmed_bench.SHIFT_STEP_K)) + 1)
     return np.column_stack([x, 1.3 + slope * (x - null) + moved, x, np.full_like(x, 1.3)])
 
 
@@ -224,7 +224,7 @@ def shift_case(moves, slope=0.06):
 def test_supply_shift_figures_known_answer():
     # 6 mV at 60 mV/K is 0.1 K; the low supply reads low, so its shift is negative
     points, sweeps = shift_case({"m17p5": (-0.006, 0.0018), "codem63": (0.0, 0.0102)})
-    figures = sens_bench.supply_shift_figures(points, sweeps)
+    figures = trimmed_bench.supply_shift_figures(points, sweeps)
     assert figures["supply_shift_trimmed_m17p5_low_k"] == pytest.approx(-0.1, rel=1e-6)
     assert figures["supply_shift_trimmed_m17p5_high_k"] == pytest.approx(0.03, rel=1e-6)
     assert figures["supply_shift_trimmed_m17p5_across_k"] == pytest.approx(0.13, rel=1e-6)
@@ -239,7 +239,7 @@ def test_supply_shift_figures_known_answer():
 def test_supply_shift_figures_see_a_move_across_the_range():
     # 4 mV at either end is 0.067 K, inside 0.1 K; from one end to the other the reading moves 0.133 K
     points, sweeps = shift_case({"p12p5": (-0.004, 0.004)})
-    figures = sens_bench.supply_shift_figures(points, sweeps)
+    figures = trimmed_bench.supply_shift_figures(points, sweeps)
     assert figures["supply_shift_trimmed_p12p5_low_k"] == pytest.approx(-0.004 / 0.06, rel=1e-6)
     assert figures["supply_shift_trimmed_p12p5_across_k"] == pytest.approx(0.008 / 0.06, rel=1e-6)
     assert figures["supply_shift_trimmed_k"] == pytest.approx(0.008 / 0.06, rel=1e-6)
@@ -249,7 +249,7 @@ def test_supply_shift_figures_see_a_move_across_the_range():
 def test_supply_shift_figures_take_the_worse_in_either_order(first, second):
     points, sweeps = shift_case({"m17p5": (first, 0.0), "p12p5": (0.0, second),
                                  "codep63": (0.001, 0.0), "codem63": (0.0, -0.0012)})
-    figures = sens_bench.supply_shift_figures(points, sweeps)
+    figures = trimmed_bench.supply_shift_figures(points, sweeps)
     assert figures["supply_shift_trimmed_k"] == pytest.approx(max(first, second) / 0.06, rel=1e-6)
     assert figures["supply_shift_ends_k"] == pytest.approx(max(first, second) / 0.06, rel=1e-6)
     assert figures["supply_shift_trimmed_codem63_k"] == pytest.approx(0.02, rel=1e-6)
@@ -258,7 +258,7 @@ def test_supply_shift_figures_take_the_worse_in_either_order(first, second):
 
 def test_supply_shift_figures_take_an_end_code_as_worst_of_all():
     points, sweeps = shift_case({"m17p5": (0.003, 0.0), "codep63": (0.0, 0.0072)})
-    figures = sens_bench.supply_shift_figures(points, sweeps)
+    figures = trimmed_bench.supply_shift_figures(points, sweeps)
     assert figures["supply_shift_trimmed_k"] == pytest.approx(0.05, rel=1e-6)
     assert figures["supply_shift_ends_k"] == pytest.approx(0.12, rel=1e-6)
 
@@ -283,4 +283,4 @@ def test_supply_shift_figures_refuse_a_bad_input(damage):
         null = points["codep63"][1]
         sweeps["codep63"]["nominal"] = shift_sweep(null, -0.06)
     with pytest.raises(orthem.BenchError):
-        sens_bench.supply_shift_figures(points, sweeps)
+        trimmed_bench.supply_shift_figures(points, sweeps)

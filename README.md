@@ -76,12 +76,12 @@ is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py
 |---|---|---|---|---|---|
 | sensitivity at mid code (mV/K) | ≥ 40 | 63.3 | 75.0 | 48.8 | `sens` |
 | nonlinearity over ±5 K (% of span) | ≤ 1 | 0.29 | 0.31 | 0.25 | `sens` |
-| sensitivity after trim, ±5 K around −17.5 and +12.5 K, worse (mV/K) | ≥ 40 (own row) | 59.6 | 70.1 | 46.5 | `sens` |
-| nonlinearity after trim, the same, worse (% of span) | ≤ 1 (own row) | 0.55 | 0.63 | 0.44 | `sens` |
+| sensitivity after trim, ±5 K around −17.5 and +12.5 K, worse (mV/K) | ≥ 40 (own row) | 59.6 | 70.1 | 46.5 | `trimmed` |
+| nonlinearity after trim, the same, worse (% of span) | ≤ 1 (own row) | 0.55 | 0.63 | 0.44 | `trimmed` |
 | code-0 offset (K) | | 0.007 | −0.026 | 0.047 | `sens` |
 | shift of the reading across 1.71 to 1.89 V at code 0's null (K) | ≤ 0.1 (own row) | 0.005 | 0.011 | 0.010 | `sens` |
-| the same at the codes reached for −17.5 and +12.5 K, worse (K) | ≤ 0.1 (own row) | 0.032 | 0.075 | 0.037 | `sens` |
-| the same at codes ±63, worse (K) | (printed) | 0.049 | 0.106 | 0.062 | `sens` |
+| the same at the codes reached for −17.5 and +12.5 K, worse (K) | ≤ 0.1 (own row) | 0.032 | 0.075 | 0.037 | `trimmed` |
+| the same at codes ±63, worse (K) | (printed) | 0.049 | 0.106 | 0.062 | `trimmed` |
 | null range (K) | ≥ 20 | 30.1 | 27.4 | 36.0 | `trim` |
 | least overlap of adjacent codes (mV) | > 0 | 19.0 | 19.5 | 17.4 | `trim` |
 | residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.259 / 0.233 | 0.059 / 0.028 | 0.277 / 0.140 | `main` |
@@ -126,7 +126,7 @@ from the last whole run, `layout/plot.py` from the GDS).
 
 Runs outside CI are recorded in `doc/runs/` by make targets: the long searches of D2 and D7
 (`main-ss`, `main-many`, `main-sat`, `main-d7`), the crossings of the ranges (`crossings`: sens,
-stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res and cap
+trimmed, stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res and cap
 high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`), the
 sensor without a reference current (`main-noiref`) and with IREF raised together with START
 (`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,

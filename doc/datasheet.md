@@ -88,10 +88,10 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 |---|---|---|---|---|---|---|
 | sensitivity | code 0, ±5 K | 48.8 | 63.3 | 75.0 | mV/K | `sens` |
 | nonlinearity | code 0, ±5 K, best-fit line | 0.25 | 0.29 | 0.31 | % of span | `sens` |
-| sensitivity after trim | ±5 K around −17.5 and +12.5 K at the searched codes, worse | 46.5 | 59.6 | 70.1 | mV/K | `sens` |
-| nonlinearity after trim | as above, worse | 0.44 | 0.55 | 0.63 | % of span | `sens` |
+| sensitivity after trim | ±5 K around −17.5 and +12.5 K at the searched codes, worse | 46.5 | 59.6 | 70.1 | mV/K | `trimmed` |
+| nonlinearity after trim | as above, worse | 0.44 | 0.55 | 0.63 | % of span | `trimmed` |
 | systematic offset | code 0 | −0.026 | 0.007 | 0.047 | K | `sens` |
-| shift of the trimmed reading | VDD from 1.71 to 1.89 V, searched codes | 0.032 | 0.032 | 0.075 | K | `sens` |
+| shift of the trimmed reading | VDD from 1.71 to 1.89 V, searched codes | 0.032 | 0.032 | 0.075 | K | `trimmed` |
 | null range | no gap between codes | 27.4 | 30.1 | 36.0 | K | `trim` |
 | least overlap of adjacent codes' windows | | 17.4 | 19.0 | 19.5 | mV | `trim` |
 | residual after the search | toff −17.5 and +12.5 K | 0.028 | 0.26 / 0.23 | 0.277 | K | `main` |
