@@ -334,3 +334,31 @@ crossings of process and supply and with inputs up to 1.37 V, every pair and mir
 at least 0.18 V over VDSAT, the tail sink keeps 0.195 V at ss_0C_1v71, a 5 mV overdrive decides
 in at most 0.23 us, and 40 mismatch samples give an offset sigma of 1.0 mV at tt_27C_1v80 and
 ff_85C_1v71.
+
+## Every DC point of the whole sensor fell back from direct Newton
+The sens bench took 21.6 minutes at tt_27C_1v80 because each of its DC points needed about 780
+Newton iterations (1.3 s), against 5 for the TIA alone. We counted the points that direct Newton
+cannot solve with `.option gminsteps=0 srcsteps=0` on copies of the decks, and bisected with
+ideal sources in place of one block at a time and a dummy sweep in which every point is the same
+circuit. Three causes were found, each enough on its own:
+
+- ot_bias: the window current's cascode pair M8 and M9 (four 1 um fingers). With two fingers
+  each they solve directly, but at 2 um a finger they no longer match the reference's 1 um
+  fingers: IB_W rose 16 %, the window with it, and VREF fell 19 mV below DR at tt_27C_1v80
+  (code-0 offset 0.16 K instead of 0.007 K). The change was taken back, and the finger width
+  must change together with the reference's.
+- ot_bias: the reference cascode M1, 33 fingers of 1 um with its source near 0.15 V. With 11
+  fingers of 3 um every point of the sensor with an ideal TIA solves directly (17 iterations a
+  point). Not changed here, because ot_bias is being redesigned.
+- ot_trim: leg 5 switched off. With all six switches off, the TIA and a copy of ot_load fail at
+  every point (477 iterations a point); with leg 5 alone off they fail, with any other leg alone
+  off they do not, and with every leg on they solve (45 iterations a point). ot_trim alone, its
+  OUT held by a source, solves directly in either state, so the trouble is the off leg's floating
+  cascode drain on the TIA's virtual ground. Fewer cascode fingers did not help. A fix needs a
+  change to the drawn cell (for example a second switch that holds the off leg's cascode drain),
+  so it is left open.
+
+The comparators and ot_ladder alone solve directly, and the TIA with a copy of ot_load and no trim array takes 65 iterations a point. Since the causes that remain lie in
+ot_bias and the drawn ot_trim, the sens bench was made cheaper instead: each code's margins are
+read from a fine sweep around its null, which a 2.5 K sweep over the whole range brackets, and
+the trimmed codes' figures moved to a bench of their own (`trimmed`).
