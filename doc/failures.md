@@ -334,6 +334,9 @@ crossings of process and supply and with inputs up to 1.37 V, every pair and mir
 at least 0.18 V over VDSAT, the tail sink keeps 0.195 V at ss_0C_1v71, a 5 mV overdrive decides
 in at most 0.23 us, and 40 mismatch samples give an offset sigma of 1.0 mV at tt_27C_1v80 and
 ff_85C_1v71.
+In the whole sensor at the crossing (`make trim-ff_85C_1v71`, schematic with ot_load and ot_trim
+extracted) the trips are now -0.02 mV (high) and +0.02 mV (low), against -6.64 and +2.32 mV
+before, and the least overlap of adjacent codes is 19.5 mV instead of 10.6 mV.
 
 ## Every DC point of the whole sensor fell back from direct Newton
 The sens bench took 21.6 minutes at tt_27C_1v80 because each of its DC points needed about 780
