@@ -365,3 +365,6 @@ The comparators and ot_ladder alone solve directly, and the TIA with a copy of o
 ot_bias and the drawn ot_trim, the sens bench was made cheaper instead: each code's margins are
 read from a fine sweep around its null, which a 2.5 K sweep over the whole range brackets, and
 the trimmed codes' figures moved to a bench of their own (`trimmed`).
+At tt_27C_1v80 the two benches took 259 s and 298 s on this machine, where sens alone took
+1296 s before, and every figure and row they print is unchanged in meaning (schematic, ot_load
+and ot_trim extracted).
