@@ -22,7 +22,7 @@ SWEEP_K = [step * 2.5 for step in range(-8, 9)]
 SATURATE_K = 35.0
 SATURATE_BEYOND_K = 5.0
 NAMED_K = {"step_positive": 12.5, "step_negative": -17.5, "after_load": 7.5, "restart": -12.5,
-           "after_reset": 17.5, "bias_late": -7.5, "bias_dip": 10.0}
+           "after_reset": 17.5, "bias_late": -7.5, "bias_dip": 10.0, "bias_pause": 15.0}
 
 # A code counts as allowed up to this far outside its window's edge, because the model's
 # comparators decide on a settled output that can sit on the edge itself.
@@ -30,8 +30,9 @@ EDGE_K = 0.01
 
 # the testbench's own checks besides one for each null: SAT 3, +1 K steps 4, stored code 4,
 # LOAD in a search 1, START after LOAD 4, LOAD with START 1, CODE_IN hold 4, restart 2,
-# reset 2, BIAS_OK late with START 2, LOAD before BIAS_OK 2, BIAS_OK dip 2, monitors 3
-SEQUENCE_CHECKS = 34
+# reset 2, BIAS_OK late with START 2, LOAD before BIAS_OK 2, BIAS_OK dip 2, BIAS_OK dips in a
+# search 2, monitors 3
+SEQUENCE_CHECKS = 36
 
 LINE = re.compile(r"selfcheck: (?:(pass|fail): ([^|]+?)(?: \| .*)?|summary (\d+) run, (\d+) passed|"
                   r"(both sides enabled at .*|side changed without a clock at zero at .*))")

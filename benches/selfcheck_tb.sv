@@ -4,6 +4,9 @@ module selfcheck_tb;
     localparam int SEARCH_CLOCKS = 4 * 80;
     localparam int HOLD_CLOCKS = 60;
     localparam int MOST_CASES = 64;
+    localparam int SYNC_CLOCKS = 2;
+    localparam int STEP_CLOCKS = 4;
+    localparam int RETURN_CLOCKS = 12;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -183,6 +186,7 @@ module selfcheck_tb;
     int         index;
     int         load_phases[4] = '{1, 250, 500, 999};
     string      held_phases[2] = '{"step_positive", "step_negative"};
+    int         clocks, earliest_step, latest_step;
 
     initial begin
         real ambient;
@@ -358,6 +362,40 @@ module selfcheck_tb;
         repeat (HOLD_CLOCKS) @(negedge clk);
         check(done && !sat && signed_code() == held_code && above,
               $sformatf("DONE returns with BIAS_OK, code %0d kept and no new search", held_code));
+
+        // BIAS_OK dropped four times in a search, each dip one clock longer than the last so that
+        // a free-running step timer would come back at each of its four phases. The first step
+        // after each return must wait for the synchronizer and then a whole step period.
+        index = find("bias_pause");
+        set_offset(offsets[index]);
+        pulse_start();
+        repeat (24) @(negedge clk);
+        earliest_step = RETURN_CLOCKS + 1;
+        latest_step = 0;
+        for (int dip = 0; dip < 4; dip++) begin
+            set_reference(1'b0);
+            repeat (12 + dip) @(negedge clk);
+            set_reference(1'b1);
+            @(posedge bias_ok);
+            held_code = signed_code();
+            clocks = RETURN_CLOCKS + 1;
+            for (int edge_count = 1; edge_count <= RETURN_CLOCKS; edge_count++) begin
+                @(posedge clk);
+                #1;
+                if (signed_code() != held_code) begin
+                    clocks = edge_count;
+                    break;
+                end
+            end
+            if (clocks < earliest_step) earliest_step = clocks;
+            if (clocks > latest_step) latest_step = clocks;
+            repeat (2) @(negedge clk);
+        end
+        check(earliest_step >= SYNC_CLOCKS + STEP_CLOCKS && latest_step <= RETURN_CLOCKS,
+              $sformatf("first step after each of four BIAS_OK returns in a search comes %0d to %0d clocks later",
+                        earliest_step, latest_step));
+        finish_search();
+        check(nulled(index), $sformatf("search paused four times by BIAS_OK nulls, %s", where(index)));
 
         // monitors
         check(both_sides == 0 && enable_changes > 100,

@@ -4,8 +4,8 @@
 // until the next START, LOAD or reset. START, LOAD and BIAS_OK pass the same two-flop
 // synchronizer as the comparator inputs, and the commands act on their rising edges, LOAD
 // first: LOAD takes CODE_IN as the code and sets DONE, START searches afresh from 0. While
-// BIAS_OK is low the step timer pauses, the DONE pin reads low and a new command waits for
-// its rise, but the code is kept.
+// BIAS_OK is low the step timer sits at zero, the DONE pin reads low and a new command waits
+// for its rise, but the code is kept.
 module ot_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -128,16 +128,18 @@ module ot_search (
     assign stored_magnitude = take_code[5:0];
     assign stored_negative  = take_code[6] && (stored_magnitude != 6'd0);
 
-    // step timer, restarted by every command so the first decision sees a settled window
+    // Step timer. Every command restarts it and it stays at zero while BIAS_OK is low, so
+    // the first decision after either one comes a whole step period later, on a window
+    // that has settled with the bias present.
     logic [1:0] phase;
     logic       tick;
 
     assign tick = (phase == 2'd3) && bias_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                      phase <= 2'd0;
-        else if (act_load || act_start)  phase <= 2'd0;
-        else                             phase <= phase + 2'd1;
+        if (!rst_n)                                    phase <= 2'd0;
+        else if (act_load || act_start || !bias_seen)  phase <= 2'd0;
+        else                                           phase <= phase + 2'd1;
     end
 
     // search state

@@ -1,5 +1,5 @@
 """The self-checking bench: its failure count, the cases it plans from the model's parameters,
-and the testbench itself on the product and on a copy with D1's slip."""
+and the testbench itself on the product and on copies with the slips of D1 and R30."""
 
 import math
 import sys
@@ -140,6 +140,19 @@ def test_done_that_keeps_searching_is_caught(tmp_path, capsys, parameters):
     copy.write_text(source.replace(slip, "                        next_finished  = 1'b1;\n"))
     run_bench(tmp_path, parameters, copy)
     assert figures(capsys.readouterr().out)["failures"] >= 2
+
+
+@pytest.mark.parametrize("parameters", PARAMETER_FILES)
+def test_step_timer_running_through_a_dip_is_caught(tmp_path, capsys, parameters):
+    source = selfcheck.RTL.read_text()
+    held = "else if (act_load || act_start || !bias_seen)  phase <= 2'd0;"
+    assert source.count(held) == 1
+    copy = tmp_path / "ot_search.sv"
+    copy.write_text(source.replace(held, "else if (act_load || act_start)  phase <= 2'd0;"))
+    run_bench(tmp_path, parameters, copy)
+    out = capsys.readouterr()
+    assert figures(out.out)["failures"] == 1
+    assert "BIAS_OK returns" in out.err
 
 
 def test_broken_rtl_fails(tmp_path):
