@@ -13,7 +13,7 @@ import orthem  # noqa: E402
 
 RTL = orthem.ROOT / "rtl" / "ot_search.sv"
 TESTBENCH = orthem.ROOT / "benches" / "reset_tb.sv"
-PHASES = ("0", "1", "x")
+PHASES = ("0", "1", "x", "x_bias_low", "x_code_in")
 OUTPUT_BITS = 21
 LEAST_IN_RESET = 2
 LEAST_RELEASED = 16

@@ -21,18 +21,23 @@ module reset_tb;
         $display("sample %s %s %b", name, stage, {en_n, en_r, code, done, sat});
     endtask
 
-    // A known level stays on the inputs after release too. An unknown one is taken to 0 at
-    // release, because on the gate netlist an input held at x reaches the state through any
-    // synchronizer; the x phase then shows that nothing unknown from the reset period is left
-    // in the state. The first sample waits SETTLE_NS for the netlist's reset tree.
-    task automatic run_phase(input string name, input logic level);
+    // Input levels: START, LOAD, ABOVE, BELOW, BIAS_OK, then CODE_IN for every bit
+    task automatic drive(input logic [5:0] levels);
+        {start, load, above, below, bias_ok} = levels[5:1];
+        code_in = {7{levels[0]}};
+    endtask
+
+    // The inputs take one set of levels in reset and another from its release on, and keep
+    // them to the end of the phase. The first sample waits SETTLE_NS for the netlist's reset
+    // tree.
+    task automatic run_phase(input string name, input logic [5:0] in_reset_levels,
+                             input logic [5:0] released_levels);
         int in_reset = 0;
         int released = 0;
 
         $display("phase %s begin", name);
         @(negedge clk);
-        {start, load, above, below, bias_ok} = {5{level}};
-        code_in = {7{level}};
+        drive(in_reset_levels);
         rst_n = 1'b0;
         #(SETTLE_NS) show(name, "reset");
         in_reset++;
@@ -42,10 +47,7 @@ module reset_tb;
         end
 
         rst_n = 1'b1;
-        if (level === 1'bx) begin
-            {start, load, above, below, bias_ok} = 5'b00000;
-            code_in = 7'd0;
-        end
+        drive(released_levels);
         repeat (RUN_CLOCKS) begin
             @(negedge clk) show(name, "run");
             released++;
@@ -53,12 +55,19 @@ module reset_tb;
         $display("phase %s end %0d %0d", name, in_reset, released);
     endtask
 
-    // reset is asserted only after time zero, so that its falling edge is seen
+    // Phase x leaves every input unknown except START and LOAD, which go low at release: an
+    // unknown command while BIAS_OK may be high can start a search, so the outputs that follow
+    // are rightly unknown. Phase x_bias_low keeps the commands unknown too, with BIAS_OK low,
+    // where no command can act, and phase x_code_in runs a search to DONE in the window with
+    // CODE_IN unknown. Reset is asserted only after time zero, so that its falling edge is
+    // seen.
     initial begin
         #10;
-        run_phase("0", 1'b0);
-        run_phase("1", 1'b1);
-        run_phase("x", 1'bx);
+        run_phase("0", 6'b000000, 6'b000000);
+        run_phase("1", 6'b111111, 6'b111111);
+        run_phase("x", 6'bxxxxxx, 6'b00xxxx);
+        run_phase("x_bias_low", 6'bxxxx0x, 6'bxxxx0x);
+        run_phase("x_code_in", 6'bxxxxxx, 6'b10001x);
         $display("reset test complete");
         $finish(0);
     end

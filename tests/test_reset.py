@@ -16,13 +16,13 @@ KNOWN = (ROOT / "tests" / "cases" / "logic_reset_known.log").read_text()
 
 
 def test_known_log():
-    # 3 + 1 unknown bits in reset, 3 + 4 after release, 3 phases of 2 + 16 samples
-    assert reset.count_unknown(KNOWN) == (4, 7, 54)
+    # 3 + 1 unknown bits in reset, 3 + 4 after release, 5 phases of 2 + 16 samples
+    assert reset.count_unknown(KNOWN) == (4, 7, 90)
 
 
 def test_clean_log_counts_zero():
     clean = "\n".join(line[:-21] + "0" * 21 if line.startswith("sample") else line for line in KNOWN.splitlines())
-    assert reset.count_unknown(clean) == (0, 0, 54)
+    assert reset.count_unknown(clean) == (0, 0, 90)
 
 
 def garble(text, old, new, count=1):
@@ -69,6 +69,17 @@ def test_output_left_out_of_reset_is_counted(tmp_path):
     copy.write_text(broken)
     in_reset, released, _ = reset.count_unknown(reset.simulate(tmp_path / "run", copy))
     assert in_reset >= 5 and released > 0
+
+
+def test_unknown_input_reaching_an_output_is_counted(tmp_path):
+    # SAT follows ABOVE, which stays x after release in phases x and x_bias_low only: one
+    # unknown bit in each of their 48 samples after release, none in reset
+    source = reset.RTL.read_text()
+    broken = source.replace("            sat            <= next_sat;\n", "            sat            <= next_sat | above;\n", 1)
+    assert broken != source
+    copy = tmp_path / "ot_search.sv"
+    copy.write_text(broken)
+    assert reset.count_unknown(reset.simulate(tmp_path / "run", copy))[:2] == (0, 2 * 48)
 
 
 def test_compile_failure_exits_nonzero(tmp_path):
