@@ -214,7 +214,8 @@ Faults in the plan for the drawn blocks, the model and the logic
      - ``selfcheck`` runs the three sequences around the model at typical (START one and
        two clocks after LOAD, LOAD and START rising together, CODE_IN held only three
        periods), and ``tests/rtl`` the same with LOAD rising at four phases of CLK: all
-       pass (50 of 50 selfcheck checks).
+       pass (selfcheck 59 of 59 at tt_27C_1v80, ``signoff sim signoff/orthem.toml
+       selfcheck`` on this tree, 2026-12-24).
    * - D11
      - The model's gain lacked the load ratio and the source wires' degeneration, so no
        planted fault could make model agreement fail.
@@ -330,7 +331,8 @@ schematic), given as tt / ss / ff.
        stated as 5 uA ± 10 %.
      - noref (whole sensor, logic in d_cosim, IREF absent, 60 us from START, tt): DONE never
        rose and BIAS_OK stayed below 6 nV (row no_reference_done, met). bias_trip (ot_bias
-       alone, model bench): 1.94 / 1.48 / 2.57 uA, within 1 to 4.5 uA (met). selfcheck runs
+       alone, model bench): 1.94 / 1.48 / 2.57 uA, within 1 to 4.5 uA (met), and 1.74, 2.26,
+       1.92 and 1.99 uA at the four crossings (``make bias-trip-crossings``, R31). selfcheck runs
        IREF late with START, LOAD before bias and a bias dip after DONE: 0 failures.
        ``make main-iref-late``: IREF raised with START at tt, the search waited for BIAS_OK
        and ended at code −37, DONE 161 us after START, 0.26 K. Faults ``bias_ok_ignored``
@@ -385,8 +387,9 @@ schematic), given as tt / ss / ff.
      - medium
      - The ``flow`` bench runs the same reset testbench on its own routed netlist with the
        kit's cell models (own row reset_gates, at most 0).
-     - flow: 0 unknown outputs on the routed gates (row reset_gates), 0 route violations,
-       worst slack 0.112 ns. Met.
+     - flow (``signoff sim signoff/orthem.toml flow`` on this tree, 2026-12-24): 0 unknown
+       outputs on the routed gates (row reset_gates), 0 route violations, worst slack
+       0.106 ns. The inputs now stay unknown after release too (R32). Met.
    * - R17
      - Break-before-make was checked only in ``tests/rtl``; with it removed, selfcheck still
        passed 50 of 50.
@@ -394,3 +397,66 @@ schematic), given as tt / ss / ff.
      - selfcheck checks the registered enables edge by edge through every sequence it runs,
        and the missing break-before-make is planted as a fault.
      - selfcheck 0 failures; the fault ``no_break_before_make`` is caught by selfcheck. Met.
+
+Cases in the logic and the records
+----------------------------------
+
+A later reading of the logic, its tests and this table found three more cases. Each row names
+the runs behind its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R30
+     - The step timer kept counting while BIAS_OK was low, so a search paused by a dip could
+       step on the first clock after the synchronized BIAS_OK returned, on a comparator
+       sample taken before the bias had settled the window.
+     - medium
+     - The timer is held at zero while the synchronized BIAS_OK is low, so the first step
+       after its return comes a whole step period (four CLK periods) later, as after a
+       command. The outputs stay registered, break-before-make and LOAD first are kept, and
+       BIAS_OK still never clears the search's state.
+     - selfcheck drops IREF four times in a search at +15 K, each dip a clock longer than the
+       last, and checks that the first step after each return comes at least six clocks after
+       the BIAS_OK pin (two in the synchronizer, four of the timer) and that the search then
+       nulls. ``signoff sim signoff/orthem.toml selfcheck --corner tt_27C_1v80`` on this
+       tree, 2026-12-24: 59 of 59 checks, each step six clocks after the return. The planted
+       fault ``step_timer_free_running`` restores the old timer: the first steps came 4 to 6
+       clocks after the return and selfcheck failed one check. Met.
+   * - R31
+     - Figures in this table did not come from the runs they named. D4, D5, D6, D8, D10, R4
+       and R5 carried figures of earlier runs, the datasheet's worst slack of 0.108 ns came
+       from a test case of the flow bench rather than a flow run, and the README and the
+       datasheet said that BIAS_OK's trip held at the crossings, where no run had looked.
+     - low
+     - Each of those figures now names its run: ``make corner-benches`` (stab, model, sens and
+       trim at the three corners, ``doc/runs/corner-benches.txt``), the crossing records in
+       ``doc/runs/``, and single runs of selfcheck and flow. ``make bias-trip-crossings``
+       runs the model bench, with its bias_trip row, at the four crossings.
+     - bias-trip-crossings (``doc/runs/bias-trip-crossings.txt``, 2026-12-25): BIAS_OK rose
+       at 1.74 uA (ss, 0 C, 1.89 V), 2.26 uA (ff, 85 C, 1.71 V), 1.92 uA (ss, res and cap low)
+       and 1.99 uA (ff, res and cap high), within 1 to 4.5 uA, and every other row of the model
+       bench held there too. flow (``signoff sim signoff/orthem.toml flow``, 2026-12-24):
+       0 route violations, worst slack 0.106 ns (hold, fast corner, BIAS_OK's synchronizer).
+       Met.
+   * - R32
+     - The reset test took its unknown inputs to 0 at the release of reset, so it could not
+       show what an unknown input does after it.
+     - medium
+     - The inputs stay unknown through the release to the end of each phase, on the RTL and
+       on the routed gates. Phase x holds ABOVE, BELOW, BIAS_OK and CODE_IN at x with START
+       and LOAD low, phase x_bias_low holds START, LOAD, CODE_IN, ABOVE and BELOW at x with
+       BIAS_OK low, and phase x_code_in runs a search to DONE with CODE_IN at x. An unknown
+       START or LOAD while BIAS_OK may be high is not among them, because it may start a
+       search or load an unknown code: with every input held at x, the routed gates read x on
+       every output from the third clock after release. The logic needed no change.
+     - reset on the RTL and flow on the routed gates with the kit's cell models
+       (``signoff sim signoff/orthem.toml reset`` and ``flow``, 2026-12-24): 0 unknown output
+       bits in 265 samples each. ``tests/test_reset.py`` checks that an output which follows
+       ABOVE is counted in every sample after release of phases x and x_bias_low. Met.

@@ -99,12 +99,14 @@ is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py
 | model sensitivity against the transistors (%) | ≤ 5 | 0.007 | 0.001 | 0.014 | `model` |
 | model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.048 | 0.046 | 0.036 | `model` |
 | reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.19 | 0.24 | 0.12 | `model` |
-| self-checking bench, checks failed (of 57) | 0 | 0 | | | `selfcheck` |
+| self-checking bench, checks failed (of 59) | 0 | 0 | | | `selfcheck` |
 | outputs unknown after reset, RTL; routed gates | 0; 0 (own row) | 0; 0 | | | `reset`; `flow` |
-| routing violations; worst slack, slow and fast (ns) | 0; ≥ 0 | 0; 0.112 | | | `flow` |
+| routing violations; worst slack, slow and fast (ns) | 0; ≥ 0 | 0; 0.106 | | | `flow` |
 
-The ss and ff power figures are printed by the `main` runs of the search_corners row; the
-specification's power row holds at typical. The noise estimate is worst at the end codes, where
+The last three rows, the logic's, come from single runs of `selfcheck`, `reset` and `flow`
+(`signoff sim signoff/orthem.toml BENCH`) on this tree after the step timer's change of R30, on
+2026-12-24, and not from the whole run. The ss and ff power figures are printed by the `main`
+runs of the search_corners row; the specification's power row holds at typical. The noise estimate is worst at the end codes, where
 the trim legs carry most current; at code 0 it is 5.1 mK. The supply shift at the searched codes
 is larger than at code 0 because the sensitivity itself rises by 0.25 to 0.5 % across the supply
 range, which moves the reading in proportion to the null's distance from 0 K (`doc/failures.md`).
@@ -131,8 +133,10 @@ high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mis
 sensor without a reference current (`main-noiref`) and with IREF raised together with START
 (`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,
 which misses by 1.3 to 2.6 K and is open), and two records of the real-number model at typical
-(`model-transfer`, `model-reading`). The crossings, the no-reference, late-reference and
-stored-code records were made on this tree, and every row held at every crossing; the trim mismatch run at ss, the records of D2 and
+(`model-transfer`, `model-reading`). BIAS_OK's trip at the same four crossings is recorded by
+`bias-trip-crossings`, which runs the `model` bench and its bias_trip row there. The crossings,
+the bias trip at the crossings, the no-reference, late-reference and stored-code records were
+made on this tree, and every row held at every crossing; the trim mismatch run at ss, the records of D2 and
 D7 and the model records were made before the front end of D15 and BIAS_OK and were not run
 again. `doc/design_review.rst` lists the review cases with their runs.
 
@@ -146,13 +150,14 @@ self-checking bench around that model (`selfcheck`), a reset test (`reset`) and 
 OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, run by the `flow` bench or `make flow`, with its
 output in `build/flow`). The datasheet describes their use.
 
-Eight planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
+Nine planted faults, each a patch in `tests/faults/` applied to a copy, show that the checks
 can fail: a Miller capacitor cut to a tenth (phase_margin), a leg-4 and a leg-5 trim unit swapped
 in the drawing (the layout centroid test), the load's output half drawn and entered with a
 shorter channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter
 path (model_agreement), DONE set without ending the search (selfcheck), the synchronized BIAS_OK
-tied high (no_reference_done), the DONE pin without its BIAS_OK gate (selfcheck) and the trim
-switches without break-before-make (selfcheck).
+tied high (no_reference_done), the DONE pin without its BIAS_OK gate (selfcheck), the trim
+switches without break-before-make (selfcheck) and a step timer that keeps counting while BIAS_OK
+is low (selfcheck).
 
 ## Set-up and use
 

@@ -158,7 +158,8 @@ makes from a PMOS diode and a res_high_po string, independent of IREF. With IREF
 is zero and BIAS_OK is a clean low. The logic takes BIAS_OK through the same two-flop
 synchronizer as START and LOAD, and while it is low:
 
-- the step timer holds, so the code does not move;
+- the step timer sits at zero, so the code does not move, and the first step after BIAS_OK
+  returns comes a whole step period (four CLK periods) after the synchronized rise;
 - the DONE pin reads low, and returns high with the code kept when BIAS_OK returns;
 - a START or LOAD edge waits and acts at BIAS_OK's rise, CODE_IN taken from the LOAD edge.
 
@@ -173,7 +174,9 @@ search ended at code −37, 161 us after START). Without IREF, DONE never rises 
 IREF is stated as 5 uA ± 10 %. The tail current and so the sensitivity follow IREF, and at the
 fast corner a reference 20 % low would take the sensitivity below 40 mV/K (about 39 mV/K by
 scaling the typical runs at 4 and 6 uA), so the tolerance is not wider. The trip lies below
-4.5 uA at every corner and at the crossings of the ranges.
+4.5 uA at every corner and at the crossings of the ranges, where `make bias-trip-crossings`
+gave 1.74 uA (ss, 0 C, 1.89 V), 2.26 uA (ff, 85 C, 1.71 V), 1.92 uA (ss with res and cap low)
+and 1.99 uA (ff with res and cap high) (`doc/runs/bias-trip-crossings.txt`, ot_bias schematic).
 
 ## A stored code at another temperature
 
@@ -195,12 +198,19 @@ found. For a null at the operating temperature, run a fresh search there.
 ## Logic implementation
 
 The search logic is synthesised and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd
-(`flow/run.sh`, about a minute on two cores), on a die of 62 × 62 um. It is timed at the
+(`flow/run.sh`, under two minutes on two cores), on a die of 71.3 × 71.3 um. It is timed at the
 library's slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) corners with a 5 % derate,
 CLK at 1 MHz with 1 ns of setup uncertainty. ABOVE, BELOW, START, LOAD, CODE_IN and RST_N are
-asynchronous to CLK and bounded to 10 ns of route. The `flow` bench of the whole sign-off run gave no routing
-violation and a worst slack of 0.108 ns (hold, fast corner, a synchronizer stage). Setup slack
-is above 8 ns at both corners.
+asynchronous to CLK and bounded to 10 ns of route. The `flow` bench
+(`signoff sim signoff/orthem.toml flow`, on this tree on 2026-12-24) gave no routing violation
+and a worst slack of 0.106 ns (hold, fast corner, from the first to the second flop of BIAS_OK's
+synchronizer). Setup slack is 8.03 ns at the slow corner and 9.22 ns at the fast one. The same
+bench runs the reset test on the routed netlist with the kit's cell models, and no output bit
+was unknown in any of its 265 samples. In that test the inputs stay unknown after the release
+of reset: an unknown ABOVE, BELOW, BIAS_OK or CODE_IN reaches no output while no command comes,
+nor does an unknown START or LOAD while BIAS_OK is low, and CODE_IN may be unknown during a
+search. A chip simulation that leaves START or LOAD unknown while BIAS_OK is high will see
+unknown outputs, because such a command may have started a search or loaded a code.
 
 ## Real-number model
 

@@ -317,3 +317,22 @@ codes 0.047 K at most (0.073 K before), and at ff_85C_1v89 0.036 K and 0.059 K (
 
 The feed's mirror M25 first sat behind a copy of M19's cascode and kept only 0.097 V over VDSAT
 at ss_0C_1v71, as M11 does. Its cascode M26 now has twice the width, which gives 0.117 V.
+
+## The step timer ran on while BIAS_OK was low
+The step timer was cleared only by START and LOAD, so it kept counting through a dip of BIAS_OK
+and the tick was merely masked. When BIAS_OK returned, the next step could come on the first
+clock after the synchronizer, on a comparator sample taken before the bias had settled the
+window. In the self-checking bench, four dips of 12 to 15 clocks in a search at +15 K gave the
+first step 4 to 6 clocks after the BIAS_OK pin rose. The timer is now held at zero while the
+synchronized BIAS_OK is low, and the first step comes 6 clocks after the pin (two in the
+synchronizer, then a whole step period of four).
+
+## The reset test could not show an unknown input after release
+The reset testbench took its unknown inputs to 0 at the release of reset, so nothing after the
+release was ever unknown. With every input held at x to the end of the phase, the routed gates
+read x on every output from the third sample after release on (964 bits in 48 samples), while
+the RTL read none. That is the right answer, not a fault of the logic: an unknown START or LOAD
+while BIAS_OK may be high may start a search or load an unknown code. The x phases now hold
+their inputs at x through and after the release wherever no command can act (ABOVE, BELOW,
+BIAS_OK and CODE_IN with START and LOAD low, the commands with BIAS_OK low, and CODE_IN during
+a search), and the RTL and the gates both read no unknown output. The logic needed no change.
