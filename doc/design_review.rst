@@ -51,26 +51,34 @@ Faults in the plan
      - high
      - pfet_01v8_lvt load (W/L = 20/5), VG = 0.55 VDD.
      - ``sens`` prints DR - VS and DN - VS less 0.2 V at codes 0, +63 and -63, each at the
-       offset that its code nulls; the least is +0.23 V (ff, DN, code +63), and +0.22 V at
-       the crossing ff, 85 C, 1.71 V (``doc/runs/``).
+       offset that its code nulls. At tt_27C_1v80 the least is +0.35 V (DR, code +63;
+       ``doc/runs/review-benches.txt``, 2026-12-24), and over the four crossings +0.23 V (ss
+       with res and cap low, DR, code +63; ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``,
+       2026-12-24). At ss_0C_1v71 and ff_85C_1v89 the last figure recorded here, +0.23 V (ff,
+       DN, code +63), came from the whole run of 2026-12-23, before the front end of D15, and
+       sens was not run again at those corners for this table.
    * - D5
      - The comparator and TIA tails sat in triode at ss_0C_1v71 behind a 0.25 V cascode
        compliance.
      - high
      - VREF = 0.55 VDD, simple wide tail sinks, wide or low-VT input pairs.
-     - ``sens`` prints VDS - VDSAT of every tail and bias sink; the project row sink_margin
-       (at least 0.1 V) gives 0.118 V (tt), 0.110 V (ss) and 0.109 V (ff) since the fix of
-       R4. ``trim`` sweeps each comparator's trip at VH and VL: within 1.1 mV of the window
-       edge at every corner.
+     - ``sens`` prints VDS - VDSAT of every tail and bias sink. The project row sink_margin
+       (at least 0.1 V) gives 0.118 V at tt_27C_1v80 (``doc/runs/review-benches.txt``,
+       2026-12-24), 0.117 V (ss) and 0.109 V (ff) in the whole run that D15 quotes, and
+       0.103 V at the least crossing (R4). ``trim`` sweeps each comparator's trip at VH and
+       VL: within 1.6 mV of the window edge at tt, ss and ff
+       (``doc/runs/review-benches.txt``, 2026-12-25), and within 2.0 mV at the two crossings
+       that run trim (ff with res and cap high, ``doc/runs/crossings-ff_85C_1v89_rc_high.txt``).
    * - D6
      - The window scaled with VDD and the trim step with Rf, so near the 31/32 carry some
        offsets had no code.
      - high
      - VW = I_W R_W with I_W from IREF and R_W of the same res_high_po units as Rf; trim units
        in strong inversion.
-     - ``trim`` prints the least overlap of adjacent intervals (20.5, 20.1 and 20.9 mV at tt,
-       ss and ff) and the least window-over-step ratio (1.62, ss). The 20-sample run at
-       ss_0C_1v71 is case R10 below.
+     - ``trim`` prints the least overlap of adjacent intervals (19.0, 19.5 and 17.4 mV at tt,
+       ss and ff) and the least window-over-step ratio (1.60, ss)
+       (``doc/runs/review-benches.txt``, 2026-12-25). The 20-sample run at ss_0C_1v71 is case
+       R10 below.
    * - D7
      - A comparator output resting mid-rail reached the counter as x and half-enabled both
        trim sides.
@@ -85,8 +93,10 @@ Faults in the plan
      - Benches share no results, so a model bench would compare the model with itself.
      - medium
      - The model bench makes its own transistor sweep and takes parameters from block runs.
-     - ``model`` at every corner: the model's sensitivity is within 0.084, 0.039 and 0.197 %
-       of the bench's own transistor sweep at tt, ss and ff (limit 5 %). The planted fault
+     - ``model`` at every corner: the model's sensitivity is within 0.007, 0.001 and 0.014 %
+       of the bench's own transistor sweep at tt, ss and ff (limit 5 %;
+       ``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25), and within 0.015 % at
+       the four crossings (``doc/runs/bias-trip-crossings.txt``). The planted fault
        ``model_alpha_half`` makes model_agreement fail (``signoff/orthem.toml``, faults).
    * - D9
      - The temperature equivalent was fitted at I_T/2 over +-10 K but used near 3.7 uA and
@@ -140,16 +150,19 @@ Cases from the second reading
      - VCN from a one-finger diode at 12 times the cascodes' current density over a 47 kOhm
        res_high_po, so the step between VCN and the mirror drains grows with temperature as
        the tail's headroom does.
-     - sink_margin: 0.118 V (tt), 0.110 V (ss), 0.109 V (ff); 0.103 V at the least crossing
-       (ss, res and cap low). Met.
+     - sink_margin: 0.118 V at tt_27C_1v80 (``doc/runs/review-benches.txt``, 2026-12-24),
+       0.117 V (ss) and 0.109 V (ff) in the whole run that D15 quotes, and 0.103 V at the
+       least crossing (ss, res and cap low, ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``,
+       2026-12-24). Met.
    * - R5
      - stab opened the loop only at code 0 with VOUT near VREF, while the second stage and
        DN's impedance move with the output level and the legs on.
      - medium
      - stab finds code 0's null and the codes that put VOUT near either end of its +-5 K
        span, opens the loop at all three and prints the least margin.
-     - phase_margin: 75.4 degrees (tt, code +9), 86.0 (ss, code 0), 66.6 (ff, code +4); at
-       least 66.2 at the crossings (ff, 85 C, 1.71 V). Met.
+     - phase_margin: 76.1 degrees (tt, code +11), 86.1 (ss, code 0), 66.4 (ff, code +9)
+       (``doc/runs/review-benches.txt``, 2026-12-24); at least 66.2 at the crossings (ff,
+       85 C, 1.71 V, ``doc/runs/crossings-ff_85C_1v71.txt``, 2026-12-24). Met.
    * - R6
      - After DONE the reading moved about 0.3 K for 90 mV of VDD at typical (review run), a
        large share of the residual limit.
@@ -214,8 +227,8 @@ Faults in the plan for the drawn blocks, the model and the logic
      - ``selfcheck`` runs the three sequences around the model at typical (START one and
        two clocks after LOAD, LOAD and START rising together, CODE_IN held only three
        periods), and ``tests/rtl`` the same with LOAD rising at four phases of CLK: all
-       pass (selfcheck 59 of 59 at tt_27C_1v80, ``signoff sim signoff/orthem.toml
-       selfcheck`` on this tree, 2026-12-24).
+       pass (selfcheck 59 of 59 at tt_27C_1v80, ``doc/runs/review-benches.txt``,
+       2026-12-24).
    * - D11
      - The model's gain lacked the load ratio and the source wires' degeneration, so no
        planted fault could make model agreement fail.
@@ -387,7 +400,7 @@ schematic), given as tt / ss / ff.
      - medium
      - The ``flow`` bench runs the same reset testbench on its own routed netlist with the
        kit's cell models (own row reset_gates, at most 0).
-     - flow (``signoff sim signoff/orthem.toml flow`` on this tree, 2026-12-24): 0 unknown
+     - flow (``doc/runs/review-benches.txt``, 2026-12-24): 0 unknown
        outputs on the routed gates (row reset_gates), 0 route violations, worst slack
        0.106 ns. The inputs now stay unknown after release too (R32). Met.
    * - R17
@@ -425,8 +438,8 @@ the runs behind its figures.
      - selfcheck drops IREF four times in a search at +15 K, each dip a clock longer than the
        last, and checks that the first step after each return comes at least six clocks after
        the BIAS_OK pin (two in the synchronizer, four of the timer) and that the search then
-       nulls. ``signoff sim signoff/orthem.toml selfcheck --corner tt_27C_1v80`` on this
-       tree, 2026-12-24: 59 of 59 checks, each step six clocks after the return. The planted
+       nulls. selfcheck at tt_27C_1v80 on this tree (``doc/runs/review-benches.txt``,
+       2026-12-24): 59 of 59 checks, each step six clocks after the return. The planted
        fault ``step_timer_free_running`` restores the old timer: the first steps came 4 to 6
        clocks after the return and selfcheck failed one check. Met.
    * - R31
@@ -435,16 +448,18 @@ the runs behind its figures.
        from a test case of the flow bench rather than a flow run, and the README and the
        datasheet said that BIAS_OK's trip held at the crossings, where no run had looked.
      - low
-     - Each of those figures now names its run: ``make corner-benches`` (stab, model, sens and
-       trim at the three corners, ``doc/runs/corner-benches.txt``), the crossing records in
-       ``doc/runs/``, and single runs of selfcheck and flow. ``make bias-trip-crossings``
-       runs the model bench, with its bias_trip row, at the four crossings.
+     - Each of those figures now names its run: single bench runs on this tree
+       (``doc/runs/review-benches.txt``: stab, model and trim at tt, ss and ff, sens at tt,
+       selfcheck, reset and flow), the crossing records in ``doc/runs/``, or the whole run
+       that D15 quotes where sens was not run again (ss and ff). A new record,
+       ``make bias-trip-crossings``, runs the model bench with its bias_trip row at the four
+       crossings.
      - bias-trip-crossings (``doc/runs/bias-trip-crossings.txt``, 2026-12-25): BIAS_OK rose
        at 1.74 uA (ss, 0 C, 1.89 V), 2.26 uA (ff, 85 C, 1.71 V), 1.92 uA (ss, res and cap low)
        and 1.99 uA (ff, res and cap high), within 1 to 4.5 uA, and every other row of the model
-       bench held there too. flow (``signoff sim signoff/orthem.toml flow``, 2026-12-24):
-       0 route violations, worst slack 0.106 ns (hold, fast corner, BIAS_OK's synchronizer).
-       Met.
+       bench held there too. flow (``doc/runs/review-benches.txt``, 2026-12-24):
+       0 route violations, worst slack 0.106 ns (hold, fast corner, BIAS_OK's synchronizer),
+       now in the README and the datasheet. Met.
    * - R32
      - The reset test took its unknown inputs to 0 at the release of reset, so it could not
        show what an unknown input does after it.
@@ -457,6 +472,6 @@ the runs behind its figures.
        search or load an unknown code: with every input held at x, the routed gates read x on
        every output from the third clock after release. The logic needed no change.
      - reset on the RTL and flow on the routed gates with the kit's cell models
-       (``signoff sim signoff/orthem.toml reset`` and ``flow``, 2026-12-24): 0 unknown output
-       bits in 265 samples each. ``tests/test_reset.py`` checks that an output which follows
+       (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25): 0 unknown output bits in
+       265 samples each. ``tests/test_reset.py`` checks that an output which follows
        ABOVE is counted in every sample after release of phases x and x_bias_low. Met.
