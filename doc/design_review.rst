@@ -51,24 +51,22 @@ Faults in the plan
      - high
      - pfet_01v8_lvt load (W/L = 20/5), VG = 0.55 VDD.
      - ``sens`` prints DR - VS and DN - VS less 0.2 V at codes 0, +63 and -63, each at the
-       offset that its code nulls. At tt_27C_1v80 the least is +0.35 V (DR, code +63;
-       ``doc/runs/review-benches.txt``, 2026-12-24), and over the four crossings +0.23 V (ss
-       with res and cap low, DR, code +63; ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``,
-       2026-12-24). At ss_0C_1v71 and ff_85C_1v89 the last figure recorded here, +0.23 V (ff,
-       DN, code +63), came from the whole run of 2026-12-23, before the front end of D15, and
-       sens was not run again at those corners for this table.
+       offset that its code nulls. The least is on DR at code +63 at every corner: +0.35 V
+       (tt), +0.23 V (ss) and +0.47 V (ff) (``doc/runs/review-benches.txt``, 2026-12-24 and
+       2026-12-25), and over the four crossings +0.23 V (ss with res and cap low, DR, code
+       +63, ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``, 2026-12-24).
    * - D5
      - The comparator and TIA tails sat in triode at ss_0C_1v71 behind a 0.25 V cascode
        compliance.
      - high
      - VREF = 0.55 VDD, simple wide tail sinks, wide or low-VT input pairs.
      - ``sens`` prints VDS - VDSAT of every tail and bias sink. The project row sink_margin
-       (at least 0.1 V) gives 0.118 V at tt_27C_1v80 (``doc/runs/review-benches.txt``,
-       2026-12-24), 0.117 V (ss) and 0.109 V (ff) in the whole run that D15 quotes, and
-       0.103 V at the least crossing (R4). ``trim`` sweeps each comparator's trip at VH and
-       VL: within 1.6 mV of the window edge at tt, ss and ff
-       (``doc/runs/review-benches.txt``, 2026-12-25), and within 2.0 mV at the two crossings
-       that run trim (ff with res and cap high, ``doc/runs/crossings-ff_85C_1v89_rc_high.txt``).
+       (at least 0.1 V) gives 0.118 V (tt), 0.117 V (ss) and 0.109 V (ff)
+       (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25), and 0.103 V at the
+       least crossing (R4). ``trim`` sweeps each comparator's trip at VH and VL: within
+       1.6 mV of the window edge at tt, ss and ff (``doc/runs/review-benches.txt``,
+       2026-12-25), and within 2.0 mV at the two crossings that run trim (ff with res and cap
+       high, ``doc/runs/crossings-ff_85C_1v89_rc_high.txt``).
    * - D6
      - The window scaled with VDD and the trim step with Rf, so near the 31/32 carry some
        offsets had no code.
@@ -150,8 +148,8 @@ Cases from the second reading
      - VCN from a one-finger diode at 12 times the cascodes' current density over a 47 kOhm
        res_high_po, so the step between VCN and the mirror drains grows with temperature as
        the tail's headroom does.
-     - sink_margin: 0.118 V at tt_27C_1v80 (``doc/runs/review-benches.txt``, 2026-12-24),
-       0.117 V (ss) and 0.109 V (ff) in the whole run that D15 quotes, and 0.103 V at the
+     - sink_margin: 0.118 V (tt), 0.117 V (ss) and 0.109 V (ff)
+       (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25), and 0.103 V at the
        least crossing (ss, res and cap low, ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``,
        2026-12-24). Met.
    * - R5
@@ -449,9 +447,8 @@ the runs behind its figures.
        datasheet said that BIAS_OK's trip held at the crossings, where no run had looked.
      - low
      - Each of those figures now names its run: single bench runs on this tree
-       (``doc/runs/review-benches.txt``: stab, model and trim at tt, ss and ff, sens at tt,
-       selfcheck, reset and flow), the crossing records in ``doc/runs/``, or the whole run
-       that D15 quotes where sens was not run again (ss and ff). A new record,
+       (``doc/runs/review-benches.txt``: stab, model, sens and trim at tt, ss and ff,
+       selfcheck, reset and flow) or the crossing records in ``doc/runs/``. A new record,
        ``make bias-trip-crossings``, runs the model bench with its bias_trip row at the four
        crossings.
      - bias-trip-crossings (``doc/runs/bias-trip-crossings.txt``, 2026-12-25): BIAS_OK rose
