@@ -51,26 +51,32 @@ Faults in the plan
      - high
      - pfet_01v8_lvt load (W/L = 20/5), VG = 0.55 VDD.
      - ``sens`` prints DR - VS and DN - VS less 0.2 V at codes 0, +63 and -63, each at the
-       offset that its code nulls; the least is +0.23 V (ff, DN, code +63), and +0.22 V at
-       the crossing ff, 85 C, 1.71 V (``doc/runs/``).
+       offset that its code nulls. The least is on DR at code +63 at every corner: +0.35 V
+       (tt), +0.23 V (ss) and +0.47 V (ff) (``doc/runs/review-benches.txt``, 2026-12-24 and
+       2026-12-25), and over the four crossings +0.23 V (ss with res and cap low, DR, code
+       +63, ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``, 2026-12-24).
    * - D5
      - The comparator and TIA tails sat in triode at ss_0C_1v71 behind a 0.25 V cascode
        compliance.
      - high
      - VREF = 0.55 VDD, simple wide tail sinks, wide or low-VT input pairs.
-     - ``sens`` prints VDS - VDSAT of every tail and bias sink; the project row sink_margin
-       (at least 0.1 V) gives 0.118 V (tt), 0.110 V (ss) and 0.109 V (ff) since the fix of
-       R4. ``trim`` sweeps each comparator's trip at VH and VL: within 1.1 mV of the window
-       edge at every corner.
+     - ``sens`` prints VDS - VDSAT of every tail and bias sink. The project row sink_margin
+       (at least 0.1 V) gives 0.118 V (tt), 0.117 V (ss) and 0.109 V (ff)
+       (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25), and 0.103 V at the
+       least crossing (R4). ``trim`` sweeps each comparator's trip at VH and VL: within
+       1.6 mV of the window edge at tt, ss and ff (``doc/runs/review-benches.txt``,
+       2026-12-25), and within 2.0 mV at the two crossings that run trim (ff with res and cap
+       high, ``doc/runs/crossings-ff_85C_1v89_rc_high.txt``).
    * - D6
      - The window scaled with VDD and the trim step with Rf, so near the 31/32 carry some
        offsets had no code.
      - high
      - VW = I_W R_W with I_W from IREF and R_W of the same res_high_po units as Rf; trim units
        in strong inversion.
-     - ``trim`` prints the least overlap of adjacent intervals (20.5, 20.1 and 20.9 mV at tt,
-       ss and ff) and the least window-over-step ratio (1.62, ss). The 20-sample run at
-       ss_0C_1v71 is case R10 below.
+     - ``trim`` prints the least overlap of adjacent intervals (19.0, 19.5 and 17.4 mV at tt,
+       ss and ff) and the least window-over-step ratio (1.60, ss)
+       (``doc/runs/review-benches.txt``, 2026-12-25). The 20-sample run at ss_0C_1v71 is case
+       R10 below.
    * - D7
      - A comparator output resting mid-rail reached the counter as x and half-enabled both
        trim sides.
@@ -85,8 +91,10 @@ Faults in the plan
      - Benches share no results, so a model bench would compare the model with itself.
      - medium
      - The model bench makes its own transistor sweep and takes parameters from block runs.
-     - ``model`` at every corner: the model's sensitivity is within 0.084, 0.039 and 0.197 %
-       of the bench's own transistor sweep at tt, ss and ff (limit 5 %). The planted fault
+     - ``model`` at every corner: the model's sensitivity is within 0.007, 0.001 and 0.014 %
+       of the bench's own transistor sweep at tt, ss and ff (limit 5 %;
+       ``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25), and within 0.015 % at
+       the four crossings (``doc/runs/bias-trip-crossings.txt``). The planted fault
        ``model_alpha_half`` makes model_agreement fail (``signoff/orthem.toml``, faults).
    * - D9
      - The temperature equivalent was fitted at I_T/2 over +-10 K but used near 3.7 uA and
@@ -140,16 +148,19 @@ Cases from the second reading
      - VCN from a one-finger diode at 12 times the cascodes' current density over a 47 kOhm
        res_high_po, so the step between VCN and the mirror drains grows with temperature as
        the tail's headroom does.
-     - sink_margin: 0.118 V (tt), 0.110 V (ss), 0.109 V (ff); 0.103 V at the least crossing
-       (ss, res and cap low). Met.
+     - sink_margin: 0.118 V (tt), 0.117 V (ss) and 0.109 V (ff)
+       (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25), and 0.103 V at the
+       least crossing (ss, res and cap low, ``doc/runs/crossings-ss_0C_1v71_rc_low.txt``,
+       2026-12-24). Met.
    * - R5
      - stab opened the loop only at code 0 with VOUT near VREF, while the second stage and
        DN's impedance move with the output level and the legs on.
      - medium
      - stab finds code 0's null and the codes that put VOUT near either end of its +-5 K
        span, opens the loop at all three and prints the least margin.
-     - phase_margin: 75.4 degrees (tt, code +9), 86.0 (ss, code 0), 66.6 (ff, code +4); at
-       least 66.2 at the crossings (ff, 85 C, 1.71 V). Met.
+     - phase_margin: 76.1 degrees (tt, code +11), 86.1 (ss, code 0), 66.4 (ff, code +9)
+       (``doc/runs/review-benches.txt``, 2026-12-24); at least 66.2 at the crossings (ff,
+       85 C, 1.71 V, ``doc/runs/crossings-ff_85C_1v71.txt``, 2026-12-24). Met.
    * - R6
      - After DONE the reading moved about 0.3 K for 90 mV of VDD at typical (review run), a
        large share of the residual limit.
@@ -214,7 +225,8 @@ Faults in the plan for the drawn blocks, the model and the logic
      - ``selfcheck`` runs the three sequences around the model at typical (START one and
        two clocks after LOAD, LOAD and START rising together, CODE_IN held only three
        periods), and ``tests/rtl`` the same with LOAD rising at four phases of CLK: all
-       pass (50 of 50 selfcheck checks).
+       pass (selfcheck 59 of 59 at tt_27C_1v80, ``doc/runs/review-benches.txt``,
+       2026-12-24).
    * - D11
      - The model's gain lacked the load ratio and the source wires' degeneration, so no
        planted fault could make model agreement fail.
@@ -330,7 +342,8 @@ schematic), given as tt / ss / ff.
        stated as 5 uA ± 10 %.
      - noref (whole sensor, logic in d_cosim, IREF absent, 60 us from START, tt): DONE never
        rose and BIAS_OK stayed below 6 nV (row no_reference_done, met). bias_trip (ot_bias
-       alone, model bench): 1.94 / 1.48 / 2.57 uA, within 1 to 4.5 uA (met). selfcheck runs
+       alone, model bench): 1.94 / 1.48 / 2.57 uA, within 1 to 4.5 uA (met), and 1.74, 2.26,
+       1.92 and 1.99 uA at the four crossings (``make bias-trip-crossings``, R31). selfcheck runs
        IREF late with START, LOAD before bias and a bias dip after DONE: 0 failures.
        ``make main-iref-late``: IREF raised with START at tt, the search waited for BIAS_OK
        and ended at code −37, DONE 161 us after START, 0.26 K. Faults ``bias_ok_ignored``
@@ -385,8 +398,9 @@ schematic), given as tt / ss / ff.
      - medium
      - The ``flow`` bench runs the same reset testbench on its own routed netlist with the
        kit's cell models (own row reset_gates, at most 0).
-     - flow: 0 unknown outputs on the routed gates (row reset_gates), 0 route violations,
-       worst slack 0.112 ns. Met.
+     - flow (``doc/runs/review-benches.txt``, 2026-12-24): 0 unknown
+       outputs on the routed gates (row reset_gates), 0 route violations, worst slack
+       0.106 ns. The inputs now stay unknown after release too (R32). Met.
    * - R17
      - Break-before-make was checked only in ``tests/rtl``; with it removed, selfcheck still
        passed 50 of 50.
@@ -394,3 +408,67 @@ schematic), given as tt / ss / ff.
      - selfcheck checks the registered enables edge by edge through every sequence it runs,
        and the missing break-before-make is planted as a fault.
      - selfcheck 0 failures; the fault ``no_break_before_make`` is caught by selfcheck. Met.
+
+Cases in the logic and the records
+----------------------------------
+
+A later reading of the logic, its tests and this table found three more cases. Each row names
+the runs behind its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R30
+     - The step timer kept counting while BIAS_OK was low, so a search paused by a dip could
+       step on the first clock after the synchronized BIAS_OK returned, on a comparator
+       sample taken before the bias had settled the window.
+     - medium
+     - The timer is held at zero while the synchronized BIAS_OK is low, so the first step
+       after its return comes a whole step period (four CLK periods) later, as after a
+       command. The outputs stay registered, break-before-make and LOAD first are kept, and
+       BIAS_OK still never clears the search's state.
+     - selfcheck drops IREF four times in a search at +15 K, each dip a clock longer than the
+       last, and checks that the first step after each return comes at least six clocks after
+       the BIAS_OK pin (two in the synchronizer, four of the timer) and that the search then
+       nulls. selfcheck at tt_27C_1v80 on this tree (``doc/runs/review-benches.txt``,
+       2026-12-24): 59 of 59 checks, each step six clocks after the return. The planted
+       fault ``step_timer_free_running`` restores the old timer: the first steps came 4 to 6
+       clocks after the return and selfcheck failed one check. Met.
+   * - R31
+     - Figures in this table did not come from the runs they named. D4, D5, D6, D8, D10, R4
+       and R5 carried figures of earlier runs, the datasheet's worst slack of 0.108 ns came
+       from a test case of the flow bench rather than a flow run, and the README and the
+       datasheet said that BIAS_OK's trip held at the crossings, where no run had looked.
+     - low
+     - Each of those figures now names its run: single bench runs on this tree
+       (``doc/runs/review-benches.txt``: stab, model, sens and trim at tt, ss and ff,
+       selfcheck, reset and flow) or the crossing records in ``doc/runs/``. A new record,
+       ``make bias-trip-crossings``, runs the model bench with its bias_trip row at the four
+       crossings.
+     - bias-trip-crossings (``doc/runs/bias-trip-crossings.txt``, 2026-12-25): BIAS_OK rose
+       at 1.74 uA (ss, 0 C, 1.89 V), 2.26 uA (ff, 85 C, 1.71 V), 1.92 uA (ss, res and cap low)
+       and 1.99 uA (ff, res and cap high), within 1 to 4.5 uA, and every other row of the model
+       bench held there too. flow (``doc/runs/review-benches.txt``, 2026-12-24):
+       0 route violations, worst slack 0.106 ns (hold, fast corner, BIAS_OK's synchronizer),
+       now in the README and the datasheet. Met.
+   * - R32
+     - The reset test took its unknown inputs to 0 at the release of reset, so it could not
+       show what an unknown input does after it.
+     - medium
+     - The inputs stay unknown through the release to the end of each phase, on the RTL and
+       on the routed gates. Phase x holds ABOVE, BELOW, BIAS_OK and CODE_IN at x with START
+       and LOAD low, phase x_bias_low holds START, LOAD, CODE_IN, ABOVE and BELOW at x with
+       BIAS_OK low, and phase x_code_in runs a search to DONE with CODE_IN at x. An unknown
+       START or LOAD while BIAS_OK may be high is not among them, because it may start a
+       search or load an unknown code: with every input held at x, the routed gates read x on
+       every output from the third clock after release. The logic needed no change.
+     - reset on the RTL and flow on the routed gates with the kit's cell models
+       (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25): 0 unknown output bits in
+       265 samples each. ``tests/test_reset.py`` checks that an output which follows
+       ABOVE is counted in every sample after release of phases x and x_bias_low. Met.
