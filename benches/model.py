@@ -337,6 +337,8 @@ def main():
         "drain_conductance_r_us": 1e6 * details["gds_r_s"],
         "diode_resistance_kohm": 1e-3 * details["r_diode_ohm"],
         "wire_resistance_ohm": details["r_wire_ohm"],
+        "bare_trim_unit_na": 1e9 * details["i_unit_a"],
+        "trim_weight_r_without_vref": details["trim_weight_r_without_vref"],
     })
     orthem.report(**figures)
 

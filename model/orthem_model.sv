@@ -33,8 +33,8 @@ module orthem_model (
     real k;               // 1     ot_load incremental output-to-diode ratio at the drain voltages of DR and DN
     real degeneration;    // 1     1/(1 + gs*Rwire + gds*rd/2): transducers' gs and gds, core wire estimate, ot_load diode rd
     real i_os;            // A     current into DN at dT = 0 and code 0: pair, load and bias with DN held at VREF
-    real i_u;             // A     ot_trim unit current, OUT at VREF
-    real trim_weight_r;   // 1     an R-side unit at DN against an N-side one: k - g*gds*rd, from ot_load and the R transducer
+    real i_u;             // A     one N-side unit at DN, front end with DN held at VREF and VREF following the code
+    real trim_weight_r;   // 1     an R-side unit at DN against an N-side one, from the same block
     real vref_level;      // V     ot_ladder VREF
     real vw;              // V     ot_ladder half window, (VH - VL)/2
     real vout_min;        // V     ot_tia lowest output, large input current

@@ -405,3 +405,23 @@ def test_bias_trip_of_the_cell_at_typical(tmp_path):
     # the cell's own sweep at typical rises at about 1.95 uA, well inside 0 to the 4.5 uA low end of IREF
     run = orthem.local_run("tt_27C_1v80", tmp_path, ["ot_bias"])
     assert 1.6e-6 < model_parameters.bias_trip(run) < 2.3e-6
+
+
+def test_unit_weights_known_answer():
+    # 8 units: side N raises the holder by 416 nA, side R lowers it by 424 nA
+    side_n, side_r = model_parameters.unit_weights(1.0e-6, 1.416e-6, 0.576e-6, 8)
+    assert side_n == pytest.approx(52e-9)
+    assert side_r == pytest.approx(53e-9)
+
+
+def test_unit_weights_sides_are_not_swapped():
+    side_n, side_r = model_parameters.unit_weights(0.0, 400e-9, -480e-9, 8)
+    assert (side_n, side_r) == (pytest.approx(50e-9), pytest.approx(60e-9))
+    with pytest.raises(model_parameters.ModelError, match="opposite"):
+        model_parameters.unit_weights(0.0, -480e-9, 400e-9, 8)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 1e-6, 0.0), (0.0, 1e-6, math.inf), (0.0, 0.0, -1e-6)])
+def test_unit_weights_refuses_garbled_currents(values):
+    with pytest.raises(model_parameters.ModelError):
+        model_parameters.unit_weights(*values, 8)

@@ -194,6 +194,54 @@ def load(run, point):
             "r_diode": (found["dr_low"] - found["dr_high"]) / change}
 
 
+TRIM_WEIGHT_CODE = 8
+
+
+def trim_weights(run):
+    """The front end as front_end has it, with both trim arrays and the VREF replica's share
+    of the trim current: what one unit on side N and one on side R move the current that holds
+    DN at VREF, from codes -8, 0 and +8. VREF follows DR with the code, so DN moves with it, and
+    a unit is worth a little more or less at DN than the bare ot_trim unit."""
+    code = TRIM_WEIGHT_CODE
+    lines = [f".include \"{CORE}\"", *bench_supply(run),
+             "xbias vdd 0 iref_pin tail vdd 0 vdd vdd ib_w vbn vcn bias_ok ib_r ib_a ib_d1 ib_d2 ib_d3 itrim ot_bias",
+             "xalpha vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha",
+             "edn dn_hold 0 vref 0 1", "vhold dn_hold dn 0",
+             "xload vdd dr dn ot_load",
+             "xwire_dn dn tdn 0 ot_wire", "xwire_gn vg tgn 0 ot_wire", "xwire_sn tail tsn 0 ot_wire",
+             "xwire_dr dr tdr 0 ot_wire", "xwire_gr vg tgr 0 ot_wire", "xwire_sr tail tsr 0 ot_wire",
+             "xtransducer_n tdn tgn tsn 0 ot_transducer",
+             "xtransducer_r tdr tgr tsr 0 ot_transducer"]
+    enables = {side: " ".join(f"en_{side}{bit}" for bit in reversed(range(orthem.CODE_BITS))) for side in "nr"}
+    lines += [f"xtrim_n 0 dn vbn vcn {enables['n']} ot_trim", f"xtrim_r 0 dr vbn vcn {enables['r']} ot_trim",
+              f"xvtrim 0 vref vbn {enables['n']} {enables['r']} ot_vtrim"]
+    lines += [f"ven_{side}{bit} en_{side}{bit} 0 0" for side in "nr" for bit in range(orthem.CODE_BITS)]
+    lines += [".control", "op", *print_lines([("hold_code0", "i(vhold)")])]
+    for side, label in (("n", "hold_code_n"), ("r", "hold_code_r")):
+        lines += [f"alter ven_{s}{bit} dc = {run.vdd * ((code >> bit) & 1) if s == side else 0:.4f}"
+                  for s in "nr" for bit in range(orthem.CODE_BITS)]
+        lines += ["op", *print_lines([(label, "i(vhold)")])]
+    lines += [".endc"]
+    names = ["hold_code0", "hold_code_n", "hold_code_r"]
+    found = printed(run.ngspice("model_trim_weights", "\n".join(lines), SIMULATION_MINUTES), names)
+    return unit_weights(found["hold_code0"], found["hold_code_n"], found["hold_code_r"], code)
+
+
+def unit_weights(hold_code0, hold_code_n, hold_code_r, code=TRIM_WEIGHT_CODE):
+    """The current that one unit on side N and one on side R move at DN, from the holding
+    current at code 0 and at `code` units on either side. Side N sinks from DN, so the holder
+    gives more; side R draws the load diode, whose mirror then gives more, so the holder gives
+    less."""
+    values = (hold_code0, hold_code_n, hold_code_r)
+    if not all(math.isfinite(value) for value in values) or code <= 0:
+        raise ModelError(f"holding currents {values} at code {code} give no trim weights")
+    side_n, side_r = (hold_code_n - hold_code0) / code, (hold_code0 - hold_code_r) / code
+    if not (side_n > 0 and side_r > 0):
+        raise ModelError(f"a unit moves DN's holding current by {side_n:.4g} A on side N and "
+                         f"{-side_r:.4g} A on side R, not in opposite directions")
+    return side_n, side_r
+
+
 def trim(run):
     """One ot_trim array biased by ot_bias with OUT held at VREF: its sink current at codes 0 and 63."""
     lines = [*bench_supply(run),
@@ -322,6 +370,7 @@ def block_parameters(run, details=None):
     device = transducer(run, point)
     mirror = load(run, point)
     unit = trim(run)
+    side_n, side_r = trim_weights(run)
     amplifier = tia(run)
     wire = wire_resistance(CORE.read_text())
 
@@ -345,8 +394,8 @@ def block_parameters(run, details=None):
         "k": mirror["k"],
         "degeneration": loss,
         "i_os": point["fe_current_n"] - point["fe_mirror"],
-        "i_u": unit,
-        "trim_weight_r": trim_weight_r(mirror["k"], (1 + mirror["k"]) / 2 * loss, device["gds_r"], mirror["r_diode"]),
+        "i_u": side_n,
+        "trim_weight_r": side_r / side_n,
         "vref": point["fe_vref"],
         "vw": (point["fe_vh"] - point["fe_vl"]) / 2,
         "vout_min": amplifier["vout_min"],
@@ -359,6 +408,9 @@ def block_parameters(run, details=None):
         details.update({
             "gs_s": source_conductance, "gds_r_s": device["gds_r"], "gds_n_s": device["gds_n"],
             "r_diode_ohm": mirror["r_diode"], "r_wire_ohm": wire, "k_dc": mirror["k_dc"],
+            "i_unit_a": unit,
+            "trim_weight_r_without_vref": trim_weight_r(mirror["k"], (1 + mirror["k"]) / 2 * loss,
+                                                        device["gds_r"], mirror["r_diode"]),
             "dr_v": point["fe_dr"], "dn_v": point["fe_dn"], "tail_v": point["fe_source_n"],
             "vg_v": point["fe_vg"], "vh_v": point["fe_vh"], "vl_v": point["fe_vl"],
         })
