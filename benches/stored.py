@@ -117,8 +117,14 @@ def main():
     search = runs[SEARCH_TEMP]
 
     # the codes that the search reaches at 27 C
+    # each walk starts where the smaller offset of its sign stopped, since every code nearer 0
+    # reads ABOVE (or BELOW) there as well
     offsets = OFFSETS_K + WIDE_OFFSETS_K
-    codes = {offset: orthem.search_code(search, fits[SEARCH_TEMP], offset)[0] for offset in offsets}
+    codes = {}
+    for offset in sorted(offsets, key=abs):
+        inner = [codes[o] for o in codes if o * offset > 0]
+        start = max(inner, key=abs) if inner else 0
+        codes[offset] = orthem.search_code(search, fits[SEARCH_TEMP], offset, start=start)[0]
 
     # every code's reading error at 27 C and 5 uA, at 0 and 85 C, and at 27 C with IREF off
     conditions = {"27C": (SEARCH_TEMP, orthem.IREF)}

@@ -55,6 +55,20 @@ def test_walk_reaches_an_end_code_when_it_is_in_the_window():
     assert orthem.walk_code(window_transfer(-31.5), VDD)[0] == -63
 
 
+@pytest.mark.parametrize("offset, inner", [(15.0, 8.0), (-20.0, -15.0), (8.0, 0.4)])
+def test_walk_from_a_smaller_offsets_code_ends_where_the_walk_from_0_does(offset, inner):
+    start = orthem.walk_code(window_transfer(inner), VDD)[0]
+    code, visited = orthem.walk_code(window_transfer(offset), VDD, start=start)
+    assert code == orthem.walk_code(window_transfer(offset), VDD)[0]
+    assert visited[0] == start
+
+
+@pytest.mark.parametrize("offset, start", [(8.0, 30), (-8.0, -30)])
+def test_walk_from_a_start_past_the_window_fails(offset, start):
+    with pytest.raises(orthem.BenchError, match="turns back"):
+        orthem.walk_code(window_transfer(offset), VDD, start=start)
+
+
 def test_walk_fails_when_it_comes_back():
     # a window narrower than a step: ABOVE at 2, BELOW at 3
     with pytest.raises(orthem.BenchError, match="comes back"):

@@ -443,11 +443,16 @@ def logic_level(level, vdd):
     return int(level >= 0.5 * vdd)
 
 
-def walk_code(read, vdd, limit=2 ** CODE_BITS - 1):
+def walk_code(read, vdd, limit=2 ** CODE_BITS - 1, start=0):
     """The code where ot_search stops, and the codes it passed: from 0, one up on ABOVE and one
     down on BELOW (sign-magnitude, through 0), until both are low. read(code) returns the
-    ABOVE and BELOW levels at a code."""
-    code, visited = 0, []
+    ABOVE and BELOW levels at a code.
+
+    A walk may start at a code other than 0 when every code between 0 and it is known to read
+    away from 0 at this offset, for example the code reached for a smaller offset of the same
+    sign: the output only rises with the offset. From such a start a step back toward 0 would
+    leave the search's own path, so it fails."""
+    code, visited = start, []
     while True:
         if code in visited:
             raise BenchError(f"the search comes back to code {code} after {visited}")
@@ -460,6 +465,8 @@ def walk_code(read, vdd, limit=2 ** CODE_BITS - 1):
             raise BenchError(f"code {code}: ABOVE and BELOW are both high")
         if not above and not below:
             return code, visited
+        if start and (1 if above else -1) != (1 if start > 0 else -1):
+            raise BenchError(f"the walk from code {start} turns back toward 0 at code {code}")
         code += 1 if above else -1
         if abs(code) > limit:
             raise BenchError(f"the search walks past code {code - (1 if above else -1)} with the window still outside")
@@ -481,9 +488,10 @@ def tie_break(read_at, offset, vdd):
     return levels
 
 
-def search_code(run, fit_file, offset, name=None):
+def search_code(run, fit_file, offset, name=None, start=0):
     """The code that ot_search reaches for an offset temperature on the near transducer, from
-    DC operating points of the whole sensor (one a step), and the codes passed on the way."""
+    DC operating points of the whole sensor (one a step), and the codes passed on the way
+    (from `start`, as walk_code allows)."""
     body = "\n".join([sensor(run, fit_file, static_code=0), f"vtemp_n temp_n 0 {offset:.6g}", "vtemp_r temp_r 0 0"])
     tag = f"{'m' if offset < 0 else 'p'}{abs(offset):g}".replace(".", "p")
     with Session(run, name or f"search_{tag}", body) as session:
@@ -495,7 +503,7 @@ def search_code(run, fit_file, offset, name=None):
 
             return tie_break(read_at, offset, run.vdd)
 
-        return walk_code(read, run.vdd)
+        return walk_code(read, run.vdd, start=start)
 
 
 # measurements
