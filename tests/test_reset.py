@@ -56,17 +56,22 @@ def test_too_few_samples_fail():
         reset.count_unknown("\n".join(lines))
 
 
+def changed_logic(folder, old, new):
+    """A copy of the search logic in `folder` with the first `old` passage replaced by `new`."""
+    source = reset.RTL.read_text()
+    assert old in source
+    copy = folder / "ot_search.sv"
+    copy.write_text(source.replace(old, new, 1))
+    return copy
+
+
 def test_product_is_clean(tmp_path):
     in_reset, released, samples = reset.count_unknown(reset.simulate(tmp_path))
     assert (in_reset, released) == (0, 0) and samples >= 3 * 50
 
 
 def test_output_left_out_of_reset_is_counted(tmp_path):
-    source = reset.RTL.read_text()
-    broken = source.replace("            sat            <= 1'b0;\n", "", 1)
-    assert broken != source
-    copy = tmp_path / "ot_search.sv"
-    copy.write_text(broken)
+    copy = changed_logic(tmp_path, "            sat            <= 1'b0;\n", "")
     in_reset, released, _ = reset.count_unknown(reset.simulate(tmp_path / "run", copy))
     assert in_reset >= 5 and released > 0
 
@@ -74,11 +79,7 @@ def test_output_left_out_of_reset_is_counted(tmp_path):
 def test_unknown_input_reaching_an_output_is_counted(tmp_path):
     # SAT follows ABOVE, which stays x after release in phases x and x_bias_low only: one
     # unknown bit in each of their 48 samples after release, none in reset
-    source = reset.RTL.read_text()
-    broken = source.replace("            sat            <= next_sat;\n", "            sat            <= next_sat | above;\n", 1)
-    assert broken != source
-    copy = tmp_path / "ot_search.sv"
-    copy.write_text(broken)
+    copy = changed_logic(tmp_path, "            sat            <= next_sat;\n", "            sat            <= next_sat | above;\n")
     assert reset.count_unknown(reset.simulate(tmp_path / "run", copy))[:2] == (0, 2 * 48)
 
 

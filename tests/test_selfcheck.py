@@ -124,6 +124,15 @@ def figures(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
+def changed_logic(folder, old, new):
+    """A copy of the search logic in `folder` with its one `old` passage replaced by `new`."""
+    source = selfcheck.RTL.read_text()
+    assert source.count(old) == 1
+    copy = folder / "ot_search.sv"
+    copy.write_text(source.replace(old, new))
+    return copy
+
+
 @pytest.mark.parametrize("parameters", PARAMETER_FILES)
 def test_product_passes(tmp_path, capsys, parameters):
     run_bench(tmp_path, parameters)
@@ -133,22 +142,16 @@ def test_product_passes(tmp_path, capsys, parameters):
 
 @pytest.mark.parametrize("parameters", PARAMETER_FILES)
 def test_done_that_keeps_searching_is_caught(tmp_path, capsys, parameters):
-    source = selfcheck.RTL.read_text()
     slip = "                        next_finished  = 1'b1;\n                        next_searching = 1'b0;\n"
-    assert source.count(slip) == 1
-    copy = tmp_path / "ot_search.sv"
-    copy.write_text(source.replace(slip, "                        next_finished  = 1'b1;\n"))
+    copy = changed_logic(tmp_path, slip, "                        next_finished  = 1'b1;\n")
     run_bench(tmp_path, parameters, copy)
     assert figures(capsys.readouterr().out)["failures"] >= 2
 
 
 @pytest.mark.parametrize("parameters", PARAMETER_FILES)
 def test_step_timer_running_through_a_dip_is_caught(tmp_path, capsys, parameters):
-    source = selfcheck.RTL.read_text()
     held = "else if (act_load || act_start || !bias_seen)  phase <= 2'd0;"
-    assert source.count(held) == 1
-    copy = tmp_path / "ot_search.sv"
-    copy.write_text(source.replace(held, "else if (act_load || act_start)  phase <= 2'd0;"))
+    copy = changed_logic(tmp_path, held, "else if (act_load || act_start)  phase <= 2'd0;")
     run_bench(tmp_path, parameters, copy)
     out = capsys.readouterr()
     assert figures(out.out)["failures"] == 1
