@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, and the faults below were found by working
 concrete cases through it by hand. Each fix is built into the first circuit. The status column
 gives the outcome of the last run named in the last column. Unless a row says otherwise, a
-figure comes from the last whole run, ``signoff run signoff/orthem.toml``, in which ot_load and
-ot_trim are simulated from their extracted layouts (capacitance only) and every other block from
-its schematic.
+figure comes from the whole run, ``signoff run signoff/orthem.toml``, made when the row was
+closed, in which ot_load and ot_trim are simulated from their extracted layouts (capacitance
+only) and every other block from its schematic. The circuits changed after most of these runs
+(ot_alpha, ot_vtrim and the comparator of R28 came last), and the last section gives the figures
+of the whole run on the present tree.
 
 Faults in the plan
 ------------------
@@ -271,6 +273,7 @@ Faults in the plan for the supply and the reference
 A third reading, held on the plan for step 4 after the specification was built, found the two
 faults D15 and D17 and the cases R11 to R17. Each is built into the circuit, the benches or the
 logic as the table says. Unless a row says otherwise, a status figure comes from the whole run
+made when step 4 closed, before ot_alpha, ot_vtrim and the comparator of R28
 (``signoff run signoff/orthem.toml``, ot_load and ot_trim extracted, every other block
 schematic), given as tt / ss / ff.
 
@@ -472,3 +475,138 @@ the runs behind its figures.
        (``doc/runs/review-benches.txt``, 2026-12-24 and 2026-12-25): 0 unknown output bits in
        265 samples each. ``tests/test_reset.py`` checks that an output which follows
        ABOVE is counted in every sample after release of phases x and x_bias_low. Met.
+
+Faults in the plan for the trim unit that follows alpha
+-------------------------------------------------------
+
+A fourth reading, held on plan step 4b before any circuit of it existed, found D20 to D24, and a
+review of what had landed found R27 to R29, R33 and R34 (R30 to R32 are above). Unless a row says
+otherwise, a figure comes from the whole run that CI made on 2026-12-25
+(``signoff run signoff/orthem.toml``, ot_load and ot_trim extracted, every other block
+schematic), given as tt / ss / ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D20
+     - A replica of the pair at a tenth of the transducers' area would carry four to five times
+       their relative flicker noise into every trim unit, about 22 to 25 mK at code +63.
+     - high
+     - ot_alpha's replica pair is two nfet_01v8 of W = 240 um, L = 0.6 um (twelve 20 um
+       fingers) at about 2 uA each, the transducers' length and current density, with a tail
+       of 26 of the tail mirror's 33 fingers (I_A = 3.94 uA).
+     - noise at tt, worst of code 0, the searched codes and ±63: 11.3 mK rms at the worst code (locked row at most 20 mK). Met.
+   * - D21
+     - An RC filter on VBN slow enough to cut the replica's noise would hold each step's
+       switching charge for about 160 us and drift the null after DONE.
+     - high
+     - No filter on VBN. The noise is cut at its source (D20).
+     - noise as in D20; the ``stored`` bench at DC and ``main``'s code change across the +1 K
+       step after DONE (0 at every corner and both offsets). Met.
+   * - D22
+     - IB_W also biased VREF's load-diode replica, so a window current that follows alpha would
+       have moved VREF about 25 mV off DR at ff_85C_1v89.
+     - high
+     - Only the window copies follow ot_alpha's ITRIM (IB_W = ITRIM/3). VREF's eight sinks in
+       ot_ladder hang on a separate IREF copy, IB_R.
+     - vref_level, at codes 0, +63 and −63 (R27): −1.2 / 3.3 / −5.5 mV. Met.
+   * - D23
+     - A dV0 taken as IREF through a resistor makes the trim step follow IREF, so a code found
+       with the tester's IREF and used with the chip's misses; the plan's LSB formula was also
+       twice too large.
+     - high
+     - dV0 is 2/56 of a res_high_po string across a VGS − VGS + VGS stack of three devices
+       on IREF copies (no loop, no start-up), so IREF enters only through logarithms and no
+       resistor value enters at all: 29.6 mV. LSB = κ (I_A/I_T) dV0 / \|dVGS/dT\|
+       (tanh x / x), x = dV0 (gm/Id)/2, κ = 1/28, about 0.38 K, written in the cell.
+     - ``stored`` with IREF at 4.5 and 5.5 uA: the trim step moves about 2.2 % for 10 % of IREF
+       (the plan's budget is 1 %; the transducers' own alpha moves about 1 % of it), which
+       still meets stored_code_shift. ot_alpha alone, 20 mismatch samples at tt (own deck
+       outside signoff): dV0 σ 0.61 % (budget 2 %), ITRIM σ 2.19 %. The IREF budget is open in
+       ``signoff/pending``; the trim range at the res-low crossing with the replica at 3σ was
+       not run.
+   * - D24
+     - An LSB row from all the trim intervals reads −1.9 to −3.0 % for a perfect replica, a
+       0.75 K limit on the total stored error passes by luck of where ±15 K lands, and six more
+       transient searches would not fit CI.
+     - medium
+     - A DC bench, ``stored``: the codes that the search reaches for ±8, ±15 and ±20 K at 27 C,
+       then DC points at those codes at 0 and 85 C and with IREF at 4.5 and 5.5 uA, the
+       temperature equivalent refitted at each die temperature (a second ``.temp`` after the
+       header wins in this ngspice). Own row stored_code_shift, the worst move over ±8 and
+       ±15 K, at most 0.35 K (0.13 K of the pair's own curvature and 0.22 K of step drift).
+     - stored_code_shift 0.336 / 0.337 / 0.335 K (aim 0.2 K, missed); over ±20 K 0.454 / 0.456 / 0.453 K (printed).
+       Trim step at 0 / 27 / 85 C, positive side: 0.387 / 0.388 / 0.388 at tt, 0.390 / 0.391 / 0.391 at ss and 0.385 / 0.385 / 0.385 at ff (0.371 to 0.377 K on the negative side) K. Before ot_alpha the same bench gave
+       2.73 K at tt and steps of 0.43 / 0.47 / 0.56 K. The planted fault
+       ``alpha_replica_length`` (the replica at the kit's minimum length) fails the row. Met.
+   * - R27
+     - The VREF replica tracked DR only at code 0. At a code's null the load diode carries
+       (I_T + \|c\| I_u)/2 on either side, half as much again at ±63, while the replica carried
+       a fixed half of the tail, so DN − DR read about +44 mV at ss and +49 mV at ff at codes
+       ±63.
+     - medium
+     - A new leaf cell, ot_vtrim, sinks \|c\| I_u/2 more from the replica: six legs of VBN
+       mirrors like ot_trim's units, each with one switch on EN_N and one on EN_R in parallel
+       (only one side is ever on). A single W = 0.5 um, L = 20 um device carries about 2.1
+       units and four in series 0.48, so the legs mix singles and stacks to 31.8 units' worth
+       at code 63 against 31.5. The ``vref`` deck adds a trim array at the code to its ot_load
+       copy and reads VREF − DR at codes 0, +63 and −63; vref_level judges the one farthest
+       from DR. A unit then moves DN with VREF, which makes the two sides' units worth the same
+       at DN (before, an R-side unit was worth 2.8 % less), so the model takes its trim unit and
+       its R-side weight from the front end with both arrays, ot_vtrim and DN held at VREF, at
+       codes −8, 0 and +8.
+     - vref: VREF − DR at code 0 / +63 / −63 is −0.6 / −1.2 / −1.2 mV at tt, 3.3 / 2.5 / 2.5 mV at ss and −5.1 / −5.5 / −5.5 mV at ff. Without ot_vtrim the same deck read +48.8 mV at ±63 at ff. With the model's
+       weights still from the old block, model_trim_weight read 1.55 / 1.57 / 1.66 % (at most
+       1 %); from the new block, ``signoff sim ... model`` at each corner gives 0.014 / 0.016 /
+       0.011 % and model_reading 0.18 / 0.22 / 0.13 K. Met.
+   * - R28
+     - xcmp_h's pair device on VH had 0.056 V of VDS against 0.061 V of VDSAT at ff_85C_1v71,
+       because a standard-VT mirror with a VSG near 1.04 V faced inputs one lvt VSG below VDD.
+       The high comparator tripped 6.6 mV early and the least overlap fell to 10.6 mV there.
+     - medium
+     - The mirror M3/M4 is pfet_01v8_lvt, and the inverter's pull-up is lvt (W = 4 um,
+       L = 0.5 um) so that its threshold sits at the mirror's level. Both comparators' pairs and
+       mirror diodes are in the stack_margin row.
+     - stack_margin 0.119 / 0.127 / 0.110 V. ``make trim-ff_85C_1v71`` (``doc/runs/trim-ff_85C_1v71.txt``,
+       before ot_alpha): trips −0.02 / +0.02 mV, least overlap 19.5 mV. The comparator alone
+       (own deck): offset σ 1.0 mV over 40 samples, decision within 0.23 us at 5 mV, tail
+       0.195 V over VDSAT at ss_0C_1v71. Met.
+   * - R29
+     - The trim feed's cascode M28 sat at VDSAT at ff 85 C, and M11 had 0.097 V at ss but was
+       missing from the sink-margin row.
+     - medium
+     - The trim feed is now ot_alpha's ITRIM through the diode M27; M28 and its resistor are
+       gone, M29's gate sits two VSG below VDD, and M19 has 24 fingers so that M11 keeps its
+       margin. Every sink, cascode and source of the new feeds is in the sink_margin row.
+     - sink_margin 0.119 / 0.107 / 0.108 V (at least 0.1 V). Met.
+   * - R33
+     - supply_shift judged only the move from nominal to either end, so a reading that moves
+       +0.06 K at one end and −0.05 K at the other passed at 0.06 K.
+     - medium
+     - ``orthem.supply_shift`` takes the largest of \|s(low)\|, \|s(high)\| and
+       \|s(high) − s(low)\|, and prints each part, for supply_shift and supply_shift_trimmed.
+     - ``tests/test_measures.py`` and ``tests/test_trimmed.py`` hold a known answer that the
+       old definition misses. supply_shift 0.010 / 0.011 / 0.010 K, supply_shift_trimmed 0.027 / 0.023 / 0.038 K. Met.
+   * - R34
+     - CI took 31.8 minutes, and sens 15 to 22 minutes a corner, because every DC point of the
+       whole sensor falls back from direct Newton to gmin stepping.
+     - medium
+     - sens brackets each code's null with a short sweep and reads its margins on the fine grid
+       around it, and the trimmed codes' figures moved to a bench of their own, ``trimmed``,
+       with no figure lost and no row eased. The fallbacks were traced with
+       ``gminsteps=0 srcsteps=0`` to ot_bias (the window feed's cascode pair, the VCN cascodes
+       that feed the ladder's diodes, the 28-unit trim reference's stacked segments), the ITRIM
+       node, and ot_trim's leg 5 when it is off on DN. The one-line cure of the first (two
+       fingers in place of four) raised IB_W by 16 % and moved VREF 19 mV off DR, so it was
+       not kept.
+     - The CI run on this tree (2026-12-25, fresh clone, 8 cores): the sensor's rows took
+       about 53 minutes and the planted faults follow them, so CI is well above 30 minutes.
+       Minutes of one core: main 251 over 27 runs, trim 56, sens 26, trimmed 19, stored 18
+       (its walks now start at the code of the smaller offset of the same sign), noref 13.
+       Open in ``signoff/pending`` (ci-time, dc-fallbacks).

@@ -22,7 +22,9 @@ The macro runs from 1.71 to 1.89 V and from 0 to 85 C.
       │   DR │                   │ DN     │                               │  VG = 23/40 VDD
       │                          (DN = DR)│                               │  VREF = replica of DR
       │ ot_trim R ┤             ├ ot_trim N                               │  VH, VL = VREF ± I_W·R_W
-      │ (EN_R[5:0])             (EN_N[5:0])                               │
+      │ (EN_R[5:0])             (EN_N[5:0])                               │  ot_vtrim: VREF's replica sinks
+      │                                                                   │    half a unit for each unit on
+      │                                                                   │    (EN_N, EN_R)
  ─ ─ ─│─ ─ 500 um wires ─ ─ ─ ─ ─│─ ─ ─ (the chip places the transducers) ─ ─ ─ ─
       │ ot_transducer R     ot_transducer N (beside the PA)
       │      └────── TAIL ──────┘  gates on VG
@@ -37,12 +39,14 @@ VOUT − VREF = Rf·(I_N − I_R) + Rf·I_u·(units on side N − units on side 
 I_N − I_R = I_T·tanh(α·ΔT/2). A positive code enables side R and cancels a positive offset
 temperature. One trim unit is worth 2·I_u/(I_T·α). ot_alpha, a replica of the transducer pair
 at their L and current density with its gates a fixed dV0 apart, makes I_u follow I_T·α, so a
-unit is worth about 0.38 K at every die temperature from 0 to 85 C, and a code stored at one
+unit is worth about 0.39 K at every die temperature from 0 to 85 C, and a code stored at one
 temperature holds at another (`doc/design_review.rst`, D20 to D24).
 
 The TIA holds DN at VREF, and ot_ladder takes VREF from a replica of the load diode at the
 load's current, so both transducer drains and both load halves sit at one voltage and move
-together with VDD. The trimmed reading therefore holds when the supply moves, and code 0 reads
+together with VDD. At a code's null the load diode carries half of the trim current besides half
+of the tail, so ot_vtrim sinks half a unit from the replica for every unit enabled on either
+side, and VREF stays at DR at every code (R27). The trimmed reading therefore holds when the supply moves, and code 0 reads
 within 0.05 K of the null (`doc/design_review.rst`, D15). ot_bias compares a copy of IREF with a
 trip current of its own and gives BIAS_OK. While BIAS_OK is low the search takes no step, a START
 or LOAD waits for it, and DONE reads low, so a tester without IREF never sees a finished null
@@ -66,75 +70,68 @@ or LOAD waits for it, and DONE reads low, so a tester without IREF never sees a 
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics with their minimum,
 typical and maximum over the corners, the search and stored-code sequences, the real-number
-model and the curves. Every figure below comes from the whole sign-off run, `signoff run signoff/orthem.toml`, made on
-this tree; the last column names the bench. In that run the two drawn blocks, the mirror load
-ot_load and both trim arrays ot_trim, are simulated from their extracted layouts (capacitance
-only), and every other block (ot_bias, ot_transducer, ot_tia, ot_cmp, ot_ladder) from its
-schematic with estimated wire loads, so each figure is a schematic figure with extracted ot_load
-and ot_trim. The transducers stay schematic because the chip places them. The temperature
-difference is applied through the gate-referred equivalent of a device temperature offset,
-fitted in each run at its own corner. Against the kit device under a real temperature change it
-is within 0.05 % in drain current and 0.3 % in dId/dT (`tests/test_transducer.py`).
+model and the curves. Every figure below comes from the whole sign-off run that `.ci/run` made on
+this tree (`signoff run signoff/orthem.toml`, 2026-12-25); the last column names the bench. In
+that run the two drawn blocks, the mirror load ot_load and both trim arrays ot_trim, are
+simulated from their extracted layouts (capacitance only), and every other block (ot_bias,
+ot_alpha, ot_transducer, ot_tia, ot_cmp, ot_ladder, ot_vtrim) from its schematic with estimated
+wire loads, so each figure is a schematic figure with extracted ot_load and ot_trim. The
+transducers stay schematic because the chip places them. The temperature difference is applied
+through the gate-referred equivalent of a device temperature offset, fitted in each run at its
+own corner. Against the kit device under a real temperature change it is within 0.05 % in drain
+current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 
 | figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|---|
 | sensitivity at mid code (mV/K) | ≥ 40 | 63.3 | 75.0 | 48.8 | `sens` |
 | nonlinearity over ±5 K (% of span) | ≤ 1 | 0.29 | 0.31 | 0.25 | `sens` |
 | sensitivity after trim, ±5 K around −17.5 and +12.5 K, worse (mV/K) | ≥ 40 (own row) | 59.6 | 70.1 | 46.5 | `trimmed` |
-| nonlinearity after trim, the same, worse (% of span) | ≤ 1 (own row) | 0.55 | 0.63 | 0.44 | `trimmed` |
-| code-0 offset (K) | | 0.007 | −0.026 | 0.047 | `sens` |
-| shift of the reading across 1.71 to 1.89 V at code 0's null (K) | ≤ 0.1 (own row) | 0.005 | 0.011 | 0.010 | `sens` |
-| the same at the codes reached for −17.5 and +12.5 K, worse (K) | ≤ 0.1 (own row) | 0.032 | 0.075 | 0.037 | `trimmed` |
-| the same at codes ±63, worse (K) | (printed) | 0.049 | 0.106 | 0.062 | `trimmed` |
-| null range (K) | ≥ 20 | 30.1 | 27.4 | 36.0 | `trim` |
-| least overlap of adjacent codes (mV) | > 0 | 19.0 | 19.5 | 17.4 | `trim` |
-| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.259 / 0.233 | 0.059 / 0.028 | 0.277 / 0.140 | `main` |
-| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.353 | | | `main` |
-| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | −37, 37, 158 us | −41, 41, 174 us | −31, 31, 134 us | `main` |
+| nonlinearity after trim, the same, worse (% of span) | ≤ 1 (own row) | 0.55 | 0.62 | 0.44 | `trimmed` |
+| code-0 offset (K) | | 0.007 | −0.025 | 0.046 | `sens` |
+| shift of the reading over 1.71 to 1.89 V at code 0's null, largest of either end and end to end (K) | ≤ 0.1 (own row) | 0.010 | 0.011 | 0.010 | `sens` |
+| the same at the codes reached for −17.5 and +12.5 K, worse (K) | ≤ 0.1 (own row) | 0.027 | 0.023 | 0.038 | `trimmed` |
+| the same at codes ±63, worse (K) | (printed) | 0.051 | 0.045 | 0.072 | `trimmed` |
+| null range (K) | ≥ 20 | 23.9 | 24.1 | 23.8 | `trim` |
+| least overlap of adjacent codes (mV) | > 0 | 15.3 | 16.5 | 13.4 | `trim` |
+| trim step, mean over the codes (K) | | 0.390 | 0.394 | 0.386 | `trim` |
+| trim step at 0 / 27 / 85 C, codes 8 to 24 (K) | (printed) | 0.387 / 0.388 / 0.388 | 0.390 / 0.391 / 0.391 | 0.385 / 0.385 / 0.385 | `stored` |
+| move of a code found at 27 C, read at 0 or 85 C or with IREF 4.5 or 5.5 uA, at ±8 and ±15 K (K) | ≤ 0.35 (own row) | 0.336 | 0.337 | 0.335 | `stored` |
+| the same at ±20 K (K) | (printed) | 0.454 | 0.456 | 0.453 | `stored` |
+| residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.054 / 0.067 | 0.227 / 0.023 | 0.031 / 0.282 | `main` |
+| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.329 | | | `main` |
+| code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | -47, 47, 198 us | -46, 46, 194 us | -47, 47, 198 us | `main` |
 | code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
-| noise 10 Hz to 10 kHz, estimate from .noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 10.0 (code +63) | | | `noise` |
-| least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 76.1 | 86.1 | 66.4 | `stab` |
-| supply power, idle after the search (uW) | ≤ 360 | 180 | 168 | 193 | `main` |
-| least sink margin VDS − VDSAT (V) | ≥ 0.1 (own row) | 0.118 | 0.117 | 0.109 | `sens` |
-| least VDS − VDSAT of the front-end stack, codes 0 and ±63 (V) | ≥ 0.1 (own row) | 0.118 | 0.127 | 0.109 | `sens` |
-| VREF less DR of an ot_load copy (mV); VREF source resistance (kOhm) | ±10; ≤ 50 (own rows) | −0.6; 24.8 | 3.4; 22.8 | −5.2; 28.3 | `vref` |
+| noise 10 Hz to 10 kHz, estimate from .noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.3 (code +63) | | | `noise` |
+| least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 76.0 | 86.2 | 66.5 | `stab` |
+| supply power, idle after the search (uW) | ≤ 360 | 192 | 180 | 207 | `main` |
+| least sink margin VDS − VDSAT, ot_alpha's feeds included (V) | ≥ 0.1 (own row) | 0.119 | 0.107 | 0.108 | `sens` |
+| least VDS − VDSAT of the front-end stack and the comparator pairs, codes 0 and ±63 (V) | ≥ 0.1 (own row) | 0.119 | 0.127 | 0.110 | `sens` |
+| VREF less DR of an ot_load copy at codes 0 / +63 / −63 (mV) | ±10 (own row) | −0.6 / −1.2 / −1.2 | 3.3 / 2.5 / 2.5 | −5.1 / −5.5 / −5.5 | `vref` |
+| VREF source resistance (kOhm) | ≤ 50 (own row) | 24.8 | 22.8 | 28.3 | `vref` |
 | IREF at which BIAS_OK rises (uA) | 1 to 4.5 (own row) | 1.94 | 1.48 | 2.57 | `model` |
-| DONE without IREF, 60 us after START | 0 (own row) | 0 | | | `noref` |
+| DONE without IREF, 60 us after START | 0 (own row) | not printed | | | `noref` |
 | model sensitivity against the transistors (%) | ≤ 5 | 0.007 | 0.001 | 0.014 | `model` |
-| model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.048 | 0.046 | 0.036 | `model` |
-| reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.19 | 0.24 | 0.12 | `model` |
+| model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.014 | 0.016 | 0.011 | `model` |
+| reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.18 | 0.22 | 0.13 | `model` |
 | self-checking bench, checks failed (of 59) | 0 | 0 | | | `selfcheck` |
 | outputs unknown after reset, RTL; routed gates | 0; 0 (own row) | 0; 0 | | | `reset`; `flow` |
 | routing violations; worst slack, slow and fast (ns) | 0; ≥ 0 | 0; 0.106 | | | `flow` |
 
-The last three rows, the logic's, come from single runs of `selfcheck`, `reset` and `flow`
-(`signoff sim signoff/orthem.toml BENCH`) on this tree after the step timer's change of R30, on
-2026-12-24, and not from the whole run. The ss and ff power figures are printed by the `main`
-runs of the search_corners row; the specification's power row holds at typical. The noise estimate is worst at the end codes, where
-the trim legs carry most current; at code 0 it is 5.1 mK. The supply shift at the searched codes
-is larger than at code 0 because the sensitivity itself rises by 0.25 to 0.5 % across the supply
-range, which moves the reading in proportion to the null's distance from 0 K (`doc/failures.md`).
+The ss and ff power figures are printed by the `main` runs of the search_corners row; the
+specification's power row holds at typical. ot_alpha, its feeds and ot_vtrim add about 12 uW at
+typical (180 uW before, within the 20 uW that the plan allows). The noise estimate is worst at the
+end codes, where the trim legs carry most current. The supply shift at the searched codes is
+larger than at code 0 because the sensitivity itself rises by 0.25 to 0.5 % across the supply
+range, which moves the reading in proportion to the null's distance from 0 K
+(`doc/failures.md`).
 
-ot_alpha came after that whole run. The figures it touches were run again bench by bench with
-`signoff sim` at each corner (schematic, ot_load and ot_trim extracted), not as a whole run:
-
-| figure | limit | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
-|---|---|---|---|---|---|
-| move of a code found at 27 C, read at 0 or 85 C or with IREF ±10 %, ±8 and ±15 K (K) | ≤ 0.35 (own row) | 0.334 | 0.337 | 0.340 | `stored` |
-| the same over ±20 K (K) | (printed) | 0.449 | 0.445 | 0.447 | `stored` |
-| trim step at 0 / 27 / 85 C, positive side (K) | (printed) | 0.382 / 0.382 / 0.382 | 0.384 / 0.385 / 0.385 | 0.379 / 0.379 / 0.379 | `stored` |
-| null range (K) | ≥ 20 | 24.2 | 24.4 | 24.1 | `trim` |
-| least overlap of adjacent codes (mV) | > 0 | 13.9 | 15.2 | 10.9 | `trim` |
-| noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.2 (code +63) | | | `noise` |
-| VREF less DR of an ot_load copy (mV) | ±10 (own row) | −0.6 | 3.3 | −5.1 | `vref` |
-| least sink margin VDS − VDSAT, every feed of ot_alpha included (V) | ≥ 0.1 (own row) | 0.119 | 0.107 | 0.108 | `sens` |
-| shift of the reading across 1.71 to 1.89 V at the searched codes (K) | ≤ 0.1 (own row) | 0.018 | 0.034 | 0.047 | `sens` |
-
-Before ot_alpha the `stored` bench gave 2.73 K at tt_27C_1v80, with a trim step of 0.43, 0.47
-and 0.56 K at 0, 27 and 85 C. The worst move now comes from IREF at 4.5 uA, not from the die
-temperature, which alone moves the reading by at most 0.09 K (`doc/failures.md`). ot_alpha and
-its feeds add about 5.3 uA, 9.6 uW at tt_27C_1v80 (ot_bias, ot_alpha and ot_ladder at DC against
-the cells before it); `main`, `model`, `stab` and `selfcheck` were not run again.
+One trim unit now follows the transducers' α, so its worth in kelvin holds from 0 to 85 C within
+0.3 % at every corner, against 0.444, 0.494 and 0.597 K at 0, 27 and 85 C before. Before ot_alpha
+the `stored` bench gave 2.73 K at tt_27C_1v80 (`doc/design_review.rst`, D24). The worst move of a
+stored code now comes from IREF at 4.5 uA, not from the die temperature, which alone moves the
+reading by at most about 0.09 K. The trim step rises about 2.2 % for 10 % more IREF, against the
+plan's 1 %, which is open in `signoff/pending`. A unit is worth about 0.39 K, so the null range is
+24 K (≥ 20 K) and the search for −17.5 K takes about 47 steps.
 
 The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
 and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
@@ -153,23 +150,26 @@ from the last whole run, `layout/plot.py` from the GDS).
 
 Runs outside CI are recorded in `doc/runs/` by make targets: the long searches of D2 and D7
 (`main-ss`, `main-many`, `main-sat`, `main-d7`), the crossings of the ranges (`crossings`: sens,
-trimmed, stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res and cap
-high, and trim at the last two), the 20-sample trim run at ss_0C_1v71 (`trim-mismatch-ss`), the
-sensor without a reference current (`main-noiref`) and with IREF raised together with START
-(`main-iref-late`), a code found at 27 C and loaded at 0 and 85 C (`stored-code-temperature`,
-which missed by 1.3 to 2.6 K before ot_alpha and was not run again; the `stored` bench now
-holds this at every corner at DC), and two records of the real-number model at typical
-(`model-transfer`, `model-reading`). BIAS_OK's trip at the same four crossings is recorded by
-`bias-trip-crossings`, which runs the `model` bench and its bias_trip row there. The crossings, the bias trip at the crossings, the no-reference, late-reference and
-stored-code records were made on this tree, and every row held at every crossing; the trim mismatch run at ss, the records of D2 and
-D7 and the model records were made before the front end of D15 and BIAS_OK and were not run
-again. `doc/design_review.rst` lists the review cases with their runs.
+trimmed, stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res
+and cap high, and trim at the last two), trim at ff, 85 C, 1.71 V (`trim-ff_85C_1v71`), BIAS_OK's
+trip at the four crossings (`bias-trip-crossings`, the `model` bench there), the 20-sample trim
+run at ss_0C_1v71 (`trim-mismatch-ss`), the sensor without a reference current (`main-noiref`)
+and with IREF raised together with START (`main-iref-late`), a code found at 27 C and loaded
+with LOAD at 0 and 85 C (`stored-code-temperature`), and two records of the real-number model
+at typical (`model-transfer`, `model-reading`). None of them was run again after ot_alpha and
+ot_vtrim: the crossings, the no-reference, late-reference and stored-code records come from the
+front end of D15 (every row held at every crossing then, and the stored code missed by 1.3 to
+2.6 K), trim at ff, 85 C, 1.71 V and the bias trip at the crossings from the comparator of R28
+before ot_alpha, and the mismatch run at ss, the records of D2 and D7 and the model records from
+before D15. The `stored` bench now holds the stored code's move at DC at every corner in CI.
+`doc/design_review.rst` lists the review cases with their runs.
 
 ## Model and logic views
 
 `model/orthem_model.sv` is the macro's real-number model for chip simulation in Icarus. Its
 parameters are plusargs that the `model` bench measures at each corner from block simulations
-alone (the transducer, ot_bias, ot_tia, ot_trim, ot_load and ot_ladder), and the bench judges the
+alone (the transducer, ot_bias with ot_alpha, ot_tia, ot_trim, ot_load, ot_ladder, and the front
+end with both trim arrays and ot_vtrim for the trim unit's worth at DN), and the bench judges the
 model against its own whole-circuit sweep. The search logic `rtl/ot_search.sv` has a
 self-checking bench around that model (`selfcheck`), a reset test (`reset`) and the kit's stock
 OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`, run by the `flow` bench or `make flow`, with its
@@ -205,13 +205,27 @@ make test      # the project's own tests
 `make layout` runs the two Magic scripts in batch and writes the GDS files to `build/layout/`
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
-`ot_load.toml`, `ot_trim.toml`), prints the open list and runs `make test`. On
-this tree it took 1929 s (32 minutes) in a fresh clone on 8 cores with an empty HOME, of which
-the sensor's rows took 1510 s, its six planted faults 265 s and the two drawn blocks about two
-minutes; every configuration ended SIGNOFF PASS and the 286 tests passed. That run shared the
-machine with the crossings and the no-reference and stored-code records, started at lower
-priority beside it, so its time is somewhat longer than CI alone. The crossings, the
-mismatch run at ss and the model's long records stay outside CI as make targets.
+`ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. CI does
+not yet meet its 30-minute aim (`signoff/pending`, ci-time). In the run that CI made on this tree
+in a fresh clone on 8 cores with an empty HOME (2026-12-25), the sensor's rows took about 53
+minutes, and its eight planted faults rerun their rows after them, most of that time the
+no-reference run (13 minutes) and the stored bench; ot_load and ot_trim ended SIGNOFF PASS
+beside them. Each
+job runs on one core, and the largest, in minutes of one core each, were:
+
+| bench | runs | minutes of one core, all runs | longest run |
+|---|---|---|---|
+| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 251 | 12.6 |
+| `trim` | 3 | 56 | 19.8 |
+| `sens` | 3 | 26 | 9.4 |
+| `trimmed` | 3 | 19 | 6.8 |
+| `stored` | 3 | 18 | 6.2 |
+| `noref` | 1 | 13 | 13 |
+
+The whole-sensor DC points still fall back from direct Newton to gmin stepping, which is most of
+trim's and stored's time (`signoff/pending`, dc-fallbacks), and main's 26 transient runs alone
+need about 30 minutes of all 8 cores. The crossings, the mismatch run at ss and the model's long
+records stay outside CI as make targets.
 
 ## Layout of the repository
 

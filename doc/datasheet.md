@@ -16,10 +16,10 @@ feedback string (Rf, about 460 kOhm) sets the transimpedance:
     VOUT − VREF = Rf·(g·I_T·tanh(a/2) + I_os + I_u·(n_N − w_R·n_R)),   a = α·ΔT + κ·ΔT²/2
 
 with ΔT = T_N − T_R, α the transducers' relative temperature coefficient (2.4 to 3.2 %/K), κ its
-curvature in the pair (about −1e-4 /K²), I_T the tail current, I_u one trim unit (about 54 nA at 27 C, following I_T·α),
+curvature in the pair (about −1e-4 /K²), I_T the tail current, I_u one trim unit at DN (about 52 nA at tt, following I_T·α),
 n_N and n_R the units switched on each side, and g, I_os and w_R the small terms of the load
 mirror and the source wires described under "Real-number model". One trim unit is worth about
-0.38 K at every die temperature ("A stored code at another temperature").
+0.39 K at every die temperature ("A stored code at another temperature").
 
 ## Block diagram
 
@@ -89,44 +89,48 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 | sensitivity | code 0, ±5 K | 48.8 | 63.3 | 75.0 | mV/K | `sens` |
 | nonlinearity | code 0, ±5 K, best-fit line | 0.25 | 0.29 | 0.31 | % of span | `sens` |
 | sensitivity after trim | ±5 K around −17.5 and +12.5 K at the searched codes, worse | 46.5 | 59.6 | 70.1 | mV/K | `trimmed` |
-| nonlinearity after trim | as above, worse | 0.44 | 0.55 | 0.63 | % of span | `trimmed` |
-| systematic offset | code 0 | −0.026 | 0.007 | 0.047 | K | `sens` |
-| shift of the trimmed reading | VDD from 1.71 to 1.89 V, searched codes | 0.032 | 0.032 | 0.075 | K | `trimmed` |
-| null range | no gap between codes | 27.4 | 30.1 | 36.0 | K | `trim` |
-| least overlap of adjacent codes' windows | | 17.4 | 19.0 | 19.5 | mV | `trim` |
-| residual after the search | toff −17.5 and +12.5 K | 0.028 | 0.26 / 0.23 | 0.277 | K | `main` |
-| residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.353 | K | `main` |
-| search time, START to DONE | toff −17.5 K | 134 | 158 | 174 | us | `main` |
-| input-referred noise, 10 Hz to 10 kHz | estimate from .noise, worst of codes 0, −39, +24, ±63 | | 10.0 | | mK rms | `noise` |
-| phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.4 | 76.1 | 86.1 | degrees | `stab` |
-| supply power | idle after the search | 167 | 180 | 193 | uW | `main` |
-| VREF | open, 10 MOhm and 10 pF load | 0.905 | 1.104 | 1.344 | V | `vref` (schematic) |
-| VREF less DR of an ot_load copy | | −5.2 | −0.6 | 3.4 | mV | `vref` (schematic) |
+| nonlinearity after trim | as above, worse | 0.44 | 0.55 | 0.62 | % of span | `trimmed` |
+| systematic offset | code 0 | −0.025 | 0.007 | 0.046 | K | `sens` |
+| shift of the trimmed reading | VDD from 1.71 to 1.89 V, searched codes | 0.023 | 0.027 | 0.038 | K | `trimmed` |
+| null range | no gap between codes | 23.8 | 23.9 | 24.1 | K | `trim` |
+| least overlap of adjacent codes' windows | | 13.4 | 15.3 | 16.5 | mV | `trim` |
+| trim unit worth | codes 8 to 24, 0 to 85 C, either side | 0.369 | 0.388 | 0.391 | K | `stored` |
+| move of a stored code | found at 27 C, read at 0 or 85 C or IREF ±10 %, ±8 and ±15 K | 0.335 | 0.336 | 0.337 | K | `stored` |
+| residual after the search | toff −17.5 and +12.5 K | 0.023 | 0.054 / 0.067 | 0.282 | K | `main` |
+| residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.329 | K | `main` |
+| search time, START to DONE | toff −17.5 K | 194 | 198 | 198 | us | `main` |
+| input-referred noise, 10 Hz to 10 kHz | estimate from .noise, worst of codes 0, the searched codes and ±63 | | 11.3 | | mK rms | `noise` |
+| phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.5 | 76.0 | 86.2 | degrees | `stab` |
+| supply power | idle after the search | 178 | 192 | 208 | uW | `main` |
+| VREF | open, 10 MOhm and 10 pF load | 0.905 | 1.104 | 1.345 | V | `vref` (schematic) |
+| VREF less DR of an ot_load copy | codes 0, +63 and −63 | −5.5 | −1.2 | 3.3 | mV | `vref` (schematic) |
 | VREF source resistance | | 22.8 | 24.8 | 28.3 | kOhm | `vref` (schematic) |
 | BIAS_OK trip, IREF | | 1.48 | 1.94 | 2.57 | uA | `model` (ot_bias, schematic) |
-| trim unit I_u | ot_trim extracted | 64.7 | 65.2 | 65.9 | nA | `model` (ot_trim) |
+| trim unit I_u at DN | front end with both arrays and ot_vtrim, 27 C at tt | 44.0 | 52.2 | 57.0 | nA | `model` |
 
 The trim code steps every four CLK periods and a search ends two in-window samples after the
-null, so a search that ends at code c reaches DONE about 4·|c| + 10 us after START rises (166 us
-for code −39 at typical). By the same rule the longest search, 63 steps, takes about 262 us; no
-run of 63 steps has been made.
+null, so a search that ends at code c reaches DONE about 4·|c| + 10 us after START rises. By the
+same rule the longest search, 63 steps, takes about 262 us; no run of 63 steps has been made.
 
 The amplifier holds DN at VREF, which is a replica of the load diode at the load's current, so
-both transducer drains and both load halves sit at one voltage and move together with VDD. The
-trimmed reading therefore holds when the supply moves, and code 0 reads within a few hundredths
-of a kelvin of the null. The shift at the codes that a search leaves is larger than at code 0,
-because the sensitivity itself rises by 0.25 to 0.5 % across the supply range and moves the
-reading in proportion to the null's distance from 0 K.
+both transducer drains and both load halves sit at one voltage and move together with VDD. At a
+code's null the load diode also carries half of the enabled trim current, and ot_vtrim sinks the
+same from the replica, so VREF stays at DR at every code. The trimmed reading therefore holds
+when the supply moves, and code 0 reads within a few hundredths of a kelvin of the null. The
+shift is the largest of the moves from the corner's supply to either end and from end to end.
+At the codes that a search leaves it is larger than at code 0, because the sensitivity itself
+rises by 0.25 to 0.5 % across the supply range and moves the reading in proportion to the null's
+distance from 0 K.
 
 | shift of the trimmed reading, VDD from 1.71 to 1.89 V (K) | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 |
 |---|---|---|---|
-| at code 0's null | 0.005 | 0.011 | 0.010 |
-| at the codes reached for −17.5 and +12.5 K, worse of the two | 0.032 | 0.075 | 0.037 |
-| at codes +63 and −63, each at its null, worse of the two | 0.049 | 0.106 | 0.062 |
+| at code 0's null | 0.010 | 0.011 | 0.010 |
+| at the codes reached for −17.5 and +12.5 K, worse of the two | 0.027 | 0.023 | 0.038 |
+| at codes +63 and −63, each at its null, worse of the two | 0.051 | 0.045 | 0.072 |
 
-These come from `sens` in the whole sign-off run (DC points at both supply ends). The trim
-reference's current is fed from a cascoded mirror in ot_bias, so a trim unit itself moves less
-than 0.1 % across the supply range.
+These come from `sens` and `trimmed` in the whole sign-off run (DC points at both supply ends).
+The trim reference's current comes from ot_alpha, whose tail and dV0 source are fed from IREF
+copies, so a trim unit itself moves little across the supply range.
 
 ## Using the search
 
@@ -194,19 +198,22 @@ cancels the rise of tanh x/x and the drift of |dVGS/dT| with temperature.
 The `stored` bench searches at 27 C with the offset held, then reads the found code at DC with
 the die at 0 and 85 C, and at 27 C with IREF at 4.5 and 5.5 uA, the temperature equivalent
 refitted at each die temperature. The reading error is (VOUT − VREF) over the local slope, and
-the row holds its move against 27 C and 5 uA (schematic, `signoff sim ... stored`):
+the row holds its move against 27 C and 5 uA (whole sign-off run, schematic with ot_load and
+ot_trim extracted):
 
-| corner | trim step at 0 / 27 / 85 C (K) | worst move, ±8 and ±15 K (K) | the same, ±20 K (K) |
+| corner | trim step at 0 / 27 / 85 C, codes 8 to 24, positive side (K) | worst move, ±8 and ±15 K (K) | the same, ±20 K (K) |
 |---|---|---|---|
-| tt_27C_1v80 | 0.382 / 0.382 / 0.382 | 0.334 | 0.449 |
-| ss_0C_1v71 | 0.384 / 0.385 / 0.385 | 0.337 | 0.445 |
-| ff_85C_1v89 | 0.379 / 0.379 / 0.379 | 0.340 | 0.447 |
+| tt_27C_1v80 | 0.387 / 0.388 / 0.388 | 0.336 | 0.454 |
+| ss_0C_1v71 | 0.390 / 0.391 / 0.391 | 0.337 | 0.456 |
+| ff_85C_1v89 | 0.385 / 0.385 / 0.385 | 0.335 | 0.453 |
 
-The die temperature alone moves the reading by at most 0.09 K at ±15 K. The worst move comes
-from IREF: the trim step rises about 2.2 % for 10 % more IREF, partly because α itself falls
-with the current density. Before ot_alpha the same bench gave 2.73 K at tt (trim step 0.43,
-0.47 and 0.56 K at 0, 27 and 85 C). `make stored-code-temperature`, the transient record with
-LOAD (`doc/runs/stored-code-temperature.txt`), dates from before ot_alpha and was not run again.
+On the negative side the step is 0.369 to 0.377 K. The die temperature alone moves the reading
+by at most about 0.09 K at ±15 K. The worst move comes from IREF: the trim step rises about 2.2 %
+for 10 % more IREF, partly because α itself falls with the current density, so a tester's IREF
+and the chip's should agree to better than 10 % for the stored code to hold within 0.35 K.
+Before ot_alpha the same bench gave 2.73 K at tt (trim step 0.43, 0.47 and 0.56 K at 0, 27 and
+85 C). `make stored-code-temperature`, the transient record with LOAD
+(`doc/runs/stored-code-temperature.txt`), dates from before ot_alpha and was not run again.
 
 ## Logic implementation
 
@@ -268,8 +275,8 @@ run (ot_load and ot_trim extracted, the other blocks schematic), they are:
 | k | 0.99711 | | ot_load alone, incremental ratio |
 | degeneration | 0.9550 | | transducer gs and gds, ot_load's diode, the core's wire estimate |
 | i_os | −0.83e-9 | A | transducers and ot_load at their drain voltages |
-| i_u | 65.23e-9 | A | ot_trim (extracted) with ot_bias, (I63 − I0)/63 |
-| trim_weight_r | 0.97159 | | from k, g, gds and rd |
+| i_u | 52.16e-9 | A | front end with both trim arrays (extracted), ot_vtrim and DN held at VREF: what one N-side unit moves at DN, from codes 0 and −8 |
+| trim_weight_r | 1.00185 | | the same block, an R-side unit against an N-side one, from codes 0 and +8 |
 | vref, vw | 1.10383, 25.47e-3 | V | ot_ladder, fed from ot_bias |
 | vout_min, vout_max | 0.006, 1.792 | V | ot_tia, ±8 uA sweep |
 | tau | 0.332e-6 | s | ot_tia, 0.1 uA step |
@@ -280,8 +287,8 @@ run (ot_load and ot_trim extracted, the other blocks schematic), they are:
 | model sensitivity (mV/K) | 63.33 | 75.00 | 48.82 | |
 | transistor sensitivity, the bench's own sweep (mV/K) | 63.33 | 75.00 | 48.81 | |
 | sensitivity error (%) | 0.007 | 0.001 | 0.014 | ≤ 5 |
-| trim step ±8 codes, error against transistors (%) | 0.048 | 0.046 | 0.036 | ≤ 1 (own row) |
-| reading error over ±20 K (K) | 0.19 | 0.24 | 0.12 | ≤ 0.3 (stretch) |
+| trim step ±8 codes, error against transistors (%) | 0.014 | 0.016 | 0.011 | ≤ 1 (own row) |
+| reading error over ±20 K (K) | 0.18 | 0.22 | 0.13 | ≤ 0.3 (stretch) |
 
 These figures come from the `model` bench of the whole sign-off run at each corner, with ot_load and
 ot_trim extracted. The reading is how a tester recovers the offset temperature from CODE and

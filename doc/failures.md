@@ -438,3 +438,20 @@ while BIAS_OK may be high may start a search or load an unknown code. The x phas
 their inputs at x through and after the release wherever no command can act (ABOVE, BELOW,
 BIAS_OK and CODE_IN with START and LOAD low, the commands with BIAS_OK low, and CODE_IN during
 a search), and the RTL and the gates both read no unknown output. The logic needed no change.
+
+## The model's trim step missed by 1.6 % once VREF followed the code
+With ot_vtrim in the core, the whole run gave model_trim_weight 1.55, 1.57 and 1.66 % at tt, ss
+and ff against 1 %, and model_reading 0.41 to 0.49 K. The transistors' shift at codes +8 and −8
+had become equal (−191.8 and +191.4 mV at tt, against −188.9 and +194.3 mV without ot_vtrim),
+because VREF, and DN with it, now moves with the code as DR does. The model still took the bare
+ot_trim unit and an R-side weight worked out for a DN that stays put. The model bench now takes
+both from a front-end block with both trim arrays, ot_vtrim and DN held at VREF, at codes −8, 0
+and +8: the R-side weight comes out at 1.002, and the rows read 0.014, 0.016 and 0.011 % and
+0.18, 0.22 and 0.13 K.
+
+## The run without IREF became twenty times slower
+noref, 85 us of the whole sensor with IREF absent, took about 40 s before ot_alpha and 13 minutes
+in the whole run after it, with 12,291 time points. Its row holds, and the planted fault
+bias_ok_ignored reruns it, so CI pays for it twice. The cause was not looked for: every bias of ot_alpha sits at zero
+current without IREF, and the dV0 string's 4.5 MOhm leaves its nodes nearly floating, which is
+where we would look first.
