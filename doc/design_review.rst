@@ -606,7 +606,7 @@ schematic), given as tt / ss / ff.
        fingers in place of four) raised IB_W by 16 % and moved VREF 19 mV off DR, so it was
        not kept.
      - The CI run on this tree (2026-12-25, fresh clone, 8 cores): the sensor's rows took
-       about 53 minutes and the planted faults follow them, so CI is well above 30 minutes.
+       about 56 minutes and the planted faults follow them, so CI is well above 30 minutes.
        Minutes of one core: main 251 over 27 runs, trim 56, sens 26, trimmed 19, stored 18
        (its walks now start at the code of the smaller offset of the same sign), noref 13.
        Open in ``signoff/pending`` (ci-time, dc-fallbacks).

@@ -109,7 +109,7 @@ current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 | VREF less DR of an ot_load copy at codes 0 / +63 / −63 (mV) | ±10 (own row) | −0.6 / −1.2 / −1.2 | 3.3 / 2.5 / 2.5 | −5.1 / −5.5 / −5.5 | `vref` |
 | VREF source resistance (kOhm) | ≤ 50 (own row) | 24.8 | 22.8 | 28.3 | `vref` |
 | IREF at which BIAS_OK rises (uA) | 1 to 4.5 (own row) | 1.94 | 1.48 | 2.57 | `model` |
-| DONE without IREF, 60 us after START | 0 (own row) | not printed | | | `noref` |
+| DONE without IREF, 60 us after START | 0 (own row) | 0 | | | `noref` |
 | model sensitivity against the transistors (%) | ≤ 5 | 0.007 | 0.001 | 0.014 | `model` |
 | model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.014 | 0.016 | 0.011 | `model` |
 | reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.18 | 0.22 | 0.13 | `model` |
@@ -207,7 +207,7 @@ make test      # the project's own tests
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
 `ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. CI does
 not yet meet its 30-minute aim (`signoff/pending`, ci-time). In the run that CI made on this tree
-in a fresh clone on 8 cores with an empty HOME (2026-12-25), the sensor's rows took about 53
+in a fresh clone on 8 cores with an empty HOME (2026-12-25), the sensor's rows took about 56
 minutes, and its eight planted faults rerun their rows after them, most of that time the
 no-reference run (13 minutes) and the stored bench; ot_load and ot_trim ended SIGNOFF PASS
 beside them. Each
