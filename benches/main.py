@@ -18,9 +18,9 @@ START_AT = 24.6e-6
 START_HELD = 3e-6
 STEP_AT = 320e-6
 STOP_AT = 350e-6
-# Without IREF the window outputs are frozen from power-up, so a search whose DONE is not gated
-# ends within a few steps of START (22 us after START when it was last seen). 60 us after START
-# is fifteen steps, three times that, at a quarter of the full run's cost.
+# Without IREF the window outputs rest wherever leakage leaves the unbiased comparators, so an
+# ungated search either ends at once or starts stepping the code two step periods after START.
+# 60 us after START is fifteen steps, at a quarter of the full run's cost.
 STOP_WITHOUT_REFERENCE = START_AT + 60e-6
 EDGE = 10e-9
 SEARCH_COSIM = orthem.ROOT / "build" / "rtl" / "ot_search_cosim.vvp"
@@ -97,7 +97,10 @@ def deck(run, fit_file, offset, reference=orthem.IREF, load_code=None, reference
         "", "* trim pins through standard-cell buffers",
     ]
     lines += [f"xbuf_{n} pre_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__buf_2" for n in OUTPUTS]
-    lines += ["", ".option method=gear", ".control", f"tran 20n {stop} 0 100n",
+    # Trim legs that are off leave stacked unit nodes within microvolts of VSS, where Newton
+    # cannot meet the default 1 uV and each time point took 15 to 25 iterations. 100 uV is
+    # below reltol's share on every node above 0.1 V, and the figures agree to five digits.
+    lines += ["", ".option method=gear klu vntol=1e-4", ".control", f"tran 20n {stop} 0 100n",
               "wrdata wave.txt v(vout) v(vref) " + " ".join(f"v({n})" for n in READOUT)
               + " i(vsupply) v(above) v(below) v(bias_ok)",
               ".endc"]
@@ -107,7 +110,7 @@ def deck(run, fit_file, offset, reference=orthem.IREF, load_code=None, reference
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-reference", action="store_true",
-                        help="run without IREF up to 60 us after START, and print whether DONE rose")
+                        help="run without IREF up to 60 us after START, and print whether DONE rose or the code moved")
     options = parser.parse_args(argv)
     run = orthem.Run()
     offset = run.param("toff", -17.5)
@@ -187,8 +190,9 @@ def analyse(time, columns, vdd, offset):
 
 
 def analyse_without_reference(time, columns, vdd):
-    """A run without IREF: whether DONE ever rose after reset (the row's figure, 0 when it never
-    did) and whether BIAS_OK ever left a clean low once the supply was up. Also each output pin's
+    """A run without IREF: whether DONE ever rose after reset (0 when it never did), whether the
+    code ever left 0 after reset (0 when it never did) and whether BIAS_OK ever left a clean low
+    once the supply was up. Also each output pin's
     level late in the run, the number of pins that rest or move there between 30 % and 70 % of the
     supply, the longest time a pin spends there after START, DONE and SAT (1 unless cleanly low),
     the code where it reads, and the supply current."""
@@ -207,6 +211,8 @@ def analyse_without_reference(time, columns, vdd):
 
     released = time > RESET_RELEASE + 1e-6
     figures["done_rose"] = float(np.asarray(columns["done"], float)[released].max() > vdd / 2)
+    figures["code_moved"] = float(max(np.asarray(columns[f"code{k}"], float)[released].max()
+                                      for k in range(7)) > vdd / 2)
     figures["bias_ok_max_v"] = float(np.asarray(columns["bias_ok"], float)[released].max())
     figures["bias_ok_rose"] = float(figures["bias_ok_max_v"] > 0.3 * vdd)
 

@@ -1,9 +1,9 @@
 """For every trim code, the offsets that the window accepts; the null range and the overlaps.
 
-A DC point of the whole sensor costs about half a second, because ngspice needs gmin stepping
-at each one, so we do not sweep every code. The comparators' trip points are swept once at
-code 0, and each code's VOUT is solved from three points around its null, where VOUT is
-linear in the offset."""
+A DC point of the whole sensor costs about a second, because ngspice needs gmin stepping at
+each one, so we do not sweep every code. The comparators' trip points are swept once at code
+0, and each code's VOUT is solved from three points around its null, where VOUT is linear in
+the offset. One ngspice session serves every point, which saves loading the kit at each code."""
 
 import sys
 from pathlib import Path
@@ -21,30 +21,27 @@ TRIP_STEP_K = 0.004
 LINEAR_MV = 150.0
 
 
-def solve(run, fit_file, name, body):
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
-             ".control", *body, ".endc"]
-    return run.ngspice(name, "\n".join(lines))
+def session(run, fit_file):
+    body = "\n".join([orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0"])
+    return orthem.Session(run, "trim", body, seconds=1800)
 
 
-def probe(run, fit_file, code, guess):
+def probe(ngspice, vdd, code, guess):
     """VOUT, VREF, VH and VL at three offsets around a guess of the code's null."""
-    body = orthem.set_code_commands(code, run.vdd)
+    commands = orthem.set_code_commands(code, vdd)
     points = [guess - PROBE_K, guess, guess + PROBE_K]
-    for k, offset in enumerate(points):
-        body += [f"alter vtemp_n dc = {offset:.5f}", "op",
-                 f"echo \"probe {k}: $&v(vout) $&v(vref) $&v(xcore.vh) $&v(xcore.vl)\""]
-    log = solve(run, fit_file, f"code{code + 63}", body)
-    rows = [line.split()[2:] for line in log.splitlines() if line.startswith("probe ")]
-    if len(rows) != 3:
-        raise orthem.BenchError(f"code {code}: {len(rows)} of 3 probe points printed")
+    rows = []
+    for offset in points:
+        rows.append(ngspice.ask([*commands, f"alter vtemp_n dc = {offset:.5f}", "op"],
+                                ["v(vout)", "v(vref)", "v(xcore.vh)", "v(xcore.vl)"]))
+        commands = []
     return np.array(points), np.array(rows, float)
 
 
-def code_interval(run, fit_file, code, guess, trips):
+def code_interval(ngspice, vdd, code, guess, trips):
     """The interval of offsets in the window for one code; retried where the guess was off."""
     for _ in range(4):
-        offsets, rows = probe(run, fit_file, code, guess)
+        offsets, rows = probe(ngspice, vdd, code, guess)
         error = rows[:, 0] - rows[:, 1]
         if np.abs(error).max() < LINEAR_MV * 1e-3:
             break
@@ -55,19 +52,21 @@ def code_interval(run, fit_file, code, guess, trips):
     return orthem.window_interval(offsets, rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], trips)
 
 
-def comparator_trips(run, fit_file):
+def comparator_trips(ngspice, run):
     """Where each comparator switches, as VOUT less its window edge, from fine sweeps at code 0
     around the edges that VOUT's line through three points predicts."""
-    offsets, rows = probe(run, fit_file, 0, 0.0)
+    offsets, rows = probe(ngspice, run.vdd, 0, 0.0)
     slope, intercept = np.polyfit(offsets, rows[:, 0], 1)
     trips = {}
     for name, level, output_column, edge_column, switch_column in (
             ("high", rows[:, 2].mean(), 1, 3, 7), ("low", rows[:, 3].mean(), 1, 5, 9)):
         guess = (level - intercept) / slope
-        body = [f"dc vtemp_n {guess - TRIP_SPAN_K:.4f} {guess + TRIP_SPAN_K:.4f} {TRIP_STEP_K}",
-                f"wrdata trip_{name}.txt v(vout) v(xcore.vh) v(xcore.vl) v(above) v(below)"]
-        solve(run, fit_file, f"trip_{name}", body)
-        data = np.loadtxt(run.folder / f"trip_{name}.txt")
+        table = run.folder / f"trip_{name}.txt"
+        table.unlink(missing_ok=True)
+        ngspice.ask([*orthem.set_code_commands(0, run.vdd),
+                     f"dc vtemp_n {guess - TRIP_SPAN_K:.4f} {guess + TRIP_SPAN_K:.4f} {TRIP_STEP_K}",
+                     f"wrdata {table.name} v(vout) v(xcore.vh) v(xcore.vl) v(above) v(below)"], [])
+        data = np.loadtxt(table)
         found = orthem.crossings(data[:, 0], data[:, switch_column], run.vdd / 2)
         if len(found) != 1:
             raise orthem.BenchError(f"the {name} comparator switches {len(found)} times within "
@@ -81,18 +80,19 @@ def comparator_trips(run, fit_file):
 def main():
     run = orthem.Run()
     fit_file, _ = run.fit_transducer()
-    trips = comparator_trips(run, fit_file)
-
     intervals, centres, slopes = {}, {}, {}
-    # walk out from code 0, each guess extrapolated from the two codes before it
-    for direction in (1, -1):
-        for magnitude in range(0 if direction > 0 else 1, 64):
-            code = direction * magnitude
-            if magnitude < 2:
-                guess = centres.get(0, 0.0) + code * FIRST_LSB_K
-            else:
-                guess = 2 * centres[code - direction] - centres[code - 2 * direction]
-            intervals[code], centres[code], slopes[code] = code_interval(run, fit_file, code, guess, trips)
+    with session(run, fit_file) as ngspice:
+        trips = comparator_trips(ngspice, run)
+
+        # walk out from code 0, each guess extrapolated from the two codes before it
+        for direction in (1, -1):
+            for magnitude in range(0 if direction > 0 else 1, 64):
+                code = direction * magnitude
+                if magnitude < 2:
+                    guess = centres.get(0, 0.0) + code * FIRST_LSB_K
+                else:
+                    guess = 2 * centres[code - direction] - centres[code - 2 * direction]
+                intervals[code], centres[code], slopes[code] = code_interval(ngspice, run.vdd, code, guess, trips)
 
     overlap_k, where = orthem.least_overlap(intervals)
     steps = np.diff([centres[c] for c in CODES])

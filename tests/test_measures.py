@@ -343,7 +343,24 @@ def test_without_reference_known_answer():
     assert figures["code6_v"] == pytest.approx(1.8)
     assert figures["supply_current_ua"] == pytest.approx(2.0)
     assert figures["done_rose"] == 0 and figures["bias_ok_rose"] == 0
+    assert figures["code_moved"] == 1.0
     assert "power_uw" not in figures
+
+
+def test_without_reference_code_moved():
+    time, columns = idle_columns()
+    assert main_bench.analyse_without_reference(time, columns, 1.8)["code_moved"] == 0.0
+    # one step to +1 eight microseconds after START, back to 0 before the idle window
+    columns["code0"] = np.where((time > main_bench.START_AT + 8e-6) & (time < main_bench.START_AT + 12e-6), 1.8, 0.0)
+    figures = main_bench.analyse_without_reference(time, columns, 1.8)
+    assert figures["code_moved"] == 1.0 and figures["code"] == 0
+    # a sign bit held at 0.8 V never crosses half the supply
+    time, columns = idle_columns(levels={"code6": 0.8})
+    assert main_bench.analyse_without_reference(time, columns, 1.8)["code_moved"] == 0.0
+    # unknown levels before reset release are not a move
+    time, columns = idle_columns()
+    columns["code5"] = np.where(time < main_bench.RESET_RELEASE, 1.8, 0.0)
+    assert main_bench.analyse_without_reference(time, columns, 1.8)["code_moved"] == 0.0
 
 
 @pytest.mark.parametrize("pin", ["above", "code3", "done"])

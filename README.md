@@ -110,6 +110,7 @@ current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 | VREF source resistance (kOhm) | ≤ 50 (own row) | 24.8 | 22.8 | 28.3 | `vref` |
 | IREF at which BIAS_OK rises (uA) | 1 to 4.5 (own row) | 1.94 | 1.48 | 2.57 | `model` |
 | DONE without IREF, 60 us after START | 0 (own row) | 0 | | | `noref` |
+| trim code moved without IREF, 60 us after START | 0 (own row) | 0 | | | `noref` |
 | model sensitivity against the transistors (%) | ≤ 5 | 0.007 | 0.001 | 0.014 | `model` |
 | model trim step ±8 against the transistors (%) | ≤ 1 (own row) | 0.014 | 0.016 | 0.011 | `model` |
 | reading from code and output, ±20 K (K) | ≤ 0.3 (stretch) | 0.18 | 0.22 | 0.13 | `model` |
