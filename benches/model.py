@@ -212,7 +212,8 @@ def reading_offsets(params):
 def transistor_sweep(run):
     """The whole sensor at code 0 over the span, and its output at codes +8 and -8 with no offset."""
     fit_file, _ = run.fit_transducer()
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control",
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+             orthem.DC_OPTIONS, ".control", *orthem.continuation_commands(run),
              f"dc vtemp_n {-SPAN_K} {SPAN_K} {STEP_K}", "wrdata model_sens.txt v(vout) v(vref)"]
     names = []
     for code in (CHECK_CODE, -CHECK_CODE):

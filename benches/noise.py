@@ -46,7 +46,8 @@ def find_null(error, guess, step=NULL_STEP_K, tolerance=NULL_MV * 1e-3, tries=NU
 
 
 def end_code_null(run, fit_file, code):
-    body = "\n".join([orthem.sensor(run, fit_file, static_code=code), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0"])
+    body = "\n".join([orthem.sensor(run, fit_file, static_code=code), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+                      orthem.DC_OPTIONS])
     with orthem.Session(run, f"null_code{code + 63}", body) as session:
         def error(offset):
             output, reference = session.ask([f"alter vtemp_n dc = {offset:.6f}", "op"], ["v(vout)", "v(vref)"])

@@ -56,7 +56,8 @@ def main():
     run = orthem.Run()
     fit_file, _ = run.fit_transducer()
     lines = [orthem.sensor(run, fit_file, static_code=0),
-             "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control",
+             "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", orthem.DC_OPTIONS, ".control",
+             *orthem.continuation_commands(run),
              f"dc vtemp_n {-SPAN_K} {SPAN_K} {STEP_K}",
              "wrdata sweep.txt v(vout) v(vref)"]
     for name, level in SUPPLY_ENDS.items():
@@ -81,7 +82,8 @@ def main():
         data = np.loadtxt(run.folder / f"coarse{code + 63}.txt", ndmin=2)
         windows[code] = fine_window(orthem.at_null(data[:, 0], data[:, 1], data[:, 0])[0])
     parameters = [f"@m.{path}.msky130_fd_pr__{model}[{key}]" for path, model in stack.values() for key in ("vds", "vdsat")]
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control",
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+             orthem.DC_OPTIONS, ".control", *orthem.continuation_commands(run),
              "save v(vout) v(vref) v(tdr) v(tsr) v(tdn) v(tsn) " + " ".join(parameters)]
     for code in CODES:
         lines += orthem.set_code_commands(code, run.vdd)

@@ -80,19 +80,26 @@ class Point:
 
     def __init__(self, run, fit_file, reference, name):
         body = "\n".join([orthem.sensor(run, fit_file, static_code=0, reference=reference),
-                          "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0"])
+                          "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", orthem.DC_OPTIONS])
         self.session = orthem.Session(run, name, body)
+        self.session.ask(orthem.continuation_commands(run), [])
         self.vdd = run.vdd
+        self.table = run.folder / f"{name}_points.txt"
 
     def errors(self, code, offsets):
-        commands = orthem.set_code_commands(code, self.vdd)
-        found = []
-        for offset in offsets:
-            output, reference = self.session.ask([*commands, f"alter vtemp_n dc = {offset:.6g}", "op"],
-                                                 ["v(vout)", "v(vref)"])
-            found.append(output - reference)
-            commands = []
-        return found
+        """VOUT - VREF at evenly spaced offsets, from one sweep."""
+        offsets = np.asarray(offsets, float)
+        step = offsets[1] - offsets[0] if offsets.size > 1 else 1.0
+        if offsets.size < 2 or not step > 0 or np.abs(np.diff(offsets) - step).max() > 1e-9:
+            raise orthem.BenchError(f"the offsets {offsets.tolist()} are not evenly spaced and rising")
+        self.table.unlink(missing_ok=True)
+        self.session.ask([*orthem.set_code_commands(code, self.vdd),
+                          f"dc vtemp_n {offsets[0]:.9g} {offsets[-1]:.9g} {step:.9g}",
+                          f"wrdata {self.table.name} v(vout)-v(vref)"], [])
+        data = np.loadtxt(self.table, ndmin=2)
+        if data.shape != (offsets.size, 2) or np.abs(data[:, 0] - offsets).max() > 1e-4:
+            raise orthem.BenchError(f"code {code}: the sweep printed {data.shape} values for {offsets.size} offsets")
+        return list(data[:, 1])
 
     def reading(self, code, offset):
         offsets = [offset - SLOPE_STEP_K, offset, offset + SLOPE_STEP_K]

@@ -22,26 +22,33 @@ LINEAR_MV = 150.0
 
 
 def session(run, fit_file):
-    body = "\n".join([orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0"])
-    return orthem.Session(run, "trim", body, seconds=1800)
+    body = "\n".join([orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+                      orthem.DC_OPTIONS])
+    ngspice = orthem.Session(run, "trim", body, seconds=1800)
+    ngspice.ask(orthem.continuation_commands(run), [])
+    return ngspice
 
 
-def probe(ngspice, vdd, code, guess):
-    """VOUT, VREF, VH and VL at three offsets around a guess of the code's null."""
-    commands = orthem.set_code_commands(code, vdd)
-    points = [guess - PROBE_K, guess, guess + PROBE_K]
-    rows = []
-    for offset in points:
-        rows.append(ngspice.ask([*commands, f"alter vtemp_n dc = {offset:.5f}", "op"],
-                                ["v(vout)", "v(vref)", "v(xcore.vh)", "v(xcore.vl)"]))
-        commands = []
-    return np.array(points), np.array(rows, float)
+def probe(ngspice, run, code, guess):
+    """VOUT, VREF, VH and VL at three offsets around a guess of the code's null, from one short
+    sweep, so that only its first point is solved cold."""
+    points = np.array([guess - PROBE_K, guess, guess + PROBE_K])
+    table = run.folder / "probe.txt"
+    table.unlink(missing_ok=True)
+    ngspice.ask([*orthem.set_code_commands(code, run.vdd),
+                 f"dc vtemp_n {points[0]:.5f} {points[-1]:.5f} {PROBE_K:.5f}",
+                 f"wrdata {table.name} v(vout) v(vref) v(xcore.vh) v(xcore.vl)"], [])
+    data = np.loadtxt(table, ndmin=2)
+    if data.shape != (3, 8) or np.abs(data[:, 0] - points).max() > 1e-4:
+        raise orthem.BenchError(f"code {code}: the probe sweep printed {data.shape} values, not three points "
+                                f"from {points[0]:.3f} to {points[-1]:.3f} K")
+    return data[:, 0], data[:, 1::2]
 
 
-def code_interval(ngspice, vdd, code, guess, trips):
+def code_interval(ngspice, run, code, guess, trips):
     """The interval of offsets in the window for one code; retried where the guess was off."""
     for _ in range(4):
-        offsets, rows = probe(ngspice, vdd, code, guess)
+        offsets, rows = probe(ngspice, run, code, guess)
         error = rows[:, 0] - rows[:, 1]
         if np.abs(error).max() < LINEAR_MV * 1e-3:
             break
@@ -55,7 +62,7 @@ def code_interval(ngspice, vdd, code, guess, trips):
 def comparator_trips(ngspice, run):
     """Where each comparator switches, as VOUT less its window edge, from fine sweeps at code 0
     around the edges that VOUT's line through three points predicts."""
-    offsets, rows = probe(ngspice, run.vdd, 0, 0.0)
+    offsets, rows = probe(ngspice, run, 0, 0.0)
     slope, intercept = np.polyfit(offsets, rows[:, 0], 1)
     trips = {}
     for name, level, output_column, edge_column, switch_column in (
@@ -92,7 +99,7 @@ def main():
                     guess = centres.get(0, 0.0) + code * FIRST_LSB_K
                 else:
                     guess = 2 * centres[code - direction] - centres[code - 2 * direction]
-                intervals[code], centres[code], slopes[code] = code_interval(ngspice, run.vdd, code, guess, trips)
+                intervals[code], centres[code], slopes[code] = code_interval(ngspice, run, code, guess, trips)
 
     overlap_k, where = orthem.least_overlap(intervals)
     steps = np.diff([centres[c] for c in CODES])

@@ -37,7 +37,8 @@ def main():
 
 def end_nulls(run, fit_file):
     """Where VOUT crosses VREF at codes +63 and -63, from coarse sweeps over the whole range."""
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control"]
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+             orthem.DC_OPTIONS, ".control", *orthem.continuation_commands(run)]
     for code in END_CODES:
         lines += orthem.set_code_commands(code, run.vdd)
         lines += [f"dc vtemp_n {-END_SPAN_K} {END_SPAN_K} {END_STEP_K}", f"wrdata end{code + 63}.txt v(vout)-v(vref)"]
@@ -55,7 +56,8 @@ def trimmed_linearity(run, fit_file):
     the code that the search reaches for it."""
     step = run.param("trimmed_step", TRIMMED_STEP_K)
     codes = {label: orthem.search_code(run, fit_file, offset)[0] for label, offset in TRIMMED_OFFSETS_K.items()}
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control"]
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+             orthem.DC_OPTIONS, ".control", *orthem.continuation_commands(run)]
     for label, offset in TRIMMED_OFFSETS_K.items():
         lines += orthem.set_code_commands(codes[label], run.vdd)
         lines += [f"dc vtemp_n {offset - SPAN_K} {offset + SPAN_K} {step}",
@@ -93,7 +95,8 @@ def trimmed_supply_shift(run, fit_file, points):
     """The supply shift at each of points (label: code and its null at this corner's supply),
     from sweeps of SHIFT_SPAN_K either side of the null at this supply and at both ends."""
     supplies = {"nominal": run.vdd, **SUPPLY_ENDS}
-    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0", ".control"]
+    lines = [orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
+             orthem.DC_OPTIONS, ".control", *orthem.continuation_commands(run)]
     for label, (code, null) in points.items():
         start, stop = shift_sweep_ends(null)
         for name, level in supplies.items():

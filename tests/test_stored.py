@@ -90,3 +90,45 @@ def test_lsb_from_nulls_on_each_side():
 def test_lsb_from_nulls_refuses_bad_input(nulls):
     with pytest.raises(orthem.BenchError):
         stored.lsb_from_nulls(nulls)
+
+
+# the sweep behind each reading
+
+class Sweep:
+    """Stands in for ngspice: answers a dc sweep by writing VOUT - VREF of a line into the
+    table that the wrdata command names."""
+
+    def __init__(self, folder, slope=0.06, null=14.8, points=None):
+        self.folder, self.slope, self.null, self.points = folder, slope, null, points
+        self.asked = []
+
+    def ask(self, commands, values):
+        self.asked.append(commands)
+        sweep = next(c for c in commands if c.startswith("dc "))
+        start, stop, step = (float(x) for x in sweep.split()[2:5])
+        offsets = np.arange(start, stop + step / 2, step)[: self.points]
+        table = next(c for c in commands if c.startswith("wrdata ")).split()[1]
+        np.savetxt(self.folder / table, np.column_stack([offsets, self.slope * (offsets - self.null)]))
+        return []
+
+
+def sweep_point(tmp_path, **sweep):
+    point = stored.Point.__new__(stored.Point)
+    point.session, point.vdd, point.table = Sweep(tmp_path, **sweep), 1.8, tmp_path / "points.txt"
+    return point
+
+
+def test_point_reads_its_offsets_from_one_sweep(tmp_path):
+    point = sweep_point(tmp_path)
+    assert point.reading(5, 15.0) == pytest.approx(0.2, rel=1e-6)
+    assert len(point.session.asked) == 1
+    assert "alter ven_r0 dc = 1.8000" in point.session.asked[0]
+
+
+def test_point_refuses_uneven_offsets_and_a_short_sweep(tmp_path):
+    with pytest.raises(orthem.BenchError):
+        sweep_point(tmp_path).errors(0, [1.0, 1.25, 1.75])
+    with pytest.raises(orthem.BenchError):
+        sweep_point(tmp_path).errors(0, [1.25, 1.0, 0.75])
+    with pytest.raises(orthem.BenchError):
+        sweep_point(tmp_path, points=2).errors(0, [1.0, 1.25, 1.5])

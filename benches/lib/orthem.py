@@ -350,6 +350,22 @@ def sensor(run, fit_file, static_code=None, supply="dc", reference=IREF):
     return "\n".join(lines)
 
 
+# The kit's models must be read with ngspice's HSPICE compatibility (ngbehavior=hsa), and in that
+# mode every point of a dc sweep is solved cold. A cold direct Newton never converges on this
+# sensor, so each cold point skips it and goes straight to gmin stepping (about 600 iterations).
+# Cleared once the netlist is read, a sweep starts each point from the one before. A warm start
+# meets the default reltol a few microvolts short, hence the tighter one.
+DC_OPTIONS = ".option reltol=1e-5 noopiter"
+
+
+def continuation_commands(run):
+    """Control lines that let a dc sweep start each point from the last; they write an empty
+    control script into the run's folder, since ngspice reads ngbehavior again only when it
+    sources one."""
+    (run.folder / "compat_reset.sp").write_text("*ng_script\n.control\n.endc\n")
+    return ["set ngbehavior=a", "source compat_reset.sp"]
+
+
 def set_code_commands(code, vdd):
     """Control-section lines that move the static trim pins to another code."""
     levels_n, levels_r = code_levels(code, vdd)
@@ -492,7 +508,8 @@ def search_code(run, fit_file, offset, name=None, start=0):
     """The code that ot_search reaches for an offset temperature on the near transducer, from
     DC operating points of the whole sensor (one a step), and the codes passed on the way
     (from `start`, as walk_code allows)."""
-    body = "\n".join([sensor(run, fit_file, static_code=0), f"vtemp_n temp_n 0 {offset:.6g}", "vtemp_r temp_r 0 0"])
+    body = "\n".join([sensor(run, fit_file, static_code=0), f"vtemp_n temp_n 0 {offset:.6g}", "vtemp_r temp_r 0 0",
+                      DC_OPTIONS])
     tag = f"{'m' if offset < 0 else 'p'}{abs(offset):g}".replace(".", "p")
     with Session(run, name or f"search_{tag}", body) as session:
         def read(code):

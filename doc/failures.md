@@ -451,7 +451,21 @@ and +8: the R-side weight comes out at 1.002, and the rows read 0.014, 0.016 and
 
 ## The run without IREF became twenty times slower
 noref, 85 us of the whole sensor with IREF absent, took about 40 s before ot_alpha and 13 minutes
-in the whole run after it, with 12,291 time points. Its row holds, and the planted fault
-bias_ok_ignored reruns it, so CI pays for it twice. The cause was not looked for: every bias of ot_alpha sits at zero
-current without IREF, and the dV0 string's 4.5 MOhm leaves its nodes nearly floating, which is
-where we would look first.
+in the whole run after it, with 12,291 time points and about 24 Newton iterations at each. Off
+trim legs and unbiased blocks leave many nodes within microvolts of VSS, and Newton could not
+settle them to the default vntol of 1 uV. The main bench's transients now run with
+`.option klu vntol=1e-4`: at tt_27C_1v80 noref takes 46 s with 2.4 iterations a point, and a
+full main run 170 s instead of about 440 s, with every figure the same to five digits (runs in
+build/sim, schematic with ot_load and ot_trim extracted). 100 uV is below reltol's share of
+every node above 0.1 V.
+
+## Without IREF an ungated search now walks
+The planted fault bias_ok_ignored was caught by no_reference_done until R28 made the
+comparator's mirror and inverter pull-up lvt. Without a tail current both comparators now rest
+where leakage leaves them, ABOVE high and BELOW low, so a search that ignores BIAS_OK steps the
+code up by one every 4 us instead of ending at once with DONE, and DONE stays low through the
+60 us run. A code stepped without a reference is still a wrong code, so the noref bench also
+prints whether any CODE pin rose after reset, and the own row no_reference_code holds it at 0.
+The fault is caught there (code_moved 1, noref at tt_27C_1v80 with the patch applied). With no
+tail current, cmp_l's inverter also sits near mid-rail and draws 4.8 uA, which is most of the
+10.8 uA that the sensor draws without IREF (5.1 uA before R28).
