@@ -94,7 +94,7 @@ search: build
 ci: signoff pending test
 
 # runs outside CI; each writes its result to doc/runs/
-outside: main-ss main-many main-sat main-d7 crossings trim-ff_85C_1v71 bias-trip-crossings main-noiref main-iref-late trim-mismatch-ss \
+outside: main-ss main-many main-sat main-d7 crossings trim-ff_85C_1v71 bias-trip-crossings main-noiref main-iref-late trim-mismatch-ss trim-mismatch-rc-low \
          model-transfer model-reading stored-code-temperature
 
 doc/runs:
@@ -157,6 +157,10 @@ main-iref-late: build doc/runs
 
 trim-mismatch-ss: build doc/runs
 	$(call record,trim-mismatch-ss,trim at $(SS) over 20 fixed-seed mismatch samples (D6),trim --corner $(SS) --samples 20 -j $(CORES) --out build/corners/trim-mismatch-ss,benches/trim_mismatch.toml)
+
+# the trim range over mismatch where the alpha replica and the dV0 string matter most (D23)
+trim-mismatch-rc-low: build doc/runs
+	$(call record,trim-mismatch-rc-low,trim at ss_0C_1v71_rc_low with IREF 4.5 uA over 20 fixed-seed mismatch samples (D23),trim --corner ss_0C_1v71_rc_low --samples 20 --at iref=4.5e-6 -j $(CORES) --out build/corners/trim-mismatch-rc-low,benches/trim_crossing_mismatch.toml)
 
 clean:
 	rm -rf build

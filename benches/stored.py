@@ -93,8 +93,10 @@ class Point:
         if offsets.size < 2 or not step > 0 or np.abs(np.diff(offsets) - step).max() > 1e-9:
             raise orthem.BenchError(f"the offsets {offsets.tolist()} are not evenly spaced and rising")
         self.table.unlink(missing_ok=True)
+        # the sweep ends half a step past the last offset, since ngspice drops a last point
+        # that lands a rounding error beyond the stop value
         self.session.ask([*orthem.set_code_commands(code, self.vdd),
-                          f"dc vtemp_n {offsets[0]:.9g} {offsets[-1]:.9g} {step:.9g}",
+                          f"dc vtemp_n {offsets[0]:.9g} {offsets[-1] + step / 2:.9g} {step:.9g}",
                           f"wrdata {self.table.name} v(vout)-v(vref)"], [])
         data = np.loadtxt(self.table, ndmin=2)
         if data.shape != (offsets.size, 2) or np.abs(data[:, 0] - offsets).max() > 1e-4:

@@ -22,8 +22,9 @@ LINEAR_MV = 150.0
 
 
 def session(run, fit_file):
-    body = "\n".join([orthem.sensor(run, fit_file, static_code=0), "vtemp_n temp_n 0 0", "vtemp_r temp_r 0 0",
-                      orthem.DC_OPTIONS])
+    reference = run.param("iref", orthem.IREF)
+    body = "\n".join([orthem.sensor(run, fit_file, static_code=0, reference=reference), "vtemp_n temp_n 0 0",
+                      "vtemp_r temp_r 0 0", orthem.DC_OPTIONS])
     ngspice = orthem.Session(run, "trim", body, seconds=1800)
     ngspice.ask(orthem.continuation_commands(run), [])
     return ngspice
@@ -31,12 +32,13 @@ def session(run, fit_file):
 
 def probe(ngspice, run, code, guess):
     """VOUT, VREF, VH and VL at three offsets around a guess of the code's null, from one short
-    sweep, so that only its first point is solved cold."""
+    sweep, so that only its first point is solved cold. The sweep ends half a step past the
+    last point, which ngspice would drop a rounding error beyond the stop value."""
     points = np.array([guess - PROBE_K, guess, guess + PROBE_K])
     table = run.folder / "probe.txt"
     table.unlink(missing_ok=True)
     ngspice.ask([*orthem.set_code_commands(code, run.vdd),
-                 f"dc vtemp_n {points[0]:.5f} {points[-1]:.5f} {PROBE_K:.5f}",
+                 f"dc vtemp_n {points[0]:.9g} {points[-1] + PROBE_K / 2:.9g} {PROBE_K:.9g}",
                  f"wrdata {table.name} v(vout) v(vref) v(xcore.vh) v(xcore.vl)"], [])
     data = np.loadtxt(table, ndmin=2)
     if data.shape != (3, 8) or np.abs(data[:, 0] - points).max() > 1e-4:

@@ -599,14 +599,16 @@ schematic), given as tt / ss / ff.
      - medium
      - sens brackets each code's null with a short sweep and reads its margins on the fine grid
        around it, and the trimmed codes' figures moved to a bench of their own, ``trimmed``,
-       with no figure lost and no row eased. The fallbacks were traced with
-       ``gminsteps=0 srcsteps=0`` to ot_bias (the window feed's cascode pair, the VCN cascodes
-       that feed the ladder's diodes, the 28-unit trim reference's stacked segments), the ITRIM
-       node, and ot_trim's leg 5 when it is off on DN. The one-line cure of the first (two
-       fingers in place of four) raised IB_W by 16 % and moved VREF 19 mV off DR, so it was
-       not kept.
-     - The CI run on this tree (2026-12-25, fresh clone, 8 cores): the sensor's rows took
-       about 56 minutes and the planted faults follow them, so CI is well above 30 minutes.
-       Minutes of one core: main 251 over 27 runs, trim 56, sens 26, trimmed 19, stored 18
-       (its walks now start at the code of the smaller offset of the same sign), noref 13.
-       Open in ``signoff/pending`` (ci-time, dc-fallbacks).
+       with no figure lost and no row eased. The fallbacks came from ngspice's HSPICE mode,
+       which the kit's models need when they are read and which solves every point of a dc
+       sweep cold; a cold direct Newton never converges on this sensor. The DC benches clear
+       the mode once the netlist is read and run with ``reltol=1e-5 noopiter``, so a sweep
+       starts each point from the one before; trim runs every code in one ngspice session and
+       takes each code's three points from one sweep, as stored does. The whole-sensor
+       transients run with KLU and a 100 uV vntol, since off legs leave nodes within
+       microvolts of VSS that Newton could not settle to 1 uV.
+     - The CI run on this tree (2026-12-25, fresh clone, 8 cores): the sensor's rows took 16.6
+       minutes and the planted faults 8.1 minutes (before, 56 minutes and about 16). Minutes of
+       one core: main 68 over 27 runs, trim 20, stored 11, trimmed 6, sens 3.5, noref 0.4.
+       Every figure of the README's table came out as before to the digits printed there.
+       Closed.

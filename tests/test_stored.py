@@ -106,7 +106,7 @@ class Sweep:
         self.asked.append(commands)
         sweep = next(c for c in commands if c.startswith("dc "))
         start, stop, step = (float(x) for x in sweep.split()[2:5])
-        offsets = np.arange(start, stop + step / 2, step)[: self.points]
+        offsets = np.array([start + k * step for k in range(int((stop - start) / step + 1e-9) + 1)])[: self.points]
         table = next(c for c in commands if c.startswith("wrdata ")).split()[1]
         np.savetxt(self.folder / table, np.column_stack([offsets, self.slope * (offsets - self.null)]))
         return []
@@ -132,3 +132,12 @@ def test_point_refuses_uneven_offsets_and_a_short_sweep(tmp_path):
         sweep_point(tmp_path).errors(0, [1.25, 1.0, 0.75])
     with pytest.raises(orthem.BenchError):
         sweep_point(tmp_path, points=2).errors(0, [1.0, 1.25, 1.5])
+
+
+def test_point_sweep_ends_half_a_step_past_its_last_offset(tmp_path):
+    # ngspice drops a last point that lands a rounding error past the stop value
+    point = sweep_point(tmp_path)
+    point.errors(-24, [-9.162345678, -8.912345678, -8.662345678])
+    sweep = next(c for c in point.session.asked[0] if c.startswith("dc "))
+    start, stop, step = (float(x) for x in sweep.split()[2:5])
+    assert stop - (-8.662345678) == pytest.approx(step / 2, abs=1e-6)

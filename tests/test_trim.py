@@ -23,7 +23,7 @@ class Sweep:
     def ask(self, commands, values):
         sweep = next(c for c in commands if c.startswith("dc "))
         start, stop, step = (float(x) for x in sweep.split()[2:5])
-        offsets = np.arange(start, stop + step / 2, step)[: self.points]
+        offsets = np.array([start + k * step for k in range(int((stop - start) / step + 1e-9) + 1)])[: self.points]
         columns = [1.1 + 0.06 * (offsets - 2.0), np.full_like(offsets, 1.1), np.full_like(offsets, 1.12),
                    np.full_like(offsets, 1.08)]
         table = next(c for c in commands if c.startswith("wrdata ")).split()[1]
@@ -50,3 +50,16 @@ def test_probe_known_answer(tmp_path):
 def test_probe_refuses_a_short_sweep(tmp_path):
     with pytest.raises(orthem.BenchError):
         trim.probe(Sweep(tmp_path, points=2), Run(tmp_path), 3, 2.5)
+
+
+def test_probe_sweep_ends_half_a_step_past_its_last_point(tmp_path):
+    # ngspice drops a last point that lands a rounding error past the stop value
+    class Recorder(Sweep):
+        def ask(self, commands, values):
+            self.sweep = next(c for c in commands if c.startswith("dc "))
+            return super().ask(commands, values)
+
+    recorder = Recorder(tmp_path)
+    trim.probe(recorder, Run(tmp_path), -24, -9.412345678)
+    start, stop, step = (float(x) for x in recorder.sweep.split()[2:5])
+    assert stop - (-9.412345678 + trim.PROBE_K) == pytest.approx(step / 2, abs=1e-6)

@@ -206,27 +206,24 @@ make test      # the project's own tests
 `make layout` runs the two Magic scripts in batch and writes the GDS files to `build/layout/`
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
-`ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. CI does
-not yet meet its 30-minute aim (`signoff/pending`, ci-time). In the run that CI made on this tree
-in a fresh clone on 8 cores with an empty HOME (2026-12-25), the sensor's rows took about 56
-minutes, and its eight planted faults rerun their rows after them, most of that time the
-no-reference run (13 minutes) and the stored bench; ot_load and ot_trim ended SIGNOFF PASS
-beside them. Each
-job runs on one core, and the largest, in minutes of one core each, were:
+`ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. In the
+run that CI made on this tree in a fresh clone on 8 cores with an empty HOME (2026-12-25), the
+sensor's rows took 16.6 minutes, its eight planted faults 8.1 minutes after them, and the whole
+job about 26 minutes; ot_load and ot_trim ended SIGNOFF PASS beside them. Each job runs on one
+core, and the largest, in minutes of one core each, were:
 
 | bench | runs | minutes of one core, all runs | longest run |
 |---|---|---|---|
-| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 251 | 12.6 |
-| `trim` | 3 | 56 | 19.8 |
-| `sens` | 3 | 26 | 9.4 |
-| `trimmed` | 3 | 19 | 6.8 |
-| `stored` | 3 | 18 | 6.2 |
-| `noref` | 1 | 13 | 13 |
+| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 68 | 3.9 |
+| `trim` | 3 | 20 | 9.0 |
+| `stored` | 3 | 11 | 4.3 |
+| `trimmed` | 3 | 6 | 2.4 |
+| `sens` | 3 | 3.5 | 1.6 |
 
-The whole-sensor DC points still fall back from direct Newton to gmin stepping, which is most of
-trim's and stored's time (`signoff/pending`, dc-fallbacks), and main's 26 transient runs alone
-need about 30 minutes of all 8 cores. The crossings, the mismatch run at ss and the model's long
-records stay outside CI as make targets.
+The whole-sensor transients run with KLU and a 100 uV vntol, and the DC sweeps start each point
+from the one before (`doc/failures.md`). A DC operating point solved from scratch still needs
+gmin stepping, about a second each, which is most of what trim and stored cost. The crossings,
+the mismatch runs and the model's long records stay outside CI as make targets.
 
 ## Layout of the repository
 

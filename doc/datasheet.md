@@ -169,7 +169,12 @@ synchronizer as START and LOAD, and while it is low:
 
 BIAS_OK never clears the search's state. A tester may therefore raise IREF together with START:
 the search starts when BIAS_OK rises and ends as usual (`make main-iref-late`: at typical the
-search ended at code −37, 161 us after START). Without IREF, DONE never rises (`noref`, row no_reference_done).
+search ended at code −37, 161 us after START; that record predates ot_alpha). Without IREF,
+DONE never rises and the code stays at 0 (`noref`, rows no_reference_done and no_reference_code).
+The comparators are then unbiased, and their outputs rest where leakage leaves them (ABOVE high
+and BELOW low at typical), so only the BIAS_OK gate keeps a START from stepping the code. The
+sensor draws 10.8 uA without IREF at typical, most of it in the low comparator's output
+inverter, whose input sits near mid-rail.
 
 | figure | tt_27C_1v80 | ss_0C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|

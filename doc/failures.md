@@ -420,6 +420,25 @@ At tt_27C_1v80 the two benches took 259 s and 298 s on this machine, where sens 
 1296 s before, and every figure and row they print is unchanged in meaning (schematic, ot_load
 and ot_trim extracted).
 
+## Every point of a DC sweep was solved cold
+The bisections above looked for a device that direct Newton could not solve from the previous
+point, but no point ever started from the previous one. The kit's models must be read with
+ngspice's HSPICE compatibility (`set ngbehavior=hsa` in the start-up file), and in that mode
+ngspice 45 solves every point of a `dc` sweep as a new operating point from the junction
+guess. A cold direct Newton never converges on this sensor (a three-device chain on IB_W, the
+sink M36, the cascode M37 and the ladder's diode XM1, traps it, and so do other loops), so every
+point fell back to about 700 iterations of gmin stepping. The mode is read again only when a
+script is sourced, so the DC benches now clear it once the netlist is read
+(`set ngbehavior=a`, then `source` of an empty control script) and run with
+`.option reltol=1e-5 noopiter`. A sweep then solves its first point cold and the rest from the
+point before. A warm start stopped a few microvolts short at the default reltol (15 uV over 20
+points at one code), hence the tighter one. An `op` after `alter` still starts cold in either
+mode, so the search walks keep their cost, and at codes with legs on, the trim bench's three-point
+sweeps still fall back at each point. In the whole CI run the longest sens run went from 9.4 to
+1.6 minutes, trimmed from 6.8 to 2.4, stored from 6.2 to 4.3 and trim, which also runs all its
+codes in one ngspice session now, from 19.8 to 9.0. Every figure of the README's table came
+out as before to the digits printed there (sens 63.3 mV/K at tt, trim 23.9 K, stored 0.336 K).
+
 ## The step timer ran on while BIAS_OK was low
 The step timer was cleared only by START and LOAD, so it kept counting through a dip of BIAS_OK
 and the tick was merely masked. When BIAS_OK returned, the next step could come on the first
@@ -455,9 +474,9 @@ in the whole run after it, with 12,291 time points and about 24 Newton iteration
 trim legs and unbiased blocks leave many nodes within microvolts of VSS, and Newton could not
 settle them to the default vntol of 1 uV. The main bench's transients now run with
 `.option klu vntol=1e-4`: at tt_27C_1v80 noref takes 46 s with 2.4 iterations a point, and a
-full main run 170 s instead of about 440 s, with every figure the same to five digits (runs in
-build/sim, schematic with ot_load and ot_trim extracted). 100 uV is below reltol's share of
-every node above 0.1 V.
+full main run 167 s against 437 s for the same deck without them, run side by side, with every
+figure the same to five digits (schematic with ot_load and ot_trim extracted). 100 uV is below
+reltol's share of every node above 0.1 V.
 
 ## Without IREF an ungated search now walks
 The planted fault bias_ok_ignored was caught by no_reference_done until R28 made the
