@@ -344,13 +344,15 @@ schematic), given as tt / ss / ff.
        START or LOAD waits for its rise; the search state is never cleared by it. IREF is
        stated as 5 uA ± 10 %.
      - noref (whole sensor, logic in d_cosim, IREF absent, 60 us from START, tt): DONE never
-       rose and BIAS_OK stayed below 6 nV (row no_reference_done, met). bias_trip (ot_bias
+       rose, the code stayed at 0 and BIAS_OK stayed below 6 nV (rows no_reference_done and
+       no_reference_code, met). bias_trip (ot_bias
        alone, model bench): 1.94 / 1.48 / 2.57 uA, within 1 to 4.5 uA (met), and 1.74, 2.26,
        1.92 and 1.99 uA at the four crossings (``make bias-trip-crossings``, R31). selfcheck runs
        IREF late with START, LOAD before bias and a bias dip after DONE: 0 failures.
        ``make main-iref-late``: IREF raised with START at tt, the search waited for BIAS_OK
-       and ended at code −37, DONE 161 us after START, 0.26 K. Faults ``bias_ok_ignored``
-       (caught by no_reference_done) and ``done_pin_ungated`` (caught by selfcheck). Met.
+       and ended at code −37, DONE 161 us after START, 0.26 K (before ot_alpha). Faults
+       ``bias_ok_ignored`` (caught by no_reference_code; since R28 an ungated search walks
+       instead of raising DONE) and ``done_pin_ungated`` (caught by selfcheck). Met.
    * - R11
      - The VREF bench drove the window string with 4 uA, 6.6 times the 0.61 uA that ot_bias
        gives, so its row described another circuit.
@@ -607,8 +609,9 @@ schematic), given as tt / ss / ff.
        takes each code's three points from one sweep, as stored does. The whole-sensor
        transients run with KLU and a 100 uV vntol, since off legs leave nodes within
        microvolts of VSS that Newton could not settle to 1 uV.
-     - The CI run on this tree (2026-12-25, fresh clone, 8 cores): the sensor's rows took 16.6
-       minutes and the planted faults 8.1 minutes (before, 56 minutes and about 16). Minutes of
-       one core: main 68 over 27 runs, trim 20, stored 11, trimmed 6, sens 3.5, noref 0.4.
+     - The CI run on this tree (2026-12-25, fresh clone, 8 cores) took 26.3 minutes and ended
+       SIGNOFF PASS: the sensor's rows took 15.5 minutes and the planted faults 10.1 minutes
+       (before, 56 minutes and about 16). Minutes of one core: main 63 over 27 runs, trim 18,
+       stored 11, trimmed 6, sens 3.3, noref 0.4.
        Every figure of the README's table came out as before to the digits printed there.
        Closed.

@@ -182,7 +182,7 @@ minimum length (stored_code_shift, 0.49 K at tt_27C_1v80 against 0.35 K), a leg-
 in the drawing (the layout centroid test), the load's output half drawn and entered with a
 shorter channel, about 5 % of ratio (ot_load's own row), alpha halved on the model's parameter
 path (model_agreement), DONE set without ending the search (selfcheck), the synchronized BIAS_OK
-tied high (no_reference_done), the DONE pin without its BIAS_OK gate (selfcheck), the trim
+tied high (no_reference_code), the DONE pin without its BIAS_OK gate (selfcheck), the trim
 switches without break-before-make (selfcheck) and a step timer that keeps counting while BIAS_OK
 is low (selfcheck).
 
@@ -206,19 +206,19 @@ make test      # the project's own tests
 `make layout` runs the two Magic scripts in batch and writes the GDS files to `build/layout/`
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
-`ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. In the
-run that CI made on this tree in a fresh clone on 8 cores with an empty HOME (2026-12-25), the
-sensor's rows took 16.6 minutes, its eight planted faults 8.1 minutes after them, and the whole
-job about 26 minutes; ot_load and ot_trim ended SIGNOFF PASS beside them. Each job runs on one
-core, and the largest, in minutes of one core each, were:
+`ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. The
+run that CI made on this tree in a fresh clone on 8 cores with an empty HOME (2026-12-25) took
+26.3 minutes and ended SIGNOFF PASS on all three configurations: the sensor's rows took 15.5
+minutes and its eight planted faults 10.1 minutes after them. Each job runs on one core, and the
+largest, in minutes of one core each, were:
 
 | bench | runs | minutes of one core, all runs | longest run |
 |---|---|---|---|
-| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 68 | 3.9 |
-| `trim` | 3 | 20 | 9.0 |
-| `stored` | 3 | 11 | 4.3 |
-| `trimmed` | 3 | 6 | 2.4 |
-| `sens` | 3 | 3.5 | 1.6 |
+| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 63 | 3.8 |
+| `trim` | 3 | 18 | 8.4 |
+| `stored` | 3 | 11 | 4.1 |
+| `trimmed` | 3 | 6 | 2.2 |
+| `sens` | 3 | 3.3 | 1.5 |
 
 The whole-sensor transients run with KLU and a 100 uV vntol, and the DC sweeps start each point
 from the one before (`doc/failures.md`). A DC operating point solved from scratch still needs

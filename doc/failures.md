@@ -435,8 +435,8 @@ point before. A warm start stopped a few microvolts short at the default reltol 
 points at one code), hence the tighter one. An `op` after `alter` still starts cold in either
 mode, so the search walks keep their cost, and at codes with legs on, the trim bench's three-point
 sweeps still fall back at each point. In the whole CI run the longest sens run went from 9.4 to
-1.6 minutes, trimmed from 6.8 to 2.4, stored from 6.2 to 4.3 and trim, which also runs all its
-codes in one ngspice session now, from 19.8 to 9.0. Every figure of the README's table came
+1.5 minutes, trimmed from 6.8 to 2.2, stored from 6.2 to 4.1 and trim, which also runs all its
+codes in one ngspice session now, from 19.8 to 8.4. Every figure of the README's table came
 out as before to the digits printed there (sens 63.3 mV/K at tt, trim 23.9 K, stored 0.336 K).
 
 ## The step timer ran on while BIAS_OK was low
