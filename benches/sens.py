@@ -52,6 +52,28 @@ COARSE_STEP_K = 2.5
 FINE_HALF_SPAN_K = 1.0
 
 
+def core_cells():
+    """Instance name to cell name of the blocks that spice/orthem_core.spice places."""
+    text = (orthem.ROOT / "spice" / "orthem_core.spice").read_text().replace("\n+", " ")
+    cells = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("ot_"):
+            cells[words[0].lower()] = words[-1]
+    return cells
+
+
+def probe_path(run, path, cells):
+    """A schematic device path (xcore.xtia.xm7) as the same device in this run's netlist,
+    schematic or extracted, and its model."""
+    *instances, device = path.split(".")
+    cell = "ot_transducer" if instances[-1] == "x1" else cells.get(instances[-1])
+    if cell is None:
+        raise orthem.BenchError(f"no cell for {path}")
+    name, model = orthem.device_like(run.netlist, cell, device, orthem.ROOT / "build" / "cells" / f"{cell}.spice")
+    return ".".join([*instances, name]), model
+
+
 def main():
     run = orthem.Run()
     fit_file, _ = run.fit_transducer()
@@ -64,10 +86,12 @@ def main():
         lines += [f"alter vsupply dc = {level}", f"dc vtemp_n {-SPAN_K} {SPAN_K} {SUPPLY_STEP_K}",
                   f"wrdata supply_{name}.txt v(vout) v(vref)"]
     lines += [f"alter vsupply dc = {run.vdd:.4f}", "op"]
-    for name, (device, model) in SINKS.items():
-        vector = f"@m.xcore.{device}.msky130_fd_pr__{model}"
+    cells = core_cells()
+    for name, (device, _) in SINKS.items():
+        path, model = probe_path(run, f"xcore.{device}", cells)
+        vector = f"@m.{path}.msky130_fd_pr__{model}"
         lines += [f"let margin = abs({vector}[vds]) - abs({vector}[vdsat])", f"echo \"sink {name}: $&margin\""]
-    stack = dict(STACK)
+    stack = {name: probe_path(run, path, cells) for name, (path, _) in STACK.items()}
     for role, (name, model) in orthem.load_devices(run.netlist).items():
         stack[f"load_{role}"] = (f"xcore.xload.{name}", model)
     for code in CODES:

@@ -288,6 +288,42 @@ def load_devices(netlist):
     return found
 
 
+def subcircuit_devices(netlist, cell):
+    """The kit transistors of one subcircuit as name: (drain, gate, source, model), names and
+    nets upper case, the model without the kit prefix."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s[^\n]*$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"no {cell} subcircuit in {netlist}")
+    devices = {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "fet" not in words[5]:
+            continue
+        drain, gate, source = (word.upper() for word in words[1:4])
+        devices[words[0].upper()] = (drain, gate, source, words[5].replace("sky130_fd_pr__", ""))
+    return devices
+
+
+def device_like(netlist, cell, name, schematic):
+    """The instance in `netlist`'s cell that stands for the schematic's device `name`: itself
+    where the cell is a schematic, else a finger of the same model on the same gate and the
+    same pair of drain and source nets, which an extraction keeps from the schematic. Returns
+    (instance name, model without the kit prefix)."""
+    devices = subcircuit_devices(netlist, cell)
+    if name.upper() in devices:
+        return name.lower(), devices[name.upper()][3]
+    wanted = subcircuit_devices(schematic, cell).get(name.upper())
+    if wanted is None:
+        raise BenchError(f"no device {name} in the schematic of {cell}")
+    drain, gate, source, model = wanted
+    for found, (d, g, s, m) in devices.items():
+        if m == model and g == gate and {d, s} == {drain, source}:
+            return found.lower(), m
+    raise BenchError(f"no finger of {cell}'s {name} ({model}, gate {gate}, {drain} to {source}) in {netlist}")
+
+
+# the sensor as every command bench sees it
 # the sensor as every command bench sees it
 
 IREF = 5e-6
