@@ -1,7 +1,8 @@
 """Common centroid of the drawn matched devices, from the GDS that make layout writes.
 
 Extraction and the kit's mismatch model cannot see where a device sits, so this is the one check
-of placement: each trim leg and each load half must have its centroid at the array centre."""
+of placement: each trim leg, each load half and each half of a comparator's pair and mirror must
+have its centroid at its array's centre."""
 
 import math
 import sys
@@ -15,16 +16,18 @@ import centroids  # noqa: E402
 
 TOLERANCE_UM = 0.1
 
-# block: groups with their placement counts, and the dummies around them
+# matched set: its block, its groups with their placement counts, and the dummies around them
 BLOCKS = {
-    "ot_load": ({"ot_load_diode": 4, "ot_load_output": 4}, "ot_load_dummy"),
-    "ot_trim": ({f"ot_trim_leg{k}": 2 ** k for k in range(6)}, "ot_trim_dummy"),
+    "ot_load": ("ot_load", {"ot_load_diode": 4, "ot_load_output": 4}, "ot_load_dummy"),
+    "ot_trim": ("ot_trim", {f"ot_trim_leg{k}": 2 ** k for k in range(6)}, "ot_trim_dummy"),
+    "ot_cmp pair": ("ot_cmp", {"ot_cmp_inp": 2, "ot_cmp_inn": 2}, "ot_cmp_ndummy"),
+    "ot_cmp mirror": ("ot_cmp", {"ot_cmp_diode": 2, "ot_cmp_output": 2}, "ot_cmp_pdummy"),
 }
 
 
 def groups_of(block):
-    groups, dummy = BLOCKS[block]
-    found = centroids.placements(ROOT / "build" / "layout" / f"{block}.gds", [*groups, dummy], top=block)
+    cell, groups, dummy = BLOCKS[block]
+    found = centroids.placements(ROOT / "build" / "layout" / f"{cell}.gds", [*groups, dummy], top=cell)
     return groups, found, centroids.array_centre(found.values())
 
 
