@@ -94,17 +94,18 @@ set pring_segments {-1.5 25.8 39.0 56.0}
 set ring_width 1.0
 set well_over 0.4
 
-# MIM capacitors in a row above, C1 and C2 on VG, C3 and C4 on VREF; bottom plates joined on m3
-set caps {VG 16.0 VG 49.0 VREF 82.0 VREF 115.0}
-set cap_y 75.7
+# MIM capacitors in a row over the MOS rows, C3 and C4 on VREF, C1 and C2 on VG. Their bottom
+# plates form one VSS sheet on m3, which shields the mirrors below.
+set caps {VREF 16.0 VREF 49.0 VG 82.0 VG 115.0}
+set cap_y 9.5
 set cap_m3 {15.93 15.2}
-set cap_riser 17.0
+array set riser {VG -7.5 VREF -9.0}
 
 # m3 spines right of everything: inner nets, then the ports in the schematic's order
 set spine_x0 136.0
 set spine_pitch 1.2
 set spine_order {SINK SINK_R VDD VSS IB_W VG VREF VH VL IB_R}
-set bottom -4.5
+set bottom -10.0
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -295,12 +296,10 @@ rect nwell [expr {$wx0 - $margin}] [expr {$wy0 - $margin}] [expr {$wx1 + $margin
 
 # ---- capacitors ----
 
-# top plates rise on m4 past the plates, VG's above the row and VREF's below it, out to the spines
+# top plates drop on m4 below the sheet and run out to the spines, VREF's under VG's
 lassign $cap_m3 mx my
 set first_x [lindex $caps 1]
 set last_x [lindex $caps end]
-set riser(VG) [expr {$cap_y + $cap_riser}]
-set riser(VREF) [expr {$cap_y - $cap_riser}]
 set riser_left(VG) {}
 set riser_left(VREF) {}
 foreach {net x} $caps {
@@ -318,13 +317,11 @@ foreach net {VG VREF} {
     lappend spine_vias($net) $y
 }
 
-# bottom plates merged into one m3 sheet that reaches below them, down to VSS on m2
-set strip_y0 [expr {$cap_y - $my - 2.5}]
-rect m3 [expr {$first_x - $mx}] $strip_y0 [expr {$last_x + $mx}] [expr {$cap_y + $my}]
-set vss_y [expr {$strip_y0 + 0.6}]
-track VSS $vss_y [expr {$first_x - $mx + 0.5}]
-for {set x [expr {$first_x - $mx + 0.5}]} {$x < $last_x + $mx - 0.4} {set x [expr {$x + 2.0}]} {
-    square via2 $x $vss_y 0.28
+# the sheet down to the NMOS row's VSS track, with via2 only in the gaps between the MIM plates
+rect m3 [expr {$first_x - $mx}] [expr {$cap_y - $my}] [expr {$last_x + $mx + 1.5}] [expr {$cap_y + $my}]
+set vss_y [expr {$nmos_y + $nmos_track(VSS)}]
+foreach {net x} $caps {
+    foreach offset {15.2 15.8 16.4} { square via2 [expr {$x + $offset}] $vss_y 0.28 }
 }
 
 # ---- spines, down to the bottom edge for the ports ----
