@@ -19,16 +19,16 @@ set inverter_n_at {20.0 -1.0}
 set unit_strip 3.29
 set unit_bar {-3.125 -5.235 3.125 -5.005}
 set unit_diff {-4.845 5.155}
-set finger_strip 1.645
-set finger_bar {-1.48 -5.235 1.48 -5.005}
-set pfinger_strip 2.145
-set pfinger_bar {-1.98 -2.255 1.98 -2.025}
-set pfinger_diff {-1.82 2.18}
-set p5_strip 0.395
-set p5_bar_y -2.14
-set n6_strip 1.145
-set n6_diff {-0.055 0.365}
-set n6_bar_y -0.33
+set dummy_strip 1.645
+set dummy_bar {-1.48 -5.235 1.48 -5.005}
+set mirror_finger_strip 2.145
+set mirror_finger_bar {-1.98 -2.255 1.98 -2.025}
+set mirror_finger_diff {-1.82 2.18}
+set inverter_p_strip 0.395
+set inverter_p_bar_y -2.14
+set inverter_n_strip 1.145
+set inverter_n_diff {-0.055 0.365}
+set inverter_n_bar_y -0.33
 
 # m2 tracks, relative to a row's device origin
 array set pair_track {VSS 4.2 IB 3.4 STAGE 2.6 MIRROR 1.8 OUT 1.0 INP -6.0 INN -6.8}
@@ -114,9 +114,9 @@ proc tap_ring {implant contact x0 y0 x1 y1} {
 
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 10 l 3 nf 2 guard 0 topc 0 botc 1 full_metal 1]
-set nfinger [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+set dummy_finger [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 10 l 3 nf 1 guard 0 topc 0 botc 1 full_metal 1]
-set pfinger [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+set mirror_finger [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 4 l 4 nf 1 guard 0 topc 0 botc 1 full_metal 1]
 set inverter_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 4 l 0.5 nf 1 guard 0 topc 0 botc 1 full_metal 1]
@@ -124,8 +124,8 @@ set inverter_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 2 nf 1 guard 0 topc 0 botc 1 full_metal 1]
 
 # wrappers name each device's role in the GDS
-foreach {wrapper device} [list ot_cmp_inp $unit ot_cmp_inn $unit ot_cmp_ndummy $nfinger \
-        ot_cmp_diode $pfinger ot_cmp_output $pfinger ot_cmp_pdummy $pfinger \
+foreach {wrapper device} [list ot_cmp_inp $unit ot_cmp_inn $unit ot_cmp_ndummy $dummy_finger \
+        ot_cmp_diode $mirror_finger ot_cmp_output $mirror_finger ot_cmp_pdummy $mirror_finger \
         ot_cmp_inverter_p $inverter_p ot_cmp_inverter_n $inverter_n] {
     load $wrapper -silent
     place $device 0 0
@@ -152,13 +152,13 @@ foreach row $pair_rows y $pair_row_y {
     }
 
     # dummies: every terminal on VSS
-    lassign $finger_bar fx0 fy0 fx1 fy1
+    lassign $dummy_bar fx0 fy0 fx1 fy1
     foreach x $pair_dummy_x {
         place ot_cmp_ndummy $x $y
-        rect m1 [expr {$x - $finger_strip - 0.115}] [expr {$y + $fy0}] \
-            [expr {$x + $finger_strip + 0.115}] [expr {$y + [lindex $unit_diff 0] + 0.3}]
-        strip_via [expr {$x - $finger_strip}] [expr {$y + $pair_track(VSS)}]
-        strip_via [expr {$x + $finger_strip}] [expr {$y + $pair_track(VSS)}]
+        rect m1 [expr {$x - $dummy_strip - 0.115}] [expr {$y + $fy0}] \
+            [expr {$x + $dummy_strip + 0.115}] [expr {$y + [lindex $unit_diff 0] + 0.3}]
+        strip_via [expr {$x - $dummy_strip}] [expr {$y + $pair_track(VSS)}]
+        strip_via [expr {$x + $dummy_strip}] [expr {$y + $pair_track(VSS)}]
     }
 
     set first [expr {[lindex $pair_x 0] - $unit_strip}]
@@ -181,35 +181,33 @@ foreach row $pair_rows y $pair_row_y {
 
 lassign $inverter_n_at nx ny
 place ot_cmp_inverter_n $nx $ny
-set strip_top [expr {$ny + [lindex $n6_diff 1]}]
-set drain_x [expr {$nx - $n6_strip}]
-set source_x [expr {$nx + $n6_strip}]
+set strip_top [expr {$ny + [lindex $inverter_n_diff 1] - 0.1}]
+set drain_x [expr {$nx - $inverter_n_strip}]
+set source_x [expr {$nx + $inverter_n_strip}]
 set out_y [expr {[lindex $pair_row_y 0] + $pair_track(OUT)}]
 set vss_y [expr {[lindex $pair_row_y 0] + $pair_track(VSS)}]
 set stage_y [expr {[lindex $pair_row_y 0] + $pair_track(STAGE)}]
-rect m1 [expr {$drain_x - 0.115}] [expr {$ny + [lindex $n6_diff 0]}] [expr {$drain_x + 0.115}] $strip_top
-rect m1 [expr {$source_x - 0.115}] [expr {$ny + [lindex $n6_diff 0]}] [expr {$source_x + 0.115}] $strip_top
 stub $drain_x $strip_top $out_y
 stub $source_x $strip_top $vss_y
-stub $nx [expr {$ny + $n6_bar_y}] $stage_y
+stub $nx [expr {$ny + $inverter_n_bar_y}] $stage_y
 track OUT $out_y $drain_x
 
 # ---- mirror and inverter pfet ----
 
 set count [llength $mirror_pattern]
-lassign $pfinger_bar px0 py0 px1 py1
+lassign $mirror_finger_bar px0 py0 px1 py1
 set y $mirror_y
 for {set i 0} {$i < $count} {incr i} {
     set role [lindex $mirror_pattern $i]
     set x [expr {$i * $mirror_pitch}]
     place ot_cmp_$role $x $y
-    set drain_x [expr {$x - $pfinger_strip}]
-    set source_x [expr {$x + $pfinger_strip}]
+    set drain_x [expr {$x - $mirror_finger_strip}]
+    set source_x [expr {$x + $mirror_finger_strip}]
     switch $role {
         diode {
             # drain down onto the shared gate bar
             rect m1 [expr {$drain_x - 0.115}] [expr {$y + $py0}] [expr {$drain_x + 0.115}] \
-                [expr {$y + [lindex $pfinger_diff 0] + 0.1}]
+                [expr {$y + [lindex $mirror_finger_diff 0] + 0.1}]
             strip_via $drain_x [expr {$y + $mirror_track(MIRROR)}]
             strip_via $source_x [expr {$y + $mirror_track(VDD)}]
         }
@@ -219,7 +217,7 @@ for {set i 0} {$i < $count} {incr i} {
         }
         pdummy {
             rect m1 [expr {$drain_x - 0.115}] [expr {$y + $py0}] [expr {$source_x + 0.115}] \
-                [expr {$y + [lindex $pfinger_diff 0] + 0.3}]
+                [expr {$y + [lindex $mirror_finger_diff 0] + 0.3}]
             strip_via $drain_x [expr {$y + $mirror_track(VDD)}]
             strip_via $source_x [expr {$y + $mirror_track(VDD)}]
         }
@@ -229,17 +227,17 @@ for {set i 0} {$i < $count} {incr i} {
 # one gate bar across the four mirror fingers
 set first [expr {1 * $mirror_pitch}]
 set last [expr {($count - 2) * $mirror_pitch}]
-rect m1 [expr {$first - $pfinger_strip - 0.115}] [expr {$y + $py0}] [expr {$last + $px1}] [expr {$y + $py1}]
+rect m1 [expr {$first - $mirror_finger_strip - 0.115}] [expr {$y + $py0}] [expr {$last + $px1}] [expr {$y + $py1}]
 
 set x $inverter_p_x
 place ot_cmp_inverter_p $x $y
-strip_via [expr {$x - $p5_strip}] [expr {$y + $mirror_track(OUT)}]
-strip_via [expr {$x + $p5_strip}] [expr {$y + $mirror_track(VDD)}]
-stub $x [expr {$y + $p5_bar_y}] [expr {$y + $mirror_track(GATE)}]
+strip_via [expr {$x - $inverter_p_strip}] [expr {$y + $mirror_track(OUT)}]
+strip_via [expr {$x + $inverter_p_strip}] [expr {$y + $mirror_track(VDD)}]
+stub $x [expr {$y + $inverter_p_bar_y}] [expr {$y + $mirror_track(GATE)}]
 
-track STAGE [expr {$y + $mirror_track(STAGE)}] [expr {2 * $mirror_pitch - $pfinger_strip}]
-track MIRROR [expr {$y + $mirror_track(MIRROR)}] [expr {$mirror_pitch - $pfinger_strip}]
-track OUT [expr {$y + $mirror_track(OUT)}] [expr {$x - $p5_strip}]
+track STAGE [expr {$y + $mirror_track(STAGE)}] [expr {2 * $mirror_pitch - $mirror_finger_strip}]
+track MIRROR [expr {$y + $mirror_track(MIRROR)}] [expr {$mirror_pitch - $mirror_finger_strip}]
+track OUT [expr {$y + $mirror_track(OUT)}] [expr {$x - $inverter_p_strip}]
 track STAGE [expr {$y + $mirror_track(GATE)}] $x
 
 set vdd [expr {$y + $mirror_track(VDD)}]
@@ -269,16 +267,19 @@ foreach net $spine_order {
 }
 
 set index 1
-foreach net [lrange $spine_order 2 end] {
+foreach {net class use} {VDD inout power VSS inout ground INP input signal INN input signal
+        IB inout signal OUT output signal} {
     set x [spine_x $net]
     box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$top - 0.6}]]um [on_grid [expr {$x + 0.2}]]um [on_grid $top]um
     label $net c m3
     port make $index
+    port class $class
+    port use $use
     incr index
 }
 
 select top cell
-puts "ot_cmp: [box width] x [box height] (internal units)"
+puts "ot_cmp: [format %.2f [expr {[box width] * 0.005}]] x [format %.2f [expr {[box height] * 0.005}]] um"
 gds write ot_cmp
 lef write ot_cmp
 quit -noprompt

@@ -14,12 +14,12 @@ set head {9.945 12.05}
 set head_half 0.125
 set strap {10.6 11.4}
 set straps {
-    RW1 RW2 lower VH_MIDDLE
-    RW2 RW3 upper VREF
-    RW3 RW4 lower VL_MIDDLE
+    RW1 RW2 lower
+    RW2 RW3 upper
+    RW3 RW4 lower
 }
 for {set k 1} {$k < 40} {incr k} {
-    lappend straps RG$k RG[expr {$k + 1}] [expr {$k % 2 ? "lower" : "upper"}] node$k
+    lappend straps RG$k RG[expr {$k + 1}] [expr {$k % 2 ? "lower" : "upper"}]
 }
 
 # heads that leave the row: to a track (upper or lower channel) or to the ring
@@ -178,7 +178,7 @@ proc mos_row {devices y bars tracks_name supply ring} {
     set reach {}
     foreach {role x drain source} $devices {
         lassign $geometry($kind($role)) strip diff0 diff1 bar_half bar0 bar1
-        place ot_ladder_$role $x [expr {$y}]
+        place ot_ladder_$role $x $y
         set drain_x [expr {$x - $strip}]
         set source_x [expr {$x + $strip}]
         if {[string match *dummy $role]} {
@@ -258,7 +258,7 @@ foreach name $segments {
 }
 
 lassign $strap s0 s1
-foreach {from to side node} $straps {
+foreach {from to side} $straps {
     set sign [expr {$side eq "upper" ? 1 : -1}]
     set ya [expr {$segment_y + $sign * $s0}]
     set yb [expr {$segment_y + $sign * $s1}]
@@ -338,16 +338,19 @@ foreach net $spine_order {
 }
 
 set index 1
-foreach net [lrange $spine_order 2 end] {
+foreach {net class use} {VDD inout power VSS inout ground IB_W inout signal VG output signal
+        VREF output signal VH output signal VL output signal IB_R inout signal} {
     set x [spine_x $net]
     box values [on_grid [expr {$x - 0.2}]]um [on_grid $bottom]um [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$bottom + 0.6}]]um
     label $net c m3
     port make $index
+    port class $class
+    port use $use
     incr index
 }
 
 select top cell
-puts "ot_ladder: [box width] x [box height] (internal units)"
+puts "ot_ladder: [format %.2f [expr {[box width] * 0.005}]] x [format %.2f [expr {[box height] * 0.005}]] um"
 gds write ot_ladder
 lef write ot_ladder
 quit -noprompt
