@@ -207,3 +207,40 @@ C {devices/lab_pin.sym} 3360 50 0 1 {name=l145 lab=leg5_s}
 C {devices/lab_pin.sym} 3320 80 0 0 {name=l146 lab=VBN}
 C {devices/lab_pin.sym} 3360 110 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 3360 80 0 1 {name=l148 lab=VSS}
+T {antenna diodes, the kit's smallest pw2nd (0.45 x 0.45 um): every EN pin is a gate input that the chip router reaches over long metal} 0 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} -100 -60 0 0 {name=DAN0 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} -100 -90 0 1 {name=laN0c lab=EN_N[0]}
+C {devices/lab_pin.sym} -100 -30 0 1 {name=laN0a lab=VSS}
+C {sky130_fd_pr/diode.sym} 100 -60 0 0 {name=DAR0 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 100 -90 0 1 {name=laR0c lab=EN_R[0]}
+C {devices/lab_pin.sym} 100 -30 0 1 {name=laR0a lab=VSS}
+C {sky130_fd_pr/diode.sym} 400 -60 0 0 {name=DAN1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 400 -90 0 1 {name=laN1c lab=EN_N[1]}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=laN1a lab=VSS}
+C {sky130_fd_pr/diode.sym} 600 -60 0 0 {name=DAR1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 600 -90 0 1 {name=laR1c lab=EN_R[1]}
+C {devices/lab_pin.sym} 600 -30 0 1 {name=laR1a lab=VSS}
+C {sky130_fd_pr/diode.sym} 900 -60 0 0 {name=DAN2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 900 -90 0 1 {name=laN2c lab=EN_N[2]}
+C {devices/lab_pin.sym} 900 -30 0 1 {name=laN2a lab=VSS}
+C {sky130_fd_pr/diode.sym} 1100 -60 0 0 {name=DAR2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 1100 -90 0 1 {name=laR2c lab=EN_R[2]}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=laR2a lab=VSS}
+C {sky130_fd_pr/diode.sym} 1400 -60 0 0 {name=DAN3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 1400 -90 0 1 {name=laN3c lab=EN_N[3]}
+C {devices/lab_pin.sym} 1400 -30 0 1 {name=laN3a lab=VSS}
+C {sky130_fd_pr/diode.sym} 1600 -60 0 0 {name=DAR3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 1600 -90 0 1 {name=laR3c lab=EN_R[3]}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=laR3a lab=VSS}
+C {sky130_fd_pr/diode.sym} 1900 -60 0 0 {name=DAN4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 1900 -90 0 1 {name=laN4c lab=EN_N[4]}
+C {devices/lab_pin.sym} 1900 -30 0 1 {name=laN4a lab=VSS}
+C {sky130_fd_pr/diode.sym} 2100 -60 0 0 {name=DAR4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 2100 -90 0 1 {name=laR4c lab=EN_R[4]}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=laR4a lab=VSS}
+C {sky130_fd_pr/diode.sym} 2400 -60 0 0 {name=DAN5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 2400 -90 0 1 {name=laN5c lab=EN_N[5]}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=laN5a lab=VSS}
+C {sky130_fd_pr/diode.sym} 2600 -60 0 0 {name=DAR5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
+C {devices/lab_pin.sym} 2600 -90 0 1 {name=laR5c lab=EN_R[5]}
+C {devices/lab_pin.sym} 2600 -30 0 1 {name=laR5a lab=VSS}

@@ -19,6 +19,7 @@ TOLERANCE_UM = 0.1
 BLOCKS = {
     "ot_load": ({"ot_load_diode": 4, "ot_load_output": 4}, "ot_load_dummy"),
     "ot_trim": ({f"ot_trim_leg{k}": 2 ** k for k in range(6)}, "ot_trim_dummy"),
+    "ot_vtrim": ({f"ot_vtrim_leg{k}": count for k, count in enumerate((4, 2, 1, 2, 7, 9))}, "ot_vtrim_dummy"),
 }
 
 

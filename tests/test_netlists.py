@@ -18,7 +18,7 @@ PORTS = {
     "ot_alpha": "VDD VSS IB_A IB_D1 IB_D2 IB_D3 ITRIM",
     "ot_vtrim": "VSS OUT VBN " + " ".join(f"EN_{side}[{bit}]" for side in "NR" for bit in range(5, -1, -1)),
 }
-KIT_DEVICES = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po_\w+|cap_mim_m3_[12])$")
+KIT_DEVICES = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po_\w+|cap_mim_m3_[12]|diode_pw2nd_05v5)$")
 
 
 def lines_of(cell):
@@ -37,7 +37,9 @@ def test_cell_holds_only_kit_devices(cell):
     assert devices, f"{cell} has no devices"
     for line in devices:
         words = line.split()
-        assert words[0][0].upper() == "X", f"{cell}: {words[0]} is not a kit subcircuit"
+        # the kit's diodes are models, not subcircuits, so they go in as D elements
+        prefix = "D" if "diode_" in line else "X"
+        assert words[0][0].upper() == prefix, f"{cell}: {words[0]} is not a kit device"
         model = next(word for word in words[1:] if "=" not in word and word.startswith("sky130")) if any(
             w.startswith("sky130") for w in words) else ""
         assert KIT_DEVICES.match(model), f"{cell}: {words[0]} uses {model or 'no kit model'}"
