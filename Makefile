@@ -46,7 +46,7 @@ $(COSIM): rtl/ot_search.sv benches/lib/ot_search_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # drawn blocks: each Magic script writes its GDS into the folder it runs in
-LAYOUTS := ot_load ot_trim ot_vtrim
+LAYOUTS := ot_load ot_trim ot_vtrim ot_alpha
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))

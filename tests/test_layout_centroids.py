@@ -15,17 +15,20 @@ import centroids  # noqa: E402
 
 TOLERANCE_UM = 0.1
 
-# block: groups with their placement counts, and the dummies around them
+# block (and array, where a block holds two): groups with their placement counts, and the dummies around them
 BLOCKS = {
     "ot_load": ({"ot_load_diode": 4, "ot_load_output": 4}, "ot_load_dummy"),
     "ot_trim": ({f"ot_trim_leg{k}": 2 ** k for k in range(6)}, "ot_trim_dummy"),
     "ot_vtrim": ({f"ot_vtrim_leg{k}": count for k, count in enumerate((4, 2, 1, 2, 7, 9))}, "ot_vtrim_dummy"),
+    "ot_alpha pair": ({"ot_alpha_a": 6, "ot_alpha_b": 6}, "ot_alpha_pair_dummy"),
+    "ot_alpha mirror": ({"ot_alpha_p1": 2, "ot_alpha_p2": 2}, "ot_alpha_mirror_dummy"),
 }
 
 
 def groups_of(block):
     groups, dummy = BLOCKS[block]
-    found = centroids.placements(ROOT / "build" / "layout" / f"{block}.gds", [*groups, dummy], top=block)
+    cell = block.split()[0]
+    found = centroids.placements(ROOT / "build" / "layout" / f"{cell}.gds", [*groups, dummy], top=cell)
     return groups, found, centroids.array_centre(found.values())
 
 
