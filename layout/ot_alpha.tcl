@@ -68,10 +68,12 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
-proc pin {name index layer x0 y0 x1 y1} {
+proc pin {name index layer x0 y0 x1 y1 {direction inout} {use signal}} {
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
     label $name c $layer
     port make $index
+    port class $direction
+    port use $use
 }
 
 # m1 widened around a via1 on a strip, since a device strip is narrower than the via
@@ -342,10 +344,10 @@ set index 1
 foreach net {VDD VSS IB_A IB_D1 IB_D2 IB_D3 ITRIM} {
     if {$net eq "VSS"} {
         lassign $vss_pin x0 x1
-        pin VSS $index m1 $x0 $edge $x1 [expr {$ry0 + 0.5}]
+        pin VSS $index m1 $x0 $edge $x1 [expr {$ry0 + 0.5}] inout ground
     } else {
         set x $spine_x($net)
-        pin $net $index m3 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $ry0
+        pin $net $index m3 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $ry0 inout [expr {$net eq "VDD" ? "power" : "signal"}]
     }
     incr index
 }

@@ -91,10 +91,12 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
-proc pin {name index layer x0 y0 x1 y1} {
+proc pin {name index layer x0 y0 x1 y1 {direction inout} {use signal}} {
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
     label $name c $layer
     port make $index
+    port class $direction
+    port use $use
 }
 
 proc unit_x {column} { return [expr {$column * $::pitch_x}] }
@@ -327,18 +329,18 @@ tap_ring
 # ---- ports along the bottom edge, in the schematic's order ----
 
 set edge [expr {$ry0 - $pin_depth}]
-pin VSS 1 m1 [expr {$rx0 + 0.2}] $edge [expr {$rx0 + 1.2}] [expr {$ry0 + 0.5}]
+pin VSS 1 m1 [expr {$rx0 + 0.2}] $edge [expr {$rx0 + 1.2}] [expr {$ry0 + 0.5}] inout ground
 rect m2 [expr {$out_x - 0.2}] $edge [expr {$out_x + 0.2}] [expr {$out_y + 0.16}]
 pin OUT 2 m2 [expr {$out_x - 0.2}] $edge [expr {$out_x + 0.2}] $ry0
 set vbn_x [spine_x VBN]
-pin VBN 3 m3 [expr {$vbn_x - 0.2}] $edge [expr {$vbn_x + 0.2}] $ry0
+pin VBN 3 m3 [expr {$vbn_x - 0.2}] $edge [expr {$vbn_x + 0.2}] $ry0 input
 set index 4
 foreach name $switch_order {
     set x [switch_x $name]
     rect m2 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] [expr {$en_via_y + 0.16}]
     set side [string index $name 0]
     set leg [string index $name 1]
-    pin EN_${side}\[$leg\] $index m2 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $ry0
+    pin EN_${side}\[$leg\] $index m2 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $ry0 input
     incr index
 }
 
