@@ -9,8 +9,8 @@ iib_d2 ib_d2 0 1.97u
 iib_d1 vdd ib_d1 0.455u
 iib_d3 vdd ib_d3 0.91u
 
-* ITRIM held about where ot_bias's trim diode holds it, one lvt VSG below VDD
-vitrim vdd itrim_hold 0.5
+* ITRIM held where ot_bias's trim diode M27 holds it, one lvt VSG (0.62 V at tt) below VDD
+vitrim vdd itrim_hold 0.6
 ritrim itrim_hold itrim 1k
 
 xdut vdd 0 ib_a ib_d1 ib_d2 ib_d3 itrim ot_alpha

@@ -214,7 +214,6 @@ foreach {net x y} $taps {
 # ---- replica pair ----
 
 set count [llength $pair_pattern]
-set first [expr {$pair_x0 + $pair_pitch}]
 set last_x [expr {$pair_x0 + ($count - 2) * $pair_pitch}]
 lassign $pair_gate g0 g1
 foreach net {IB_A ITRIM mirror} {
