@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 3360 50 0 1 {name=l145 lab=leg5_s}
 C {devices/lab_pin.sym} 3320 80 0 0 {name=l146 lab=VBN}
 C {devices/lab_pin.sym} 3360 110 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 3360 80 0 1 {name=l148 lab=VSS}
-T {antenna diodes, the kit's smallest pw2nd (0.45 x 0.45 um): every EN pin is a gate input that the chip router reaches over long metal} 0 -200 0 0 0.2 0.2 {}
+T {antenna diodes, the kit's smallest pw2nd (0.45 x 0.45 um): every EN pin is a gate input that the chip router reaches over long metal} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} -100 -60 0 0 {name=DAN0 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=""}
 C {devices/lab_pin.sym} -100 -90 0 1 {name=laN0c lab=EN_N[0]}
 C {devices/lab_pin.sym} -100 -30 0 1 {name=laN0a lab=VSS}

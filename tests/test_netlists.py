@@ -56,3 +56,13 @@ def test_core_uses_no_multiplier_on_own_cells():
     instances = [line for line in text.replace("\n+", " ").splitlines() if line[:1].lower() == "x"]
     assert instances
     assert not any(re.search(r"\bm\s*=", line) for line in instances)
+
+
+def test_every_enable_has_an_antenna_diode():
+    # the chip router reaches the EN pins over long metal, and each one lands on a gate
+    enables = {f"EN_{side}[{bit}]" for side in "NR" for bit in range(6)}
+    diodes = set()
+    for words in (line.split() for line in lines_of("ot_vtrim")):
+        if words[0][0].upper() == "D" and words[1] == "VSS" and words[3] == "sky130_fd_pr__diode_pw2nd_05v5":
+            diodes.add(words[2])
+    assert enables <= diodes, f"ot_vtrim: no antenna diode on {sorted(enables - diodes)}"
