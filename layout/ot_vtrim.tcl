@@ -2,9 +2,9 @@
 # Run by `make layout` from build/layout, where it writes ot_vtrim.gds and ot_vtrim.lef and quits.
 
 # Unit grid, bottom row first, device per cell. Legs 0 to 3 are point-symmetric about leg 2 at
-# the centre. Legs 4 and 5 have odd counts, so they trade cells in the centre and right columns
-# until each centroid still lands on the centre. A stack keeps its devices in one row, except
-# leg 0's, which crosses once between rows.
+# the centre. Legs 4 and 5 have odd counts: they split the cells just below and above the
+# centre, and leg 4 takes the top of the right column from leg 5, which puts both centroids back
+# on the centre. A stack keeps its devices in one row, except leg 0's, which crosses once.
 set grid {
     {MU5_7 MU4_0_0 MU4_0_1 MU5_0_0 MU5_0_1}
     {MU4_2 MU0_0_2 MU4_3 MU0_0_3 MU5_1}
