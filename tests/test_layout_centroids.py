@@ -22,6 +22,9 @@ BLOCKS = {
     "ot_trim": ("ot_trim", {f"ot_trim_leg{k}": 2 ** k for k in range(6)}, "ot_trim_dummy"),
     "ot_cmp pair": ("ot_cmp", {"ot_cmp_inp": 2, "ot_cmp_inn": 2}, "ot_cmp_ndummy"),
     "ot_cmp mirror": ("ot_cmp", {"ot_cmp_diode": 2, "ot_cmp_output": 2}, "ot_cmp_pdummy"),
+    "ot_vtrim": ("ot_vtrim", {f"ot_vtrim_leg{k}": count for k, count in enumerate((4, 2, 1, 2, 7, 9))}, "ot_vtrim_dummy"),
+    "ot_alpha pair": ("ot_alpha", {"ot_alpha_a": 6, "ot_alpha_b": 6}, "ot_alpha_pair_dummy"),
+    "ot_alpha mirror": ("ot_alpha", {"ot_alpha_p1": 2, "ot_alpha_p2": 2}, "ot_alpha_mirror_dummy"),
 }
 
 
