@@ -41,7 +41,7 @@ def lef_pins(path, cell):
     if not macro:
         raise AssertionError(f"{path} holds no MACRO {cell}")
     pins = {}
-    for name, body in re.findall(r"^\s*PIN (\S+)(.*?)^\s*END \1\b", macro.group(1), re.M | re.S):
+    for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END (?:\1)\s*$", macro.group(1), re.M | re.S):
         if name in pins:
             raise AssertionError(f"{path}: pin {name} appears twice")
         pins[name] = (len(re.findall(r"^\s*RECT ", body, re.M)), "ANTENNAGATEAREA" in body)
@@ -75,5 +75,5 @@ def test_lef_reader_refuses_a_missing_macro_and_a_repeated_pin(tmp_path):
 def test_lef_reader_known_answer(tmp_path):
     lef = tmp_path / "x.lef"
     lef.write_text("MACRO ot_x\n  PIN A\n    ANTENNAGATEAREA 0.5 ;\n    PORT\n      RECT 0 0 1 1 ;\n"
-                   "      RECT 2 2 3 3 ;\n  END A\n  PIN B\n    PORT\n  END B\nEND ot_x\n")
-    assert lef_pins(lef, "ot_x") == {"A": (2, True), "B": (0, False)}
+                   "      RECT 2 2 3 3 ;\n  END A\n  PIN EN[0]\n    PORT\n  END EN[0]\nEND ot_x\n")
+    assert lef_pins(lef, "ot_x") == {"A": (2, True), "EN[0]": (0, False)}
