@@ -530,9 +530,12 @@ schematic), given as tt / ss / ff.
      - ``stored`` with IREF at 4.5 and 5.5 uA: the trim step moves about 2.2 % for 10 % of IREF
        (the plan's budget is 1 %; the transducers' own alpha moves about 1 % of it), which
        still meets stored_code_shift. ot_alpha alone, 20 mismatch samples at tt (own deck
-       outside signoff): dV0 σ 0.61 % (budget 2 %), ITRIM σ 2.19 %. The IREF budget is open in
-       ``signoff/pending``; the trim range at the res-low crossing with the replica at 3σ was
-       not run.
+       outside signoff): dV0 σ 0.61 % (budget 2 %), ITRIM σ 2.19 %. ``make
+       trim-mismatch-rc-low`` (whole sensor at ss_0C_1v71_rc_low with IREF 4.5 uA, 20
+       fixed-seed samples, every block's mismatch on, ot_load and ot_trim extracted): null
+       range 23.54 K without mismatch, 21.78 to 25.08 K over the samples, mean less 3σ
+       21.11 K against 20 K, and the least overlap of adjacent codes stays positive in every
+       sample (7.4 mV at its lowest). The IREF budget stays open in ``signoff/pending``.
    * - D24
      - An LSB row from all the trim intervals reads −1.9 to −3.0 % for a perfect replica, a
        0.75 K limit on the total stored error passes by luck of where ±15 K lands, and six more
@@ -615,3 +618,63 @@ schematic), given as tt / ss / ff.
        stored 11, trimmed 6, sens 3.3, noref 0.4.
        Every figure of the README's table came out as before to the digits printed there.
        Closed.
+
+Cases in the drawn blocks
+-------------------------
+
+A reading of the two blocks drawn first (ot_load and ot_trim), held before the rest of the core
+was drawn, found R18 to R22. ot_tia, ot_cmp, ot_ladder, ot_alpha and ot_vtrim were drawn after
+it and carry the repairs from the start; ot_bias is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R18
+     - ``layout/centroids.py`` takes the boxes of wrapper cells. With only the wiring loop of
+       ``layout/ot_load.tcl`` changed so that two fingers swap roles, the test still reads
+       0.000 um and LVS still matches, while the real pattern is B A B A A B B A.
+     - medium
+     - Read gate centres from KLayout's device extraction, grouped by drain net, hold first
+       moments within 0.1 um and second moments equal, draw ot_load as A B B A B A A B, and
+       plant the wiring swap as a fault.
+     - ``layout/centroids.gates`` reads gate fingers from KLayout's extraction, and
+       ``tests/test_tia_layout.py`` holds ot_tia's pair, mirror and sinks to one centroid with
+       it (it fails when the pair is redrawn A A B B). The other blocks' tests still read cell
+       boxes, ot_load keeps its pattern, and the fault is not planted. Open
+       (``signoff/pending``, centroid-extraction).
+   * - R19
+     - ot_load's pins are point labels with no shape, and ot_trim's EN, VBN, VCN and OUT pins
+       sit inside its VSS ring, reachable only from above.
+     - medium
+     - Pin rectangles with area at the block's edge, outside any ring, in the schematic's
+       order.
+     - ot_tia, ot_cmp, ot_ladder, ot_alpha and ot_vtrim have them. ot_load and ot_trim do
+       not yet. Open (drawn-pins-lef).
+   * - R20
+     - No drawn block had a LEF.
+     - medium
+     - Each script ends with Magic's ``lef write``, each block's configuration lists its LEF
+       (signoff's lef check), and ``tests/test_lef.py`` holds each LEF's pins to the
+       schematic's ports.
+     - Done for the five blocks drawn last; ot_load and ot_trim write none yet. Open
+       (drawn-pins-lef).
+   * - R21
+     - Each EN gate is 0.5 um2 behind a metal-1 pad with no diode, while about 285 um of
+       metal 2 from the logic already breaks the kit's antenna ratio.
+     - medium
+     - The kit's antenna diode on every gate input that a chip router reaches.
+     - ot_vtrim has a sky130_fd_pr__diode_pw2nd_05v5 of 0.2025 um2 on each of its twelve EN
+       gates, in the schematic too; its LEF gives 0.7025 um2 of gate and 0.2025 um2 of diode on
+       each EN pin. ot_trim's EN gates have none yet. Open (trim-antenna).
+   * - R22
+     - ot_trim is 392 x 83 um (32,481 um2) for 1,260 um2 of gate, 3.9 %.
+     - low
+     - Private middle nodes, leg tracks over the units, short dummy stubs and a filled
+       cascode band, to at most two thirds of the area.
+     - Not done. Open (trim-area).

@@ -72,11 +72,11 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics with the
 typical and maximum over the corners, the search and stored-code sequences, the real-number
 model and the curves. Every figure below comes from the whole sign-off run that `.ci/run` made on
 this tree (`signoff run signoff/orthem.toml`, 2026-12-25); the last column names the bench. In
-that run the two drawn blocks, the mirror load ot_load and both trim arrays ot_trim, are
-simulated from their extracted layouts (capacitance only), and every other block (ot_bias,
-ot_alpha, ot_transducer, ot_tia, ot_cmp, ot_ladder, ot_vtrim) from its schematic with estimated
-wire loads, so each figure is a schematic figure with extracted ot_load and ot_trim. The
-transducers stay schematic because the chip places them. The temperature difference is applied
+that run the seven drawn blocks (ot_load, both trim arrays ot_trim, ot_tia, both comparators
+ot_cmp, ot_ladder, ot_alpha and ot_vtrim) are simulated from their extracted layouts
+(capacitance only), and ot_bias, which is not drawn yet, and the two transducers from their
+schematics with estimated wire loads. The transducers stay schematic because the chip places
+them. The temperature difference is applied
 through the gate-referred equivalent of a device temperature offset, fitted in each run at its
 own corner. Against the kit device under a real temperature change it is within 0.05 % in drain
 current and 0.3 % in dId/dT (`tests/test_transducer.py`).
@@ -154,11 +154,13 @@ Runs outside CI are recorded in `doc/runs/` by make targets: the long searches o
 trimmed, stab and main at ss, 0 C, 1.89 V; ff, 85 C, 1.71 V; ss with res and cap low; ff with res
 and cap high, and trim at the last two), trim at ff, 85 C, 1.71 V (`trim-ff_85C_1v71`), BIAS_OK's
 trip at the four crossings (`bias-trip-crossings`, the `model` bench there), the 20-sample trim
-run at ss_0C_1v71 (`trim-mismatch-ss`), the sensor without a reference current (`main-noiref`)
+run at ss_0C_1v71 (`trim-mismatch-ss`), the 20-sample trim run at ss, 0 C, 1.71 V with res and
+cap low and IREF 4.5 uA (`trim-mismatch-rc-low`, D23: the null range's mean less 3σ is 21.1 K),
+the sensor without a reference current (`main-noiref`)
 and with IREF raised together with START (`main-iref-late`), a code found at 27 C and loaded
 with LOAD at 0 and 85 C (`stored-code-temperature`), and two records of the real-number model
-at typical (`model-transfer`, `model-reading`). None of them was run again after ot_alpha and
-ot_vtrim: the crossings, the no-reference, late-reference and stored-code records come from the
+at typical (`model-transfer`, `model-reading`). Apart from `trim-mismatch-rc-low`, none of them
+was run again after ot_alpha and ot_vtrim: the crossings, the no-reference, late-reference and stored-code records come from the
 front end of D15 (every row held at every crossing then, and the stored code missed by 1.3 to
 2.6 K), trim at ff, 85 C, 1.71 V and the bias trip at the crossings from the comparator of R28
 before ot_alpha, and the mismatch run at ss, the records of D2 and D7 and the model records from
@@ -203,7 +205,7 @@ make search    # builds everything and runs the whole sensor's trim search at ty
 make test      # the project's own tests
 ```
 
-`make layout` runs the two Magic scripts in batch and writes the GDS files to `build/layout/`
+`make layout` runs the Magic scripts in batch and writes the GDS and LEF files to `build/layout/`
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
 `ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. The
