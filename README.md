@@ -72,11 +72,13 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics with the
 typical and maximum over the corners, the search and stored-code sequences, the real-number
 model and the curves. Every figure below comes from the whole sign-off run that `.ci/run` made on
 this tree (`signoff run signoff/orthem.toml`, 2026-12-25); the last column names the bench. In
-that run the seven drawn blocks (ot_load, both trim arrays ot_trim, ot_tia, both comparators
-ot_cmp, ot_ladder, ot_alpha and ot_vtrim) are simulated from their extracted layouts
-(capacitance only), and ot_bias, which is not drawn yet, and the two transducers from their
-schematics with estimated wire loads. The transducers stay schematic because the chip places
-them. The temperature difference is applied
+that run the mirror load ot_load and both trim arrays ot_trim are simulated from their extracted
+layouts (capacitance only), and every other block from its schematic with estimated wire loads,
+so each figure is a schematic figure with extracted ot_load and ot_trim. ot_tia, ot_cmp,
+ot_ladder, ot_alpha and ot_vtrim are drawn too and signed off on their own, but the whole run
+with them extracted does not yet fit CI's 30 minutes (`signoff/pending`, extracted-core); in the
+one run made that way every row held at every corner. ot_bias is not drawn yet, and the
+transducers stay schematic because the chip places them. The temperature difference is applied
 through the gate-referred equivalent of a device temperature offset, fitted in each run at its
 own corner. Against the kit device under a real temperature change it is within 0.05 % in drain
 current and 0.3 % in dId/dT (`tests/test_transducer.py`).
@@ -134,20 +136,32 @@ reading by at most about 0.09 K. The trim step rises about 2.2 % for 10 % more I
 plan's 1 %, which is open in `signoff/pending`. A unit is worth about 0.39 K, so the null range is
 24 K (≥ 20 K) and the search for −17.5 K takes about 47 steps.
 
-The drawn blocks are signed off on their own, extracted, by `signoff run signoff/ot_load.toml`
-and `signoff/ot_trim.toml` (DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and
-their rows):
+Each drawn block is signed off on its own, extracted, by `signoff run signoff/BLOCK.toml` (DRC in
+the kit's KLayout deck and Magic's rules, LVS, extraction, the LEF where the block writes one,
+and its rows). The figures come from the CI run of 2026-12-25:
 
 | block | size (um) | own row | limit | tt | ss | ff | 20 samples at tt, worst |
 |---|---|---|---|---|---|---|---|
 | ot_load | 61.9 × 8.2 | output-to-diode ratio error, DN at DR and DR ± 50 mV (%) | ≤ 0.5; ≤ 5 over 20 samples | 0.152 | 0.143 | 0.294 | 3.13 |
-| ot_trim | 392.1 × 82.9 | worst step of the 63 codes (units), OUT at VREF | ≤ 0.5 | < 0.001 | < 0.001 | < 0.001 | 0.224 |
+| ot_trim (two) | 392.1 × 82.9 | worst step of the 63 codes (units), OUT at VREF | ≤ 0.5 | < 0.001 | < 0.001 | < 0.001 | 0.224 |
+| ot_tia | 101.8 × 66.0 | loop phase margin alone into 10 pF, INP over VREF's range (degrees) | ≥ 55 | 78.6 | 88.6 | 67.7 | |
+| ot_cmp (two) | 55.4 × 41.6 | trip offset, INN at 1.1 V (mV) | ≤ 1; ≤ 4.5 over 20 samples | 0.065 | 0.424 | 0.417 | 2.55 |
+| ot_ladder | 154.0 × 67.1 | window over the string's I·R, error (%) | ≤ 2 | 0.47 | 0.15 | 0.74 | |
+| ot_alpha | 122.3 × 95.6 | dV0 over 2/56 of the string's drop, error (%) | ≤ 0.2 | < 1e-9 | < 1e-9 | < 1e-9 | |
+| ot_vtrim | 165.8 × 55.1 | worst code's sink against its binary weight (half units) | ≤ 3 | 1.44 | 1.20 | 2.02 | |
 
-`tests/test_layout_centroids.py` reads both GDS files with KLayout's Python module and holds
-each trim leg's and each load half's centroid to its array's centre within 0.1 um: every one
-sits exactly on it. The plots `doc/transfer.png`, `doc/trim_intervals.png`, `doc/search_tt.png`,
-`doc/ot_load_layout.png` and `doc/ot_trim_layout.png` are made by `make plots` (`benches/plots.py`
-from the last whole run, `layout/plot.py` from the GDS).
+The drawn blocks take 107,966 um² as placed in the core (ot_trim and ot_cmp twice); ot_bias, the
+transducers and the core's wiring are not drawn yet. ot_alpha's row is a structure check: with
+identical segments and capacitance-only extraction the ratio is exact, so it catches a string
+one segment short or a tap in the wrong place, not process effects. ot_vtrim's EN gates each
+carry the kit's antenna diode. `tests/test_layout_centroids.py` reads the GDS files with
+KLayout's Python module and holds each matched group's centroid (trim legs, load halves, the
+comparator's pair and mirror, ot_vtrim's legs, ot_alpha's pair and mirror) to its array's
+centre within 0.1 um, and `tests/test_tia_layout.py` does the same for ot_tia from the gate
+fingers that KLayout extracts. `tests/test_lef.py` holds each LEF's pins to the schematic's
+ports. The plots `doc/transfer.png`, `doc/trim_intervals.png`, `doc/search_tt.png` and
+`doc/BLOCK_layout.png` of each drawn block are made by `make plots` (`benches/plots.py` from the
+last whole run, `layout/plot.py` from the GDS).
 
 Runs outside CI are recorded in `doc/runs/` by make targets: the long searches of D2 and D7
 (`main-ss`, `main-many`, `main-sat`, `main-d7`), the crossings of the ranges (`crossings`: sens,
@@ -207,8 +221,8 @@ make test      # the project's own tests
 
 `make layout` runs the Magic scripts in batch and writes the GDS and LEF files to `build/layout/`
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
-source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml`,
-`ot_load.toml`, `ot_trim.toml`, side by side), prints the open list and runs `make test`. The
+source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml` and one for
+each drawn block, side by side), prints the open list and runs `make test`. The
 run that CI made on this tree in a fresh clone on 8 cores with an empty HOME (2026-12-25) took
 26.3 minutes and ended SIGNOFF PASS on all three configurations: the sensor's rows took 15.5
 minutes and its eight planted faults 10.1 minutes after them. Each job runs on one core, and the
