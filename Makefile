@@ -62,11 +62,14 @@ build: venv netlists rtl layout
 # sign-off, whole, of every configuration in signoff/ (the limits files are included, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# the configurations run side by side, each with its own log, printed in turn when all have ended
+# the configurations run side by side, each with its own log, printed in turn when all have ended;
+# the drawn blocks' short runs yield to the sensor's, whose rows and faults are the longest path
 signoff: build
 	@mkdir -p build/signoff-logs; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/signoff-logs/$$name.status; \
-	  { signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status; } & done; \
+	  priority=$$([ $$name = orthem ] && echo 0 || echo 10); \
+	  { nice -n $$priority signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.status; } & done; \
 	wait; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
 	  cat build/signoff-logs/$$name.log; [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ] || status=1; done; \
