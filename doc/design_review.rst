@@ -612,12 +612,13 @@ schematic), given as tt / ss / ff.
        takes each code's three points from one sweep, as stored does. The whole-sensor
        transients run with KLU and a 100 uV vntol, since off legs leave nodes within
        microvolts of VSS that Newton could not settle to 1 uV.
-     - The CI run on this tree (2026-12-25, fresh clone, 8 cores) took 26.3 minutes and ended
-       SIGNOFF PASS: the sensor's rows took 15.5 minutes and the planted faults 10.1 minutes
-       (before, 56 minutes and about 16). Minutes of one core: main 63 over 27 runs, trim 18,
-       stored 11, trimmed 6, sens 3.3, noref 0.4.
-       Every figure of the README's table came out as before to the digits printed there.
-       Closed.
+     - The CI run on commit 7bb5709 (2026-12-25, fresh clone, 8 cores) took 26.3 minutes and
+       ended SIGNOFF PASS: the sensor's rows took 15.5 minutes and the planted faults 10.1
+       minutes (before, 56 minutes and about 16). Minutes of one core: main 63 over 27 runs,
+       trim 18, stored 11, trimmed 6, sens 3.3, noref 0.4. Every figure of the README's table
+       came out as before to the digits printed there. With the five drawn blocks added since,
+       whose own runs go beside the sensor's, the last CI run took 40.6 minutes (rows 22.8,
+       faults 16.9), so the case is open again (``signoff/pending``, ci-time).
 
 Cases in the drawn blocks
 -------------------------

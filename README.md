@@ -100,7 +100,7 @@ current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 | move of a code found at 27 C, read at 0 or 85 C or with IREF 4.5 or 5.5 uA, at ±8 and ±15 K (K) | ≤ 0.35 (own row) | 0.336 | 0.337 | 0.335 | `stored` |
 | the same at ±20 K (K) | (printed) | 0.454 | 0.456 | 0.453 | `stored` |
 | residual after search, toff −17.5 / +12.5 K (K) | ≤ 0.75 | 0.054 / 0.067 | 0.227 / 0.023 | 0.031 / 0.282 | `main` |
-| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.329 | | | `main` |
+| residual, 20 mismatch samples, worst (K) | ≤ 0.75 | 0.323 | | | `main` |
 | code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | -47, 47, 198 us | -46, 46, 194 us | -47, 47, 198 us | `main` |
 | code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
 | noise 10 Hz to 10 kHz, estimate from .noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.3 (code +63) | | | `noise` |
@@ -222,19 +222,22 @@ make test      # the project's own tests
 `make layout` runs the Magic scripts in batch and writes the GDS and LEF files to `build/layout/`
 (part of `make build`). `bash .ci/run` is the CI job: it installs what it uses, builds from
 source, runs `signoff run` whole on every configuration in `signoff/` (`orthem.toml` and one for
-each drawn block, side by side), prints the open list and runs `make test`. The
-run that CI made on this tree in a fresh clone on 8 cores with an empty HOME (2026-12-25) took
-26.3 minutes and ended SIGNOFF PASS on all three configurations: the sensor's rows took 15.5
-minutes and its eight planted faults 10.1 minutes after them. Each job runs on one core, and the
-largest, in minutes of one core each, were:
+each drawn block, side by side), prints the open list and runs `make test`. The run that CI made
+on this tree in a fresh clone on 8 cores with an empty HOME (2026-12-25) took 40.6 minutes and
+ended SIGNOFF PASS on all eight configurations: the sensor's rows took 22.8 minutes and its eight
+planted faults 16.9 minutes after them. That is over CI's 30-minute aim (`signoff/pending`,
+ci-time): the seven drawn blocks' own runs now go beside the sensor's, and the `stored` bench
+starts last. The run before the five new blocks' configurations (commit 7bb5709) took 26.3
+minutes, 15.5 for the rows and 10.1 for the faults. Each job runs on one core, and the largest,
+in minutes of one core each in the last run, were:
 
 | bench | runs | minutes of one core, all runs | longest run |
 |---|---|---|---|
-| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 63 | 3.8 |
-| `trim` | 3 | 18 | 8.4 |
-| `stored` | 3 | 11 | 4.1 |
-| `trimmed` | 3 | 6 | 2.2 |
-| `sens` | 3 | 3.3 | 1.5 |
+| `main` | 27 (20 mismatch samples and 7 runs at the corners) | 99 | 4.0 |
+| `trim` | 3 | 22 | 10.6 |
+| `stored` | 3 | 16 | 6.1 |
+| `trimmed` | 3 | 9 | 3.5 |
+| `sens` | 3 | 2.4 | 1.0 |
 
 The whole-sensor transients run with KLU and a 100 uV vntol, and the DC sweeps start each point
 from the one before (`doc/failures.md`). A DC operating point solved from scratch still needs

@@ -97,7 +97,7 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 | trim unit worth | codes 8 to 24, 0 to 85 C, either side | 0.369 | 0.388 | 0.391 | K | `stored` |
 | move of a stored code | found at 27 C, read at 0 or 85 C or IREF ±10 %, ±8 and ±15 K | 0.335 | 0.336 | 0.337 | K | `stored` |
 | residual after the search | toff −17.5 and +12.5 K | 0.023 | 0.054 / 0.067 | 0.282 | K | `main` |
-| residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.329 | K | `main` |
+| residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.323 | K | `main` |
 | search time, START to DONE | toff −17.5 K | 194 | 198 | 198 | us | `main` |
 | input-referred noise, 10 Hz to 10 kHz | estimate from .noise, worst of codes 0, the searched codes and ±63 | | 11.3 | | mK rms | `noise` |
 | phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.5 | 76.0 | 86.2 | degrees | `stab` |
