@@ -324,7 +324,6 @@ def device_like(netlist, cell, name, schematic):
 
 
 # the sensor as every command bench sees it
-# the sensor as every command bench sees it
 
 IREF = 5e-6
 VOUT_LOAD = "10p"

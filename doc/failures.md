@@ -488,3 +488,20 @@ prints whether any CODE pin rose after reset, and the own row no_reference_code 
 The fault is caught there (code_moved 1, noref at tt_27C_1v80 with the patch applied). With no
 tail current, cmp_l's inverter also sits near mid-rail and draws 4.8 uA, which is most of the
 10.8 uA that the sensor draws without IREF (5.1 uA before R28).
+
+## A three-point sweep lost its last point
+The stored bench's first CI run with one sweep per reading crashed under the planted fault
+alpha_replica_length: at code −24 the sweep from the lowest to the highest offset printed two
+points, not three. ngspice drops a last point that lands a rounding error past the stop value,
+and the stop was the last offset itself, printed to nine digits. The stored and trim benches
+now end each short sweep half a step past its last point and check the count, and both tests
+hold the half step.
+
+## The whole run with five more blocks extracted ran over CI's time
+With ot_tia, ot_cmp, ot_ladder, ot_alpha and ot_vtrim simulated from their extractions, every
+row of the sensor held at every corner, but its rows took 24.6 minutes instead of 15.5 (main
+90 minutes of one core instead of 63, trim 33 instead of 18), which puts CI well over 30 minutes
+once the faults follow. Those five blocks stay schematic in the whole run for now
+(`signoff/pending`, extracted-core). Their own sign-off runs alone, beside the sensor's, still
+took CI from 26.3 to 40.6 minutes, mostly because the stored bench starts last and its planted
+fault reruns it (`signoff/pending`, ci-time).
