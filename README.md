@@ -104,7 +104,7 @@ current and 0.3 % in dId/dT (`tests/test_transducer.py`).
 | code, steps and DONE time, toff −17.5 K | ≤ 63 steps, ≤ 290 us | -47, 47, 198 us | -46, 46, 194 us | -47, 47, 198 us | `main` |
 | code change across the +1 K step after DONE | 0 | 0 | 0 | 0 | `main` |
 | noise 10 Hz to 10 kHz, estimate from .noise, worst of code 0, the searched codes and ±63 (mK rms) | ≤ 20 | 11.3 (code +63) | | | `noise` |
-| least phase margin into 10 pF over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 76.0 | 86.2 | 66.5 | `stab` |
+| least phase margin into 10 pF, VREF loaded with 10 MOhm and 10 pF, over code 0 and the ends of ±5 K (degrees) | ≥ 55 | 76.0 | 86.2 | 66.5 | `stab` |
 | supply power, idle after the search (uW) | ≤ 360 | 192 | 180 | 207 | `main` |
 | least sink margin VDS − VDSAT, ot_alpha's feeds included (V) | ≥ 0.1 (own row) | 0.119 | 0.107 | 0.108 | `sens` |
 | least VDS − VDSAT of the front-end stack and the comparator pairs, codes 0 and ±63 (V) | ≥ 0.1 (own row) | 0.119 | 0.127 | 0.110 | `sens` |

@@ -100,13 +100,16 @@ drain current and 0.3 % in dId/dT of the kit device under a real temperature cha
 | residual after the search, 20 mismatch samples | tt_27C_1v80, toff −17.5 K | | | 0.323 | K | `main` |
 | search time, START to DONE | toff −17.5 K | 194 | 198 | 198 | us | `main` |
 | input-referred noise, 10 Hz to 10 kHz | estimate from .noise, worst of codes 0, the searched codes and ±63 | | 11.3 | | mK rms | `noise` |
-| phase margin into 10 pF | least over code 0 and both ends of ±5 K | 66.5 | 76.0 | 86.2 | degrees | `stab` |
+| phase margin into 10 pF | least over code 0 and both ends of ±5 K, VREF loaded with 10 MOhm and 10 pF | 66.5 | 76.0 | 86.2 | degrees | `stab` |
 | supply power | idle after the search | 178 | 192 | 208 | uW | `main` |
 | VREF | open, 10 MOhm and 10 pF load | 0.905 | 1.104 | 1.345 | V | `vref` (schematic) |
 | VREF less DR of an ot_load copy | codes 0, +63 and −63 | −5.5 | −1.2 | 3.3 | mV | `vref` (schematic) |
 | VREF source resistance | | 22.8 | 24.8 | 28.3 | kOhm | `vref` (schematic) |
 | BIAS_OK trip, IREF | | 1.48 | 1.94 | 2.57 | uA | `model` (ot_bias, schematic) |
 | trim unit I_u at DN | front end with both arrays and ot_vtrim, 27 C at tt | 44.0 | 52.2 | 57.0 | nA | `model` |
+
+A VREF load lighter than the phase-margin row's 10 pF leaves less margin, because the amplifier's
+non-inverting input then sees VREF's source resistance near the loop's crossover.
 
 The trim code steps every four CLK periods and a search ends two in-window samples after the
 null, so a search that ends at code c reaches DONE about 4·|c| + 10 us after START rises. By the
@@ -279,10 +282,10 @@ run (ot_load and ot_trim extracted, the other blocks schematic), they are:
 | rf | 458.83e3 | Ohm | ot_tia with its bias, DC sweep of ±0.75 uA into DN |
 | k | 0.99711 | | ot_load alone, incremental ratio |
 | degeneration | 0.9550 | | transducer gs and gds, ot_load's diode, the core's wire estimate |
-| i_os | −0.83e-9 | A | transducers and ot_load at their drain voltages |
+| i_os | −0.84e-9 | A | transducers and ot_load at their drain voltages |
 | i_u | 52.16e-9 | A | front end with both trim arrays (extracted), ot_vtrim and DN held at VREF: what one N-side unit moves at DN, from codes 0 and −8 |
 | trim_weight_r | 1.00185 | | the same block, an R-side unit against an N-side one, from codes 0 and +8 |
-| vref, vw | 1.10383, 25.47e-3 | V | ot_ladder, fed from ot_bias |
+| vref, vw | 1.10381, 20.05e-3 | V | ot_ladder, fed from ot_bias with ot_alpha's ITRIM |
 | vout_min, vout_max | 0.006, 1.792 | V | ot_tia, ±8 uA sweep |
 | tau | 0.332e-6 | s | ot_tia, 0.1 uA step |
 | i_trip | 1.945e-6 | A | ot_bias alone, IREF at which BIAS_OK rises |
